@@ -1,0 +1,66 @@
+"""Facts of the process kits that anapathsizer draws and simulates on."""
+
+import dataclasses
+import os
+from pathlib import Path
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    name: str
+    family: str
+    devices: dict          # spec device name: (model name, nominal rail in V)
+    mim: str
+    grid_um: float
+    min_width_um: float    # smallest width that the models take
+    min_length_um: float
+    mim_ff_per_um2: float
+    nmos: str
+    pmos: str
+    max_finger_um: float = 10.0     # widest finger that the models take
+    mim_min_side_um: float = None
+    mim_max_area_um2: float = None
+
+    def model(self, device):
+        return self.devices[device][0]
+
+    def rail(self, device):
+        return self.devices[device][1]
+
+    def installed(self):
+        root = os.environ.get("PDK_ROOT", "")
+        return bool(root) and Path(root, self.name).is_dir()
+
+
+KITS = {
+    "ihp-sg13g2": Kit(
+        name="ihp-sg13g2",
+        family="ihp",
+        devices={"sg13_lv_nmos": ("sg13_lv_nmos", 1.2), "sg13_lv_pmos": ("sg13_lv_pmos", 1.2)},
+        mim="cap_cmim",
+        grid_um=0.005,
+        min_width_um=0.15,
+        min_length_um=0.13,
+        mim_ff_per_um2=1.5,
+        nmos="sg13_lv_nmos",
+        pmos="sg13_lv_pmos",
+        mim_min_side_um=1.14,
+        mim_max_area_um2=5625.0,
+    ),
+    "sky130A": Kit(
+        name="sky130A",
+        family="sky130",
+        devices={"nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1.8), "pfet_01v8": ("sky130_fd_pr__pfet_01v8", 1.8)},
+        mim="sky130_fd_pr__cap_mim_m3_1",
+        grid_um=0.005,
+        min_width_um=0.42,
+        min_length_um=0.15,
+        mim_ff_per_um2=2.0,
+        nmos="nfet_01v8",
+        pmos="pfet_01v8",
+    ),
+}
+
+
+def snap(value, grid):
+    return round(round(value / grid) * grid, 6)

@@ -1,0 +1,67 @@
+"""Runs the layout generators in KLayout, one process per cell that has a generator."""
+
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+TIMEOUT = 600
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def generator(chip, cell):
+    path = HERE / chip / f"{cell}.py"
+    return path if path.is_file() else None
+
+
+def targets(chip, cell):
+    return Path("build") / "gds" / chip / f"{cell}.gds", Path("views") / chip / f"{cell}.lef"
+
+
+def environment(kit):
+    """KLayout finds the kit's PCell libraries through KLAYOUT_PATH."""
+    env = dict(os.environ)
+    pdk_root = env.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set, so the kit's KLayout libraries cannot be found")
+    libraries = Path(pdk_root) / kit / "libs.tech" / "klayout"
+    if libraries.is_dir():
+        env["KLAYOUT_PATH"] = str(libraries)
+    return env
+
+
+def build(record, record_path, say):
+    """Draw every cell of the record that has a generator; returns the files written."""
+    klayout = shutil.which("klayout")
+    written = []
+    for cell in record.cells:
+        script = generator(record.chip, cell)
+        if script is None:
+            continue
+        if klayout is None:
+            raise LayoutError(f"{record.chip}: klayout is not on PATH, so {cell} cannot be drawn")
+        gds, lef = targets(record.chip, cell)
+        command = [klayout, "-zz", "-r", str(script), "-rd", f"record={Path(record_path).resolve()}",
+                   "-rd", f"gds={gds}", "-rd", f"lef={lef}"]
+        started = time.time()
+        try:
+            result = subprocess.run(command, cwd=ROOT, env=environment(record.kit), capture_output=True, text=True,
+                                    timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise LayoutError(f"{record.chip}: the {cell} generator ran over {TIMEOUT} s") from None
+        if result.returncode != 0:
+            raise LayoutError(f"{record.chip}: the {cell} generator exited with {result.returncode}:\n"
+                              f"{(result.stdout + result.stderr).strip()}")
+        for target in (gds, lef):
+            path = ROOT / target
+            if not path.is_file() or path.stat().st_mtime < started - 1:
+                raise LayoutError(f"{record.chip}: the {cell} generator exited cleanly but did not write {target}")
+            say(f"{record.chip}: wrote {target}")
+            written.append(path)
+    return written

@@ -1,0 +1,1 @@
+"""Post scripts of the testbenches, run as python3 -m anapathsizer.measure.BENCH [FOLDER]."""

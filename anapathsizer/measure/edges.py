@@ -1,0 +1,74 @@
+"""10-90 % rise and fall of the switch gate between its own levels."""
+
+import sys
+
+import numpy as np
+
+from .waveforms import Clock, MeasureError, crossings, last_quarter_means, read_table, run
+
+COLUMNS = ("time", "ck", "g")
+AVERAGED = 8
+
+
+def first_after(times, start, stop):
+    index = np.searchsorted(times, start, "right")
+    if index < len(times) and times[index] <= stop:
+        return times[index]
+    return None
+
+
+def last_before(times, start, stop):
+    index = np.searchsorted(times, stop, "left") - 1
+    if index >= 0 and times[index] > start:
+        return times[index]
+    return None
+
+
+def edge_durations(windows, early, late):
+    """10-90 % durations of the gate edges, one in each window between two like CK crossings.
+
+    The late level's first crossing is found first and the early level's last crossing before it,
+    so ringing on a plateau cannot start an edge.
+    """
+    durations = []
+    for start, stop in zip(windows[:-1], windows[1:]):
+        finish = first_after(late, start, stop)
+        begin = None if finish is None else last_before(early, start, finish)
+        if begin is not None:
+            durations.append(finish - begin)
+    return durations
+
+
+def measure(folder):
+    wave = read_table(folder / "edges.dat", COLUMNS)
+    t, g = wave["time"], wave["g"]
+    clock = Clock(t, wave["ck"])
+    on, off = clock.on_phases(), clock.off_phases()
+    if len(on) < AVERAGED or len(off) < AVERAGED:
+        raise MeasureError(f"found {len(on)} on and {len(off)} off phases, at least {AVERAGED} of each needed")
+
+    # own levels of the gate
+    high = float(last_quarter_means(t, g, on[-AVERAGED:]).mean())
+    low = float(last_quarter_means(t, g, off[-AVERAGED:]).mean())
+    swing = high - low
+    if swing <= 0:
+        raise MeasureError(f"the gate's high level {high:.4f} V is not above its low level {low:.4f} V")
+    level10, level90 = low + 0.1 * swing, low + 0.9 * swing
+
+    # Each edge is searched from the previous opposite CK edge on, because G follows CK through M1
+    # and can pass 10 % before CK reaches its mid level.
+    rises = edge_durations(clock.falls, crossings(t, g, level10, True), crossings(t, g, level90, True))
+    falls = edge_durations(clock.rises, crossings(t, g, level90, False), crossings(t, g, level10, False))
+    if len(rises) < AVERAGED or len(falls) < AVERAGED:
+        raise MeasureError(f"found {len(rises)} complete rising and {len(falls)} falling gate edges, at least {AVERAGED} of each needed")
+
+    return [("rise_ps", np.mean(rises[-AVERAGED:]) * 1e12), ("fall_ps", np.mean(falls[-AVERAGED:]) * 1e12),
+            ("g_high_v", high), ("g_low_v", low)]
+
+
+def main(argv=None):
+    return run(measure, "edges", argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

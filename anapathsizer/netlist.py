@@ -1,0 +1,65 @@
+"""Cell netlists and bench parameters from the sizing record, through jinja2 templates."""
+
+from pathlib import Path
+
+import jinja2
+
+from . import kits
+
+TITLES = {"bootsw": "one bootstrapped path of the four-path mixer"}
+
+GROUPS = {
+    "bootsw": [
+        ("LO buffer", ["MI1N", "MI1P", "MI2N", "MI2P"]),
+        ("switch", ["M0"]),
+        ("gate reset and boost", ["M1", "M2"]),
+        ("bootstrap capacitor and its charger", ["CB", "M3"]),
+        ("charger gate pump", ["CA", "M4"]),
+    ],
+}
+
+TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def device_lines(kit, record, device):
+    lines = []
+    for instance in device.instances():
+        nets = " ".join(device.nets())
+        if device.type == "mim":
+            lines.append(f"X{instance} {nets} {kit.mim} w={number(device.w)}u l={number(device.l)}u")
+            continue
+        model = kit.model(record.nmos if device.type == "nmos" else record.pmos)
+        fingers = "ng" if kit.family == "ihp" else "nf"
+        lines.append(f"X{instance} {nets} {model} w={number(device.w)}u l={number(device.l)}u {fingers}={device.ng}")
+    return lines
+
+
+def cell_text(record, name):
+    kit = kits.KITS[record.kit]
+    cell = record.cell(name)
+    groups, placed = [], set()
+    for label, names in GROUPS.get(name, []):
+        lines = [line for device in cell.devices if device.name in names for line in device_lines(kit, record, device)]
+        placed.update(names)
+        groups.append({"label": label, "lines": lines})
+    if rest := [device for device in cell.devices if device.name not in placed]:
+        groups.append({"label": "other devices", "lines": [line for device in rest for line in device_lines(kit, record, device)]})
+    return TEMPLATES.get_template("cell.spice.j2").render(record=record, cell=cell, title=TITLES.get(name, name), groups=groups)
+
+
+def bench_parameters(record):
+    return TEMPLATES.get_template("sizing.spice.j2").render(record=record)
+
+
+def write_text(path, text):
+    """Write through a temporary file, so a failed step leaves the old file whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)

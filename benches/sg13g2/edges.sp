@@ -1,0 +1,27 @@
+* edges: 10-90 % rise and fall of M0's gate at VBB bias (bootsw, sg13g2)
+.include sizing.spice
+.param vdd=1.2
+.param tper={1/flo}
+
+* supply and LO
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
+
+* RF source behind 50 ohm, lifted by the DC droop so that BB sits at VBB at VBB
+vrf src 0 {vbb*(1+droop)}
+rsrc src rf 50
+
+* one path, BB loaded with C_BB and feeding VBBS
+xdut rf bb bb clk vdd 0 bootsw
+cbb bb 0 {cbb}
+.ic v(bb)={vbb} v(xdut.a)={vbb} v(xdut.boost)={vbb}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.ck xdut.g
+tran 5p 40n
+wrdata edges.dat v(xdut.ck) v(xdut.g)
+rusage trantime traniter
+.endc
+.end

@@ -1,0 +1,17 @@
+# f_lo at 9.99 times the bandwidth
+[chip]
+name = "sky130"
+kit = "sky130A"
+nmos = "nfet_01v8"
+pmos = "pfet_01v8"
+vdd = 1.8                     # V
+
+[frontend]
+paths = 4
+duty = 0.25
+f_lo = 499.5e6                # Hz
+bb_bandwidth = 50e6           # Hz, baseband -3 dB
+source_impedance = 50         # ohm
+
+[por]
+trip_rise = [1.30, 1.70]      # V

@@ -1,0 +1,98 @@
+"""The SG13G2 bootsw generator labels every port and probed net in its top cell, and its LEF names every port."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+from anapathsizer import record  # noqa: E402
+from anapathsizer.layout import run  # noqa: E402
+
+GENERATOR = ROOT / "anapathsizer" / "layout" / "sg13g2" / "bootsw.py"
+RECORD = ROOT / "sizing" / "sg13g2.json"
+PORTS = record.read(RECORD).cell("bootsw").ports
+INNER = ["G", "BOOST", "A", "CK", "CKB"]
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
+
+
+def draw(record_path, folder):
+    gds, lef = folder / "bootsw.gds", folder / "bootsw.lef"
+    command = ["klayout", "-zz", "-r", str(GENERATOR), "-rd", f"record={record_path}", "-rd", f"gds={gds}",
+               "-rd", f"lef={lef}"]
+    done = subprocess.run(command, cwd=ROOT, env=run.environment("ihp-sg13g2"), capture_output=True, text=True,
+                          timeout=300)
+    return done, gds, lef
+
+
+def labels(gds):
+    """Each text of the top cell on a metal's text layer that lies on a pin box and on drawn metal of that metal."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for number, metal in METALS.items():
+        text, pin, drawn = (layout.find_layer(number, datatype) for datatype in (25, 2, 0))
+        if text is None or pin is None or drawn is None:
+            continue
+        pins = db.Region(top.shapes(pin))
+        metal_region = db.Region(top.begin_shapes_rec(drawn))
+        for shape in top.shapes(text).each():
+            if not shape.is_text():
+                continue
+            spot = db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1))
+            if not (spot & pins).is_empty() and not (spot & metal_region).is_empty():
+                found.setdefault(shape.text.string, set()).add(metal)
+    return found
+
+
+def lef_pins(lef):
+    lines = lef.read_text().splitlines()
+    assert "MACRO bootsw" in lines
+    assert "  CLASS BLOCK ;" in lines
+    return [line.split()[1] for line in lines if line.startswith("  PIN ")]
+
+
+def one_m3(tmp_path):
+    data = json.loads(RECORD.read_text())
+    for device in data["cells"]["bootsw"]["devices"]:
+        if device["name"] == "M3":
+            device["count"] = 1
+    path = tmp_path / "sg13g2.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("variant", ["committed", "one_m3"])
+def test_labels_and_lef_pins(variant, tmp_path):
+    path = RECORD if variant == "committed" else one_m3(tmp_path)
+    done, gds, lef = draw(path, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = labels(gds)
+    assert [net for net in PORTS + INNER if net not in found] == []
+    assert sorted(lef_pins(lef)) == sorted(PORTS)
+
+
+def test_record_without_ca_fails_and_writes_nothing(tmp_path):
+    data = json.loads(RECORD.read_text())
+    data["cells"]["bootsw"]["devices"] = [device for device in data["cells"]["bootsw"]["devices"]
+                                          if device["name"] != "CA"]
+    path = tmp_path / "sg13g2.json"
+    path.write_text(json.dumps(data))
+    done, gds, lef = draw(path, tmp_path)
+    assert done.returncode != 0
+    assert "lacks CA" in done.stdout + done.stderr
+    assert not gds.exists() and not lef.exists()
+    assert list(tmp_path.glob("*.tmp*")) == []
+
+
+def test_missing_kit_root_is_an_error(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(run.LayoutError, match="PDK_ROOT"):
+        run.environment("ihp-sg13g2")
