@@ -148,3 +148,72 @@ exists.
      - The stress testbench at three corners after R/C extraction, from the
        hold; the startup testbench will check that the phases stay low in
        reset.
+
+For S2 we ran bootsw on the schematic at tt with CLK held high from a state in
+which BOOST, G and A had leaked to VBB (0.6 V), then clocked it. The first fall
+put 1.50 V on M3's gate-drain (scratch deck, not part of the project), so the
+case holds for a phase held high, and the divider rule stands. From the CLK-low
+hold of the stress bench the extracted bootsw reaches 1.305 V at ff_cold, on the
+first inverter and not on M3 (`signoff run signoff/sg13g2.toml` at commit
+6eb4486).
+
+Found while sizing bootsw
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - After a long CLK-low hold A has leaked to VBB, so the first CKB fall
+       drives it to about VBB - 0.9 V while BOOST rises. With M4 of 8 um this
+       put 1.40 V on the gate-drain of M3 and M4 at tt (schematic run of the
+       stress bench at the sizes of that step).
+     - high
+     - M4 is 16 um, which pulls A back to VBBS before BOOST peaks, so the
+       first edges no longer set the stress on M3 or M4.
+     - The stress testbench, which starts from the hold, at three corners
+       after R/C extraction.
+   * - B2
+     - The 15 ps CLK edge of the benches couples through the first inverter's
+       gate-drain capacitance and lifts CKB about 50 mV above VDD. At ff_cold
+       (1.26 V) MI1N's VDS reaches 1.305 V against 1.32 V after extraction.
+     - medium
+     - The first inverter is kept at 60/24 um (p/n), the size that meets the
+       gate rise at ss_hot. A poly resistor in series with CLK cut the peak
+       only to 1.297 V on the schematic (scratch run), so it was left out.
+       The margin is 15 mV.
+     - The stress testbench at ff_cold after R/C extraction, which names the
+       device and pair (`signoff run signoff/sg13g2.toml` at commit 6eb4486).
+   * - B3
+     - The switch is off through reset, so BB has no DC path and starts from
+       0 V at power-up. The first edges after release then run with VBB near
+       0 V, which no bootsw bench applies.
+     - medium
+     - Not simulated yet. It needs the chip's start-up with the POR.
+     - To come with the startup testbench of the chip (pending row
+       layout:sg13g2:chip).
+   * - B4
+     - With M3 at ten devices of 4 um, C_B settles within about one cycle, and
+       the error of cbstep changes sign after one or two cycles. The fit of
+       e(n+1)/e(n) = k exp(-T_off/tau) is then undefined.
+     - low
+     - cbstep prints err_pct and leaves out tau_ps with a line that gives the
+       reason. The settling equation has no simulated tau to be held to until
+       the sizing step changes M3 or the bench.
+     - Pending row sizing:sg13g2:m3_tau; tests/test_measure.py covers the
+       fit on a synthetic decay and the cases with a wrong sign.
+   * - B5
+     - The path's DC current puts BB 20 to 25 % below the RF source's DC
+       level in the single-path benches, so a staircase on the source alone
+       would not reach VBB + 200 mV at BB.
+     - medium
+     - The benches lift the source's DC level by bb_droop (0.21) from the
+       sizing record, and vgs_on prints bb_dc_v (0.583 to 0.607 V against
+       0.6 V at the three corners after extraction).
+     - The vgs_on testbench's bb_dc_v in every signoff run.

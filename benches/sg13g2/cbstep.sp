@@ -1,4 +1,5 @@
 * cbstep: C_B settling after a 100 mV VBB step, with RF following (bootsw, sg13g2)
+* budget: 223 extracted devices x 14006 points x 42 us = 131 s of CPU per corner (125 to 138 s measured), signoff run at commit 6eb4486
 .include sizing.spice
 .param vdd=1.2
 .param tper={1/flo}

@@ -1,4 +1,5 @@
 * edges: 10-90 % rise and fall of M0's gate at VBB bias (bootsw, sg13g2)
+* budget: 223 extracted devices x 8488 points x 42 us = 80 s of CPU per corner (79 to 82 s measured), signoff run at commit 6eb4486
 .include sizing.spice
 .param vdd=1.2
 .param tper={1/flo}

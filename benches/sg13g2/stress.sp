@@ -1,4 +1,5 @@
 * stress: largest VGS, VGD and VDS of every MOS, from a long CLK-low hold through the VBB staircase and the iip3 two-tone drive (bootsw, sg13g2)
+* budget: 223 extracted devices x 47066 points x 42 us = 440 s of CPU per corner (431 to 448 s measured), signoff run at commit 6eb4486
 .include sizing.spice
 .param vdd=1.2
 .param tper={1/flo}
@@ -25,6 +26,9 @@ cbb bb 0 {cbb}
 .tran 5p {ttone+100n}
 
 .control
+* Every node is written, because the post script judges every device of the extracted netlist.
+* The models' internal nodes (654 of 1134 vectors at tt) come along, since we found no save
+* option that keeps the nets alone; the file is about 430 MB per corner and stays in build/.
 set filetype=binary
 run
 write stress.raw

@@ -1,4 +1,5 @@
 * vgs_on: ON-state VGS of M0 over a VBB staircase of -200, 0 and +200 mV (bootsw, sg13g2)
+* budget: 223 extracted devices x 25460 points x 42 us = 240 s of CPU per corner (227 to 241 s measured), signoff run at commit 6eb4486
 .include sizing.spice
 .param vdd=1.2
 .param tper={1/flo}
