@@ -22,7 +22,7 @@ def size(arguments):
     sized = record.read(path)
     if (sized.kit, sized.vdd, sized.f_lo) != (chip.kit, chip.vdd, chip.f_lo):
         raise spec.SpecError(f"{path.relative_to(ROOT)} was sized for {sized.kit} at {sized.vdd} V and {sized.f_lo:g} Hz, not for this spec")
-    say(f"{chip.name}: spec read; the sizing record {path.relative_to(ROOT)} holds hand-calculated starting sizes, kept as they are")
+    say(f"{chip.name}: spec read; the sizing record {path.relative_to(ROOT)} holds starting sizes that no sizing step regenerates yet, kept as they are")
     return 0
 
 

@@ -1,12 +1,15 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work: once by three reviewers who read
-the requirements and the plan, and once more by a second reading of the plan and
-the specification. We keep every finding here with the fix that the design now
-carries, or the reason why there is none yet, and the test or run that covers it.
-A finding whose part is not built yet names the work that will cover it, and its
-case stands on signoff/pending until then.
+The bootstrapped path bootsw is the first cell of the SG13G2 chip that we built,
+and this table tells what its design and benches carry from the reviews of the
+plan. Two readings of the plan looked for faults before design work: the first by
+three reviewers who had the requirements and the plan, the second by a reading of
+the plan and the specification alone. We keep every finding here with the fix
+that the design now carries, or the reason why there is none yet, and the test or
+run that covers it. A finding whose part is not built yet names the work that
+will cover it, and its case stands on signoff/pending until then. The last table
+holds what we found ourselves while sizing bootsw.
 
 First review
 ------------
@@ -32,7 +35,7 @@ First review
        the frontend cell.
      - To come: the bw testbench at ss_hot and ff_cold, schematic and
        extracted, and the sizing unit test on the predicted ratio (pending
-       rows sg13g2:spec:bb_bandwidth and sizing:*).
+       rows sg13g2:spec:bb_bandwidth and ``sizing:*``).
    * - R2
      - A 250 um M0 makes the gate edges 116 to 128 ps at ss_hot against 100 ps.
      - high
@@ -49,7 +52,7 @@ First review
      - Tones at f_LO + 30 and + 40 MHz on the differential I output, each bin
        input-referred. Not built yet.
      - To come: the IIP3 extractor test on a cubic with any a2, and the
-       two-power slope check (pending rows study:* and sg13g2:spec:iip3_gain).
+       two-power slope check (pending rows ``study:*`` and sg13g2:spec:iip3_gain).
    * - R4
      - Twelve serial transients per corner on extracted front ends overrun
        the CI budget.

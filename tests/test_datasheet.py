@@ -49,7 +49,8 @@ def project(tmp_path, values=VALUES, commit_inputs=True):
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text(values)
     digest = hashlib.sha256(bench.read_bytes()).hexdigest()
-    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {"benches/edges.sp": digest}}))
+    inputs = {"benches/edges.sp": digest, "build/gds/sg13g2/bootsw.gds": "0" * 64}
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": inputs}))
     git = ["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid"]
     subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
     subprocess.run(git + ["add", "signoff"] + (["benches"] if commit_inputs else []), cwd=tmp_path, check=True)
