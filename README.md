@@ -15,10 +15,13 @@ On a fresh machine:
     make          # sizes the default chip (specs/sg13g2.toml) and builds its netlists, GDS and views
     make test     # what CI runs: unit tests, the chip rebuilt from source, then `signoff run`
 
-`KIT=sky130` selects the other chip. The steps behind `make` are
+`KIT=sky130` selects the other chip. In this release only the SG13G2 chip is
+built, so `make test` signs off SG13G2 alone; signoff/pending lists the SKY130
+work. The steps behind `make` are
 
-    python3 -m anapathsizer size SPEC     # reads the spec and the sizing record
-    python3 -m anapathsizer build SPEC    # cells/CHIP/*.spice, benches/CHIP/sizing.spice, build/gds/CHIP/*.gds, views/CHIP/*.lef
+    python3 -m anapathsizer size SPEC           # reads the spec and the sizing record
+    python3 -m anapathsizer build SPEC          # cells/CHIP/*.spice, benches/CHIP/sizing.spice, build/gds/CHIP/*.gds, views/CHIP/*.lef
+    python3 -m anapathsizer datasheet SPEC      # doc/datasheets/CHIP.md from the last signoff run
 
 and the Makefile has one target per view (size, gds, netlist, lef, check-layout,
 signoff). A bad spec file gets one line naming the key and the reason, exit status 2,
