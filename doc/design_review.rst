@@ -39,9 +39,10 @@ First review
    * - R2
      - A 250 um M0 makes the gate edges 116 to 128 ps at ss_hot against 100 ps.
      - high
-     - The LO buffer, M1 and M2 are sized at ss_hot. The second inverter is
-       280/112 um (p/n) and M2 150 um, giving 78 ps rise and 79 ps fall at
-       ss_hot on the schematic before layout.
+     - The LO buffer, M1 and M2 are sized at ss_hot. The inverters are 60/24
+       and 280/112 um (p/n), M1 60 um and M2 200 um, giving 91.9 ps rise and
+       82.8 ps fall at ss_hot after R/C extraction (`signoff run
+       signoff/sg13g2.toml` at commit 6854af2).
      - The edges testbench at tt, ss_hot and ff_cold after R/C extraction in
        `signoff run signoff/sg13g2.toml`; the edge equations of the sizing
        step are still to come.
@@ -106,8 +107,10 @@ First review
        drive lifts BB, which a single-tone stress bench would not see.
      - medium
      - The stress bench runs the VBB staircase and then the two tones at
-       f_LO + 30 and + 40 MHz (-16 dBm each, which keeps BB inside the
-       staircase's +-200 mV), and names the device and pair at its maximum.
+       f_LO + 30 and + 40 MHz at -16 dBm each, and names the device and pair
+       at its maximum. During the tones BB stays within 0.49 to 0.76 V, inside
+       the staircase's 0.37 to 0.86 V at every corner (extracted stress runs
+       of the CI run at commit 7445fa4, whose inputs equal 6854af2's).
      - The stress testbench at ff_cold after R/C extraction in
        `signoff run signoff/sg13g2.toml`.
 
@@ -218,5 +221,6 @@ Found while sizing bootsw
      - medium
      - The benches lift the source's DC level by bb_droop (0.21) from the
        sizing record, and vgs_on prints bb_dc_v (0.583 to 0.607 V against
-       0.6 V at the three corners after extraction).
+       0.6 V at the three corners after extraction, signoff run at commit
+       6eb4486).
      - The vgs_on testbench's bb_dc_v in every signoff run.
