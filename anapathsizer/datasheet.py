@@ -10,6 +10,20 @@ from pathlib import Path
 
 CORNER_ORDER = ("tt", "ss_hot", "ff_cold")
 
+# figures that no row judges, as the benches print them
+CHARACTERISED = (
+    ("edges", "clk_rise_ps", "CLK rise (10-90 %) from the testbenches' LO driver", "ps"),
+    ("edges", "clk_fall_ps", "CLK fall (90-10 %) from the testbenches' LO driver", "ps"),
+    ("vgs_on", "vgs_mid_v", "VGS_on of M0 at VBB bias", "V"),
+    ("vgs_on", "ron_mid_ohm", "on-resistance of M0 at VBB bias", "ohm"),
+    ("vgs_on", "ron_dev_pct", "on-resistance deviation over VBB +-200 mV", "%"),
+    ("vgs_on", "a_pump_v", "least height of A above VBBS in the off phase", "V"),
+    ("vgs_on", "cb_short_mv", "largest shortfall of C_B below VBBS where M3 turns off", "mV"),
+    ("vgs_on", "bb_dc_v", "BB DC level at VBB bias", "V"),
+    ("cbstep", "err_settled_pct", "C_B error 12 cycles after a 100 mV VBB step", "%"),
+    ("cbstep", "tau_ps", "charger time constant from the first two cycles after the step", "ps"),
+)
+
 
 class DatasheetError(ValueError):
     pass
@@ -63,6 +77,50 @@ def read_values(path):
     return found
 
 
+def read_log(path):
+    """Figures and reasons of one run's post script output: {name: value} and {name: reason}."""
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    figures, reasons = {}, {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise DatasheetError(f"{path}: the line '{line}' can't be read") from None
+        elif " not printed: " in line:
+            name, _, reason = line.partition(" not printed: ")
+            reasons[name.strip()] = reason.strip()
+    return figures, reasons
+
+
+def characterised_lines(folder, benches, run):
+    """Rows of the figures that no row judges, from each bench's post script output at each corner."""
+    lines = []
+    for bench, figure, parameter, unit in CHARACTERISED:
+        entry = benches.get(bench)
+        if entry is None:
+            continue
+        log = "command.log" if "command" in entry else "post.log"
+        for corner in CORNER_ORDER:
+            path = folder / "spec" / bench / corner / log
+            if not path.parent.is_dir():
+                lines.append(f"| {parameter} | {bench} | {corner} | | | | {unit} | not measured in this run |")
+                continue
+            figures, reasons = read_log(path)
+            if figure in figures:
+                value = f"{figures[figure]:.4g}"
+            elif figure in reasons:
+                value = f"not printed ({reasons[figure]})"
+            else:
+                raise DatasheetError(f"{path} has no figure {figure}")
+            lines.append(f"| {parameter} | {bench} | {corner} | | {value} | | {unit} | {run} |")
+    return lines
+
+
 def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -110,6 +168,14 @@ def render(root, chip, cells):
             shown += 1
     if not shown:
         raise DatasheetError(f"{folder}: no row of the cells {', '.join(cells)} was measured")
+    benches = {entry.get("name"): entry for entry in
+               tomllib.loads((root / "signoff" / f"{chip}.toml").read_text()).get("bench", [])}
+    characterised = characterised_lines(folder, benches, run)
+    if characterised:
+        lines += ["", "The testbenches also print these figures, which no row of the specification judges. "
+                  "Each is the value of its corner's run on the R/C-extracted netlist.", "",
+                  "| parameter | bench | condition | min | typ | max | unit | run |", "|---|---|---|---|---|---|---|---|"]
+        lines += characterised
     lines += ["", f"Rows of cells not built yet ({', '.join(sorted({row.get('cell', '') for row in limits.get('spec', []) if row.get('cell') not in cells}))}) "
               "and the stretch rows are left out; signoff/pending lists them.", ""]
     return "\n".join(lines)

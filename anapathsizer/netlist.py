@@ -14,7 +14,7 @@ GROUPS = {
         ("switch", ["M0"]),
         ("gate reset and boost", ["M1", "M2"]),
         ("bootstrap capacitor and its charger", ["CB", "M3"]),
-        ("charger gate pump", ["CA", "M4"]),
+        ("charger gate pump, driven by NOR(CLK, CK) so that CKA rises only after CK has fallen", ["MA1N", "MA2N", "MA1P", "MA2P", "CA", "M4"]),
     ],
 }
 

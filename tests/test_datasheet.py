@@ -96,3 +96,44 @@ def test_a_missing_report_is_refused(tmp_path):
 @pytest.mark.parametrize("values", [[43.0, 55.0], [55.0, 43.0]])
 def test_worst_of_a_window_can_be_the_low_side(values):
     assert datasheet.worst(values, {"min": 42.5, "max": 57.5}) == 43.0
+
+
+def post_log(folder, bench, corner, text, log="post.log"):
+    path = folder / "build" / "signoff" / "sg13g2" / "spec" / bench / corner / log
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_figures_without_a_row_come_from_the_post_scripts(tmp_path):
+    folder = project(tmp_path)
+    post_log(folder, "edges", "ss_hot", "rise_ps = 87.3\nclk_rise_ps = 66.961052\nclk_fall_ps = 67.689\n")
+    post_log(folder, "cbstep", "tt", "err_pct = 0.5\nerr_settled_pct = 0.41\ntau_ps not printed: tau fit undefined: "
+             "e(2) less its settled value is 0.057 mV, under 0.1 % of the step\n")
+    text = datasheet.render(folder, "sg13g2", ["bootsw"]).splitlines()
+    assert "| CLK rise (10-90 %) from the testbenches' LO driver | edges | ss_hot | | 66.96 | | ps |" in \
+        " ".join(text)
+    tau = [line for line in text if line.startswith("| charger time constant") and "| tt |" in line]
+    assert len(tau) == 1 and "not printed (tau fit undefined" in tau[0]
+    assert any(line.startswith("| CLK fall") and "| tt |" in line and "not measured in this run" in line
+               for line in text)
+
+
+def test_a_garbled_post_line_is_refused(tmp_path):
+    folder = project(tmp_path)
+    post_log(folder, "edges", "tt", "clk_rise_ps = fast\n")
+    with pytest.raises(datasheet.DatasheetError, match="can't be read"):
+        datasheet.render(folder, "sg13g2", ["bootsw"])
+
+
+def test_a_post_log_without_the_figure_is_refused(tmp_path):
+    folder = project(tmp_path)
+    post_log(folder, "edges", "tt", "rise_ps = 60\n")
+    with pytest.raises(datasheet.DatasheetError, match="no figure clk_rise_ps"):
+        datasheet.render(folder, "sg13g2", ["bootsw"])
+
+
+def test_a_missing_post_log_is_refused(tmp_path):
+    folder = project(tmp_path)
+    (folder / "build" / "signoff" / "sg13g2" / "spec" / "edges" / "tt").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="post.log"):
+        datasheet.render(folder, "sg13g2", ["bootsw"])

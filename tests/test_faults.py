@@ -1,5 +1,6 @@
 """Each planted fault applies to a copy of the project and leaves every device inside the kit's model range."""
 
+import json
 import shutil
 import subprocess
 import sys
@@ -51,9 +52,11 @@ def test_committed_records_are_in_range():
 
 
 def test_range_check_refuses_a_narrow_finger(tmp_path):
-    text = (ROOT / "sizing" / "sg13g2.json").read_text().replace('"w": 4.0', '"w": 0.14', 1)
+    data = json.loads((ROOT / "sizing" / "sg13g2.json").read_text())
+    m3 = next(device for device in data["cells"]["bootsw"]["devices"] if device["name"] == "M3")
+    m3["w"] = 0.14 * m3["ng"]
     path = tmp_path / "sg13g2.json"
-    path.write_text(text)
+    path.write_text(json.dumps(data))
     assert out_of_range(path) == ["bootsw.M3"]
 
 

@@ -18,7 +18,7 @@ from anapathsizer.layout import run  # noqa: E402
 GENERATOR = ROOT / "anapathsizer" / "layout" / "sg13g2" / "bootsw.py"
 RECORD = ROOT / "sizing" / "sg13g2.json"
 PORTS = record.read(RECORD).cell("bootsw").ports
-INNER = ["G", "BOOST", "A", "CK", "CKB"]
+INNER = ["G", "BOOST", "A", "CK", "CKB", "CKA"]
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 
 

@@ -72,52 +72,85 @@ def write_table(path, names, signals, end, step=5e-12):
     np.savetxt(path, np.column_stack(columns), fmt="%.8e", header=" ".join(names), comments="")
 
 
-def staircase(folder, targets, period=1e-9, offsets=(-0.02, 0.03, -0.01), steps_of=40, on_phases=120):
-    """vgs_on.dat: VBB of 0.4, 0.6 and 0.8 V, RF offset per step, VGS settling to targets in each step."""
-    on_time = period / 4
-    cycles = on_phases
-    bb = ([0.0], [0.4])
-    rf = ([0.0], [0.4 + offsets[0]])
+def steps_of_levels(levels, steps_of, period, start=0.0):
+    """A piecewise-linear signal holding one level per step, changing 10 ps into each new step."""
+    times, values = [start], [levels[0]]
     for step in (1, 2):
         change = DELAY + step * steps_of * period - period / 2
-        for level, times, values in ((0.4 + 0.2 * step, *bb), (0.4 + 0.2 * step + offsets[step], *rf)):
-            times += [change, change + 10e-12]
-            values += [values[-1], level]
+        times += [change, change + 10e-12]
+        values += [levels[step - 1], levels[step]]
+    return times, values
+
+
+def staircase(folder, targets, period=1e-9, offsets=(-0.02, 0.03, -0.01), steps_of=20, on_phases=60,
+              rons=(4.0, 4.4, 4.9), pumps=(0.75, 0.73, 0.71), shorts=(0.008, 0.010, 0.012), resistor="50"):
+    """vgs_on.dat and run.sp: VBB of 0.4, 0.6 and 0.8 V, VGS settling to targets in each step.
+
+    RF sits offsets above BB (the VDS of M0), the source a further offset / ron x 50 ohm above RF,
+    A pumps pumps above BB in the off phases and C_B sits shorts below BB.
+    """
+    on_time = period / 4
+    cycles = on_phases
+    levels = (0.4, 0.6, 0.8)
+    bb = steps_of_levels(levels, steps_of, period)
+    rf = steps_of_levels([level + offset for level, offset in zip(levels, offsets)], steps_of, period)
+    src = steps_of_levels([level + offset + offset / ron * 50 for level, offset, ron in zip(levels, offsets, rons)],
+                          steps_of, period)
+    step_pump = steps_of_levels(pumps, steps_of, period)
+    pulses = ([0.0], [0.0])
+    for start in rise_starts(period, cycles + 1):
+        # A is pumped 50 ps after CK falls and drops 60 ps before CK rises, as the NOR drives CKA
+        pulses[0].extend([start - 60e-12, start - 40e-12, start + period / 4 + EDGE + 50e-12,
+                          start + period / 4 + EDGE + 70e-12])
+        pulses[1].extend([1.0, 0.0, 0.0, 1.0])
+    corners = np.unique(np.concatenate((bb[0], step_pump[0], pulses[0])))
+    a = (corners, np.interp(corners, *bb) + np.interp(corners, *step_pump) * np.interp(corners, *pulses))
+    ck = clock_corners(period, cycles + 1)
+    short = steps_of_levels([level - gap for level, gap in zip(levels, shorts)], steps_of, period)
+    corners = np.unique(np.concatenate((ck[0], short[0])))
+    boost = (corners, np.interp(corners, *short) + np.interp(corners, *ck))
     gate = ([0.0], [0.0])
     for index, start in enumerate(rise_starts(period, cycles)):
         step = min(index // steps_of, 2)
-        reference = 0.4 + 0.2 * step + min(0.0, offsets[step])
-        target = targets[step] + (0.15 if index % steps_of < 20 else 0.0)
+        reference = levels[step] + min(0.0, offsets[step])
+        target = targets[step] + (0.15 if index % steps_of < steps_of - 8 else 0.0)
         fall = start + on_time + EDGE / 2
         gate[0].extend([start, start + EDGE, start + EDGE + 0.4 * on_time, start + EDGE + 0.5 * on_time,
                         fall, fall + EDGE])
         gate[1].extend([0.0, reference + target + 0.3, reference + target + 0.3, reference + target,
                         reference + target, 0.0])
     end = DELAY + cycles * period
-    write_table(folder / "vgs_on.dat", ["time", "v(xdut.ck)", "v(xdut.g)", "v(rf)", "v(bb)"],
-                [clock_corners(period, cycles + 1), gate, rf, bb], end)
+    write_table(folder / "vgs_on.dat",
+                ["time", "v(xdut.ck)", "v(xdut.g)", "v(src)", "v(rf)", "v(bb)", "v(xdut.a)", "v(xdut.boost)"],
+                [ck, gate, src, rf, bb, a, boost], end)
+    (folder / "run.sp").write_text(f"synthetic vgs_on deck\nvrf src 0 0.7\nrsrc src rf {resistor}\n.end\n")
 
 
-def trapezoid(folder, rise, fall, period=1e-9, cycles=30, low=0.05, high=1.85, lead=0.0):
+def trapezoid(folder, rise, fall, period=1e-9, cycles=30, low=0.05, high=1.85, lead=0.0, clk_rise=30e-12,
+              clk_fall=40e-12):
     """edges.dat: the gate ramps linearly between low and high with the given 10-90 % times.
 
     The ramp up starts lead seconds before CK's rising mid-level crossing, the ramp down at the falling one.
+    CLK leads CK by 60 ps with its own 10-90 % times.
     """
     gate = ([0.0], [low])
+    clk = ([0.0], [0.0])
     for start in rise_starts(period, cycles):
         up = start + EDGE / 2 - lead
         down = start + period / 4 + EDGE / 2
         gate[0].extend([up, up + rise / 0.8, down, down + fall / 0.8])
         gate[1].extend([low, high, high, low])
-    write_table(folder / "edges.dat", ["time", "v(xdut.ck)", "v(xdut.g)"],
-                [clock_corners(period, cycles), gate], DELAY + cycles * period)
+        clk[0].extend([start - 60e-12, start - 60e-12 + clk_rise / 0.8, down - 60e-12, down - 60e-12 + clk_fall / 0.8])
+        clk[1].extend([0.0, HIGH, HIGH, 0.0])
+    write_table(folder / "edges.dat", ["time", "v(clk)", "v(xdut.ck)", "v(xdut.g)"],
+                [clk, clock_corners(period, cycles), gate], DELAY + cycles * period)
 
 
 def settling(folder, k_share, v_cb, step_cycle, period=1e-9, before=0.6, step=0.1):
     """cbstep.dat: C_B takes the voltage v_cb[i] at the end of the off phase of cycle i.
 
     VBBS starts up from 0 V, then steps inside the off phase that ends cycle step_cycle. BOOST
-    shares charge to k_share (v_cb + VDD) while CK is high.
+    shares charge to k_share (v_cb + VDD) while CK is high, and A is pumped 0.7 V above VBBS while CK is low.
     """
     cycles = len(v_cb)
     on_time = period / 4
@@ -132,8 +165,16 @@ def settling(folder, k_share, v_cb, step_cycle, period=1e-9, before=0.6, step=0.
         boost[0].extend([start, start + 0.1 * EDGE, start + EDGE, start + on_time + EDGE / 2,
                          start + on_time + EDGE, off_middle[index]])
         boost[1].extend([v_cb[index], v_cb[index] + 0.1 * HIGH, shared, shared, v_cb[index] - 0.05, following])
-    write_table(folder / "cbstep.dat", ["time", "v(xdut.ck)", "v(xdut.boost)", "v(vbbs)"],
-                [clock_corners(period, cycles), boost, vbbs], DELAY + cycles * period)
+    pulses = ([0.0], [0.0])
+    for start in starts:
+        # A is pumped 50 ps after CK falls and drops 60 ps before CK rises, as the NOR drives CKA
+        pulses[0].extend([start - 60e-12, start - 40e-12, start + on_time + EDGE + 50e-12,
+                          start + on_time + EDGE + 70e-12])
+        pulses[1].extend([0.7, 0.0, 0.0, 0.7])
+    corners = np.unique(np.concatenate((vbbs[0], pulses[0])))
+    a = (corners, np.interp(corners, *vbbs) + np.interp(corners, *pulses))
+    write_table(folder / "cbstep.dat", ["time", "v(xdut.ck)", "v(xdut.boost)", "v(vbbs)", "v(xdut.a)"],
+                [clock_corners(period, cycles), boost, vbbs, a], DELAY + cycles * period)
 
 
 def decay(k_share, tau, period, first_error, following=45, step_cycle=25, before=0.6, step=0.1):
@@ -154,6 +195,12 @@ def test_vgs_on_staircase_matches_hand_calculation(tmp_path):
     assert figures["vgs_hi_v"] == pytest.approx(1.05, abs=1e-5)
     assert figures["bb_dc_v"] == pytest.approx(0.6, abs=1e-5)
     assert figures["dev_pct"] == pytest.approx(0.03 / 1.07 * 100, rel=1e-3)
+    assert figures["ron_lo_ohm"] == pytest.approx(4.0, rel=1e-4)
+    assert figures["ron_mid_ohm"] == pytest.approx(4.4, rel=1e-4)
+    assert figures["ron_hi_ohm"] == pytest.approx(4.9, rel=1e-4)
+    assert figures["ron_dev_pct"] == pytest.approx(0.5 / 4.4 * 100, rel=1e-3)
+    assert figures["a_pump_v"] == pytest.approx(0.71, abs=1e-5)
+    assert figures["cb_short_mv"] == pytest.approx(12.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("low, expected", [(1.102, 10.2), (1.098, 9.8)])
@@ -172,15 +219,70 @@ def test_vgs_on_takes_the_larger_deviation(tmp_path, targets, larger):
     assert figures["dev_pct"] == pytest.approx(larger / 1.07 * 100, rel=1e-3)
 
 
-@pytest.mark.parametrize("on_phases", [119, 121])
-def test_vgs_on_needs_exactly_120_on_phases(tmp_path, on_phases):
+@pytest.mark.parametrize("rons, larger", [((4.0, 4.4, 5.0), 0.6), ((5.0, 4.4, 4.0), 0.6),
+                                          ((3.9, 4.4, 4.8), 0.5), ((4.8, 4.4, 3.9), 0.5)])
+def test_vgs_on_takes_the_larger_ron_deviation(tmp_path, rons, larger):
+    staircase(tmp_path, (1.10, 1.07, 1.05), rons=rons)
+    figures, _ = measured("vgs_on", tmp_path)
+    assert figures["ron_dev_pct"] == pytest.approx(larger / 4.4 * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("pumps, least", [((0.70, 0.75, 0.80), 0.70), ((0.80, 0.75, 0.70), 0.70),
+                                          ((0.78, 0.69, 0.74), 0.69)])
+def test_vgs_on_takes_the_least_pump_height(tmp_path, pumps, least):
+    staircase(tmp_path, (1.10, 1.07, 1.05), pumps=pumps)
+    figures, _ = measured("vgs_on", tmp_path)
+    assert figures["a_pump_v"] == pytest.approx(least, abs=1e-5)
+
+
+@pytest.mark.parametrize("shorts, largest", [((0.004, 0.009, 0.015), 15.0), ((0.015, 0.009, 0.004), 15.0),
+                                             ((0.006, 0.021, 0.011), 21.0)])
+def test_vgs_on_takes_the_largest_shortfall(tmp_path, shorts, largest):
+    staircase(tmp_path, (1.10, 1.07, 1.05), shorts=shorts)
+    figures, _ = measured("vgs_on", tmp_path)
+    assert figures["cb_short_mv"] == pytest.approx(largest, abs=1e-3)
+
+
+@pytest.mark.parametrize("on_phases", [59, 61])
+def test_vgs_on_needs_exactly_60_on_phases(tmp_path, on_phases):
     staircase(tmp_path, (1.10, 1.07, 1.05), on_phases=on_phases)
-    assert "120" in refused("vgs_on", tmp_path)
+    assert "60" in refused("vgs_on", tmp_path)
 
 
 def test_vgs_on_refuses_a_switch_that_never_turns_on(tmp_path):
     staircase(tmp_path, (-0.5, -0.6, -0.7))
     refused("vgs_on", tmp_path)
+
+
+@pytest.mark.parametrize("resistor, reason", [("50k", "plain number"), ("-50", "-50 ohm"), ("", "value")])
+def test_vgs_on_refuses_a_source_resistor_it_cannot_read(tmp_path, resistor, reason):
+    staircase(tmp_path, (1.10, 1.07, 1.05), resistor=resistor)
+    assert reason in refused("vgs_on", tmp_path)
+
+
+def test_vgs_on_refuses_a_deck_without_source_resistor(tmp_path):
+    staircase(tmp_path, (1.10, 1.07, 1.05))
+    (tmp_path / "run.sp").unlink()
+    assert "cannot read" in refused("vgs_on", tmp_path)
+
+
+def test_vgs_on_refuses_a_charger_gate_that_is_not_pumped(tmp_path):
+    staircase(tmp_path, (1.10, 1.07, 1.05), pumps=(0.75, -0.02, 0.71))
+    assert "does not rise above VBBS" in refused("vgs_on", tmp_path)
+
+
+def test_vgs_on_refuses_a_charger_gate_that_stays_up(tmp_path):
+    staircase(tmp_path, (1.10, 1.07, 1.05))
+    path = tmp_path / "vgs_on.dat"
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 6] = data[:, 5] + 0.7
+    np.savetxt(path, data, fmt="%.8e", header=path.read_text().splitlines()[0], comments="")
+    assert "does not fall" in refused("vgs_on", tmp_path)
+
+
+def test_vgs_on_refuses_current_against_vds(tmp_path):
+    staircase(tmp_path, (1.10, 1.07, 1.05), rons=(4.0, -4.4, 4.9))
+    assert "on-resistance" in refused("vgs_on", tmp_path)
 
 
 # edges
@@ -193,6 +295,17 @@ def test_edges_trapezoid_matches_hand_calculation(tmp_path, period):
     assert figures["fall_ps"] == pytest.approx(60, rel=0.01)
     assert figures["g_high_v"] == pytest.approx(1.85, abs=1e-4)
     assert figures["g_low_v"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["clk_rise_ps"] == pytest.approx(30, rel=0.01)
+    assert figures["clk_fall_ps"] == pytest.approx(40, rel=0.01)
+
+
+@pytest.mark.parametrize("clk_rise, clk_fall", [(25e-12, 45e-12), (45e-12, 25e-12)])
+def test_edges_clk_rise_and_fall_apart(tmp_path, clk_rise, clk_fall):
+    trapezoid(tmp_path, rise=80e-12, fall=60e-12, clk_rise=clk_rise, clk_fall=clk_fall)
+    figures, _ = measured("edges", tmp_path)
+    assert figures["clk_rise_ps"] == pytest.approx(clk_rise * 1e12, rel=0.01)
+    assert figures["clk_fall_ps"] == pytest.approx(clk_fall * 1e12, rel=0.01)
+    assert figures["rise_ps"] == pytest.approx(80, rel=0.01)
 
 
 def test_edges_gate_leading_the_clock(tmp_path):
@@ -233,6 +346,25 @@ def test_cbstep_decay_matches_hand_calculation(tmp_path, period, k_share, tau):
     assert figures["err_pct"] == pytest.approx(0.06 * ratio ** 3 / 0.1 * 100, rel=0.01)
 
 
+def test_cbstep_tau_with_an_error_that_stays(tmp_path):
+    # The error decays with k and tau towards -0.5 mV instead of 0, as when C_B's shortfall depends on VBB.
+    k_share, tau = 0.85, 400e-12
+    v_cb, ratio = decay(k_share, tau, 1e-9, first_error=-0.012)
+    v_cb = v_cb[:26] + [value - 0.0005 for value in v_cb[26:]]
+    settling(tmp_path, k_share, v_cb, step_cycle=25)
+    figures, _ = measured("cbstep", tmp_path)
+    assert figures["tau_ps"] == pytest.approx(400, rel=0.01)
+    assert figures["err_settled_pct"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_cbstep_leaves_out_tau_under_the_floor(tmp_path):
+    v_cb, _ = decay(0.85, 100e-12, 1e-9, first_error=-0.06)
+    settling(tmp_path, 0.85, v_cb, step_cycle=25)
+    figures, notes = measured("cbstep", tmp_path)
+    assert "tau_ps" not in figures and "err_pct" in figures
+    assert "under 0.1 % of the step" in " ".join(notes)
+
+
 @pytest.mark.parametrize("expected", [2.05, 1.95])
 def test_cbstep_error_near_limit(tmp_path, expected):
     k_share, tau = 0.9, 2000e-12
@@ -244,10 +376,44 @@ def test_cbstep_error_near_limit(tmp_path, expected):
     assert (figures["err_pct"] > 2) == (expected > 2)
 
 
-def test_cbstep_needs_40_cycles_after_the_step(tmp_path):
-    v_cb, _ = decay(0.85, 400e-12, 1e-9, first_error=-0.06, following=38)
+def test_cbstep_settled_error_matches_hand_calculation(tmp_path):
+    v_cb, ratio = decay(0.9, 2000e-12, 1e-9, first_error=-0.06)
+    settling(tmp_path, 0.9, v_cb, step_cycle=25)
+    figures, _ = measured("cbstep", tmp_path)
+    assert figures["err_settled_pct"] == pytest.approx(0.06 * ratio ** 11 / 0.1 * 100, rel=0.01)
+    assert figures["drift_before_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("share, fails", [(0.60, True), (0.975, True), (0.985, False)])
+def test_cbstep_judges_the_share_of_the_step_taken(tmp_path, share, fails):
+    # C_B follows only part of the step and holds there, as a charger that runs out of drive would.
+    v_cb = [0.6] * 26 + [0.6 + share * 0.1] * 20
     settling(tmp_path, 0.85, v_cb, step_cycle=25)
-    assert "40" in refused("cbstep", tmp_path)
+    figures, _ = measured("cbstep", tmp_path)
+    assert figures["err_pct"] == pytest.approx((1 - share) * 100, rel=1e-3)
+    assert figures["err_settled_pct"] == pytest.approx((1 - share) * 100, rel=1e-3)
+    assert (figures["err_pct"] > 2) == fails
+
+
+def test_cbstep_level_before_the_step_is_averaged(tmp_path):
+    # C_B alternates 2 mV about 0.6 V before the step and lands on 0.7 V after it.
+    v_cb = [0.602 if cycle % 2 else 0.598 for cycle in range(26)] + [0.7] * 20
+    settling(tmp_path, 0.85, v_cb, step_cycle=25)
+    figures, _ = measured("cbstep", tmp_path)
+    assert figures["err_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert abs(figures["drift_before_mv"]) == pytest.approx(4.0, abs=1e-3)
+
+
+def test_cbstep_needs_12_cycles_after_the_step(tmp_path):
+    v_cb, _ = decay(0.85, 400e-12, 1e-9, first_error=-0.06, following=11)
+    settling(tmp_path, 0.85, v_cb, step_cycle=25)
+    assert "12" in refused("cbstep", tmp_path)
+
+
+def test_cbstep_needs_cycles_before_the_step(tmp_path):
+    v_cb = [0.6] * 4 + [0.7] * 20
+    settling(tmp_path, 0.85, v_cb, step_cycle=3)
+    refused("cbstep", tmp_path)
 
 
 def test_cbstep_leaves_out_tau_when_an_error_has_the_wrong_sign(tmp_path):
@@ -391,7 +557,9 @@ def test_stress_names_the_worst_device_and_pair(tmp_path, device, other, pair):
     stress_case(tmp_path, pair_bumps(device, pair, 1.25, 4e-9) + pair_bumps(other, runner_up, 1.2, 6e-9))
     figures, notes = measured("stress", tmp_path)
     assert figures["max_v"] == pytest.approx(1.25, abs=1e-9)
-    assert notes == [f"worst pair: {device} {pair} 1.250 V at 4.000 ns"]
+    drain, gate, source = STRESS_NETS[device]
+    assert notes == [f"worst pair: {device} {pair} 1.250 V at 4.000 ns",
+                     f"worst device: {device} d={drain} g={gate} s={source}"]
 
 
 @pytest.mark.parametrize("total", [1.325, 1.315])
@@ -417,7 +585,7 @@ x2 mid B A leaf
                                               "xdut.mid": np.full_like(time, 1.1)})
     figures, notes = measured("stress", tmp_path)
     assert figures["max_v"] == pytest.approx(1.1)
-    assert notes == ["worst pair: x1.XN vgs 1.100 V at 0.000 ns"]
+    assert notes == ["worst pair: x1.XN vgs 1.100 V at 0.000 ns", "worst device: x1.XN d=a g=xdut.mid s=0"]
 
 
 def test_stress_net_without_vector(tmp_path):
@@ -470,4 +638,45 @@ def test_stress_on_an_ngspice_run(tmp_path):
 
     figures, notes = measured("stress", tmp_path)
     assert figures["max_v"] == pytest.approx(1.30, abs=1e-3)
-    assert notes == ["worst pair: XM2 vds 1.300 V at 2.000 ns"]
+    assert notes == ["worst pair: XM2 vds 1.300 V at 2.000 ns", "worst device: XM2 d=xdut.inner g=gate s=0"]
+
+
+def test_vgs_on_ron_against_a_dc_run(tmp_path):
+    # A lone 250 um switch is driven like M0, its gate held 0.95 V above BB while CK is high. Its on-resistance
+    # from the vgs_on script must agree with a DC operating point of the same device at the same VGS and VSB.
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    for name in ("run.sp", "dc.sp"):
+        shutil.copy(CASES / "ron_switch" / name, tmp_path)
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, _ = measured("vgs_on", tmp_path)
+
+    (tmp_path / "level.spice").write_text(f".param vsb={figures['bb_dc_v']:.6f}\n")
+    result = subprocess.run([ngspice, "-b", "dc.sp"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = re.search(r"^5m/\(-i\(vd\)\) = (\S+)$", result.stdout, re.MULTILINE)
+    assert printed, result.stdout
+    assert figures["ron_mid_ohm"] == pytest.approx(float(printed.group(1)), rel=0.1)
+
+
+@pytest.mark.parametrize("share, fails", [(1.0, False), (0.60, True)])
+def test_cbstep_on_an_extracted_run_edited_to_take_part_of_the_step(tmp_path, share, fails):
+    # tests/cases/cbstep/ss_hot.dat is the output of the extracted cbstep run at ss_hot (signoff sim of the
+    # sized cell in this change). Taking away (1 - share) of the VBBS step from BOOST after the step leaves
+    # C_B following only share of it.
+    data = np.loadtxt(CASES / "cbstep" / "ss_hot.dat", skiprows=1)
+    before = data[data[:, 0] < 8e-9, 3].mean()
+    data[:, 2] -= (1 - share) * (data[:, 3] - before)
+    np.savetxt(tmp_path / "cbstep.dat", data, fmt="%.9g", header="time v(xdut.ck) v(xdut.boost) v(bb) v(xdut.a)",
+               comments="")
+    figures, _ = measured("cbstep", tmp_path)
+    assert (figures["err_pct"] > 2) == fails
+    if fails:
+        assert figures["err_pct"] == pytest.approx(40.8, abs=0.5)

@@ -1,4 +1,4 @@
-"""10-90 % rise and fall of the switch gate between its own levels."""
+"""10-90 % rise and fall of the switch gate between its own levels, and of the CLK that drives the cell."""
 
 import sys
 
@@ -6,7 +6,7 @@ import numpy as np
 
 from .waveforms import Clock, MeasureError, crossings, last_quarter_means, read_table, run
 
-COLUMNS = ("time", "ck", "g")
+COLUMNS = ("time", "clk", "ck", "g")
 AVERAGED = 8
 
 
@@ -62,8 +62,17 @@ def measure(folder):
     if len(rises) < AVERAGED or len(falls) < AVERAGED:
         raise MeasureError(f"found {len(rises)} complete rising and {len(falls)} falling gate edges, at least {AVERAGED} of each needed")
 
+    # CLK between its own levels
+    clk = Clock(t, wave["clk"])
+    clk10, clk90 = clk.low + 0.1 * (clk.high - clk.low), clk.low + 0.9 * (clk.high - clk.low)
+    clk_rises = edge_durations(clk.falls, crossings(t, wave["clk"], clk10, True), crossings(t, wave["clk"], clk90, True))
+    clk_falls = edge_durations(clk.rises, crossings(t, wave["clk"], clk90, False), crossings(t, wave["clk"], clk10, False))
+    if len(clk_rises) < AVERAGED or len(clk_falls) < AVERAGED:
+        raise MeasureError(f"found {len(clk_rises)} complete rising and {len(clk_falls)} falling CLK edges, at least {AVERAGED} of each needed")
+
     return [("rise_ps", np.mean(rises[-AVERAGED:]) * 1e12), ("fall_ps", np.mean(falls[-AVERAGED:]) * 1e12),
-            ("g_high_v", high), ("g_low_v", low)]
+            ("g_high_v", high), ("g_low_v", low),
+            ("clk_rise_ps", np.mean(clk_rises[-AVERAGED:]) * 1e12), ("clk_fall_ps", np.mean(clk_falls[-AVERAGED:]) * 1e12)]
 
 
 def main(argv=None):

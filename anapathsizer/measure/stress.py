@@ -1,27 +1,34 @@
-"""Largest terminal voltage across any MOS of the cell under test, from a binary ngspice raw file."""
+"""Largest terminal voltage across any MOS of the cell under test, and the ngspice run that writes its raw file."""
 
 import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .waveforms import MeasureError, run
+from .waveforms import MeasureError, fail, run
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 GROUND = {"0", "gnd"}
 PAIRS = (("vgs", 1, 2), ("vgd", 1, 0), ("vds", 0, 2))
 INSTANCE = "xdut"
+USAGE = "usage: python3 -m anapathsizer.measure.stress [FOLDER] or --bench DECK [FOLDER]"
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+NGSPICE_ERROR = re.compile(r"(?i)^\s*(error|fatal)\b.*:|simulation\(s\) aborted|interrupted due to|timestep too small")
+SAVES_PER_LINE = 8
 
 
-def spice_lines(path):
+def spice_lines(path, title=False):
     """Logical lines of a SPICE file, continuations joined and comments dropped, as token lists."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}")
     lines = []
-    for raw in text.splitlines():
+    for raw in text.splitlines()[1 if title else 0:]:
         line = raw.split(";")[0].split(" $ ")[0].strip()
         if not line or line.startswith("*"):
             continue
@@ -89,7 +96,7 @@ def mos_devices(cells, name, nets, prefix, label, depth=0):
 
 
 def cell_under_test(deck, netlist):
-    instance = [tokens for tokens in spice_lines(deck) if tokens[0].lower() == INSTANCE]
+    instance = [tokens for tokens in spice_lines(deck, title=True) if tokens[0].lower() == INSTANCE]
     if len(instance) != 1:
         raise MeasureError(f"{deck.name} has {len(instance)} instances named {INSTANCE}, expected one")
     top_nets, name = instance_parts(instance[0])
@@ -163,7 +170,7 @@ def measure(folder, netlist=None):
     devices = cell_under_test(folder / "run.sp", Path(netlist) if netlist else folder / "cells.spice")
     plots = read_raw(folder / "stress.raw")
 
-    worst = (-1.0, "", "", 0.0, 0)
+    worst = (-1.0, "", "", 0.0, 0, [])
     for number, (time, voltages) in enumerate(plots, start=1):
         zero = np.zeros_like(time)
         for device, nets in devices:
@@ -175,15 +182,103 @@ def measure(folder, netlist=None):
                 across = np.abs(levels[first] - levels[second])
                 index = int(np.argmax(across))
                 if across[index] > worst[0]:
-                    worst = (float(across[index]), device, pair, float(time[index]), number)
+                    worst = (float(across[index]), device, pair, float(time[index]), number, nets)
 
-    value, device, pair, when, number = worst
+    # Extraction renumbers the devices, so the worst one is also named by its drain, gate and source nets.
+    value, device, pair, when, number, nets = worst
     where = f" in plot {number}" if len(plots) > 1 else ""
-    return [("max_v", value), f"worst pair: {device} {pair} {value:.3f} V at {when * 1e9:.3f} ns{where}"]
+    terminals = " ".join(f"{terminal}={net or '0'}" for terminal, net in zip("dgs", nets))
+    return [("max_v", value), f"worst pair: {device} {pair} {value:.3f} V at {when * 1e9:.3f} ns{where}",
+            f"worst device: {device} {terminals}"]
+
+
+def saved_nets(bench, netlist):
+    devices = cell_under_test(Path(bench), Path(netlist))
+    return sorted({net for _, nets in devices for net in nets if net is not None})
+
+
+def parameter_names(path):
+    return {name.lower() for tokens in spice_lines(path) if tokens[0].lower() == ".param"
+            for name, _ in ASSIGNMENT.findall(" ".join(tokens[1:]))}
+
+
+def bench_lines(path, title=True, parents=()):
+    """The deck's lines with its .include files read in, less its title and .end."""
+    if len(parents) > 20:
+        raise MeasureError(f"{path} includes itself")
+    lines = []
+    for tokens in spice_lines(path, title):
+        keyword = tokens[0].lower()
+        if keyword.startswith(".inc") and len(tokens) == 2:
+            lines += bench_lines(path.parent / tokens[1].strip("'\""), False, (*parents, path))
+        elif keyword != ".end":
+            lines.append(" ".join(tokens))
+    return lines
+
+
+def without_parameters(line, names):
+    """A .param line less its assignments to names, or as it stands where it makes none."""
+    assignments = ASSIGNMENT.findall(line[len(".param"):])
+    kept = [f"{name}={value}" for name, value in assignments if name.lower() not in names]
+    if len(kept) == len(assignments):
+        return [line]
+    return [".param " + " ".join(kept)] if kept else []
+
+
+def run_deck(bench, header, netlist, nets):
+    """The bench with the corner's header and the netlist, saving only the nets in nets."""
+    bench = Path(bench)
+    lines = []
+    # Drop the deck's own values of the corner's parameters, since the header comes first and ngspice keeps the last value.
+    corner = parameter_names(header)
+    for line in bench_lines(bench):
+        lines += without_parameters(line, corner) if line.lower().startswith(".param ") else [line]
+
+    starts = [index for index, line in enumerate(lines) if line.lower() == ".control"]
+    if not starts:
+        raise MeasureError(f"{bench.name} has no .control block")
+    saves = [f"save {' '.join(nets[start:start + SAVES_PER_LINE])}" for start in range(0, len(nets), SAVES_PER_LINE)]
+    lines[starts[0] + 1:starts[0] + 1] = saves
+
+    title = bench.read_text().partition("\n")[0]
+    return "\n".join([title, f'.include "{Path(header).absolute()}"', f'.include "{Path(netlist).absolute()}"', *lines, ".end"]) + "\n"
+
+
+def simulate(bench, folder):
+    """Runs the bench in folder, saving only the MOS terminal nets, and measures its raw file."""
+    places = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("header", "netlist")}
+    for name, place in places.items():
+        if not place:
+            raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise MeasureError("ngspice is not on the PATH")
+
+    nets = saved_nets(bench, places["netlist"])
+    (folder / "run.sp").write_text(run_deck(bench, places["header"], places["netlist"], nets))
+    raw, log = folder / "stress.raw", folder / "run.log"
+    raw.unlink(missing_ok=True)
+
+    # stdbuf keeps a message on stderr from landing inside a line of stdout.
+    with open(log, "wb") as stream:
+        done = subprocess.run(["stdbuf", "-oL", ngspice, "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=stream, stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    marked = [line.strip() for line in log.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
+    if marked:
+        raise MeasureError(f"ngspice: {marked[0]} (see {log})")
+    if done.returncode:
+        raise MeasureError(f"ngspice exited with status {done.returncode} (see {log})")
+    if not raw.exists():
+        raise MeasureError(f"ngspice wrote no {raw.name} (see {log})")
+    return measure(folder, places["netlist"])
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--bench"]:
+        if len(argv) not in (2, 3):
+            return fail("stress", USAGE)
+        return run(lambda folder: simulate(Path(argv[1]), folder), "stress", argv[2:])
     netlist = None if argv else os.environ.get("SIGNOFF_NETLIST")
     return run(lambda folder: measure(folder, netlist), "stress", argv)
 

@@ -1,39 +1,87 @@
-"""On-state VGS of M0 at the three steps of the VBB staircase."""
+"""On-state VGS and on-resistance of M0, the charger's pump height and C_B's shortfall, at the three steps of the VBB staircase."""
 
 import sys
 
 import numpy as np
 
-from .waveforms import Clock, MeasureError, last_quarter_means, read_table, run, window_mean
+from .stress import spice_lines
+from .waveforms import Clock, MeasureError, charger_stops, last_quarter_means, read_table, run, window_mean
 
-COLUMNS = ("time", "ck", "g", "rf", "bb")
+COLUMNS = ("time", "ck", "g", "src", "rf", "bb", "a", "boost")
 STEPS = 3
-CYCLES_PER_STEP = 40
+CYCLES_PER_STEP = 20
 AVERAGED = 8
+SOURCE = "rsrc"
+NAMES = ("lo", "mid", "hi")
+
+
+def source_resistance(deck):
+    """Value of the RF source resistor, from the deck that ran."""
+    found = [tokens for tokens in spice_lines(deck) if tokens[0].lower() == SOURCE]
+    if len(found) != 1 or len(found[0]) < 4:
+        raise MeasureError(f"{deck.name} has no single resistor {SOURCE} with a value")
+    try:
+        value = float(found[0][3])
+    except ValueError:
+        raise MeasureError(f"{deck.name}: {SOURCE} has the value '{found[0][3]}', not a plain number of ohm")
+    if value <= 0:
+        raise MeasureError(f"{deck.name}: {SOURCE} is {value:g} ohm")
+    return value
+
+
+def deviation(values):
+    low, middle, high = values
+    return max(abs(low - middle), abs(high - middle)) / middle * 100
 
 
 def measure(folder):
     wave = read_table(folder / "vgs_on.dat", COLUMNS)
-    t = wave["time"]
+    t, bb = wave["time"], wave["bb"]
     clock = Clock(t, wave["ck"])
     on = clock.on_phases()
     if len(on) != STEPS * CYCLES_PER_STEP:
         raise MeasureError(f"found {len(on)} complete on phases, expected {STEPS * CYCLES_PER_STEP}")
+    steps = on.reshape(STEPS, CYCLES_PER_STEP, 2)[:, -AVERAGED:]
 
     # VGS per step
-    vgs = wave["g"] - np.minimum(wave["rf"], wave["bb"])
-    per_phase = last_quarter_means(t, vgs, on).reshape(STEPS, CYCLES_PER_STEP)
-    low, middle, high = per_phase[:, -AVERAGED:].mean(axis=1)
-    if middle <= 0:
-        raise MeasureError(f"VGS at bias is {middle:.4f} V, so the switch never turns on")
-    deviation = max(abs(low - middle), abs(high - middle)) / middle * 100
+    vgs = wave["g"] - np.minimum(wave["rf"], bb)
+    vgs_steps = [float(last_quarter_means(t, vgs, phases).mean()) for phases in steps]
+    if vgs_steps[1] <= 0:
+        raise MeasureError(f"VGS at bias is {vgs_steps[1]:.4f} V, so the switch never turns on")
+
+    # On-resistance per step, from M0's current through the source resistor and its VDS. Both are read
+    # in the third quarter of the on phase, because the gate starts to fall inside the last one.
+    resistor = source_resistance(folder / "run.sp")
+    length = steps[..., 1] - steps[..., 0]
+    third = np.stack((steps[..., 0] + length / 2, steps[..., 0] + length * 3 / 4), axis=-1)
+    ron_steps = []
+    for phases in third:
+        current = float(np.mean([window_mean(t, (wave["src"] - wave["rf"]) / resistor, *phase) for phase in phases]))
+        vds = float(np.mean([window_mean(t, wave["rf"] - bb, *phase) for phase in phases]))
+        if current * vds <= 0:
+            raise MeasureError(f"M0 carries {current * 1e3:.4f} mA at {vds * 1e3:.4f} mV, so no on-resistance can be read")
+        ron_steps.append(vds / current)
+
+    # charger: A above VBBS, and C_B short of VBBS where M3 turns off
+    off = clock.off_phases()
+    pump, short = [], []
+    for phases in steps:
+        # the off phase after the step's last on phase holds the next VBB step, so it is left out
+        after = off[np.isin(off[:, 0], phases[:-1, 1])]
+        if len(after) != AVERAGED - 1:
+            raise MeasureError(f"found {len(after)} off phases between the last {AVERAGED} on phases of a step")
+        heights, stops = charger_stops(t, wave["a"] - bb, after, clock.period)
+        pump.append(float(heights.min()))
+        short.append(float(np.max(np.interp(stops, t, bb - (wave["boost"] - wave["ck"])))))
 
     # BB level at bias
     end = on[2 * CYCLES_PER_STEP - 1][1]
-    bb_dc = window_mean(t, wave["bb"], end - AVERAGED * clock.period, end)
+    bb_dc = window_mean(t, bb, end - AVERAGED * clock.period, end)
 
-    return [("vgs_lo_v", low), ("vgs_mid_v", middle), ("vgs_hi_v", high),
-            ("bb_dc_v", bb_dc), ("dev_pct", deviation)]
+    figures = [(f"vgs_{name}_v", value) for name, value in zip(NAMES, vgs_steps)]
+    figures += [(f"ron_{name}_ohm", value) for name, value in zip(NAMES, ron_steps)]
+    return figures + [("bb_dc_v", bb_dc), ("dev_pct", deviation(vgs_steps)), ("ron_dev_pct", deviation(ron_steps)),
+                      ("a_pump_v", min(pump)), ("cb_short_mv", max(short) * 1e3)]
 
 
 def main(argv=None):

@@ -110,6 +110,23 @@ def last_quarter_means(t, y, phases):
     return np.array([window_mean(t, y, stop - (stop - start) / 4, stop) for start, stop in phases])
 
 
+def charger_stops(t, height, off, period):
+    """Pumped height of the charger's gate in the third quarter of each off phase, before CKA falls, and the
+    time at which it falls through half that height, so that M3 turns off before CK's rise shares C_B's charge."""
+    heights = np.array([window_mean(t, height, start + (stop - start) / 2, start + (stop - start) * 3 / 4)
+                        for start, stop in off])
+    if np.any(heights <= 0):
+        raise MeasureError(f"A does not rise above VBBS in an off phase ({heights.min() * 1e3:.1f} mV)")
+    stops = []
+    for (start, stop), level in zip(off, heights):
+        falls = crossings(t, height, level / 2, False)
+        falls = falls[(falls > start + (stop - start) * 3 / 4) & (falls < stop + period / 4)]
+        if not len(falls):
+            raise MeasureError(f"A does not fall at the end of the off phase at {stop * 1e9:.3f} ns")
+        stops.append(falls[0])
+    return heights, np.array(stops)
+
+
 def run(measure, name, argv=None):
     """Prints the figures of measure(folder), or one line of reason and exit status 1."""
     argv = sys.argv[1:] if argv is None else argv

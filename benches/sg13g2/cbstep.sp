@@ -1,13 +1,14 @@
 * cbstep: C_B settling after a 100 mV VBB step, with RF following (bootsw, sg13g2)
-* budget: 223 extracted devices x 14006 points x 42 us = 131 s of CPU per corner (125 to 138 s measured), signoff run at commit 6eb4486
 .include sizing.spice
+.include clock.spice
 .param vdd=1.2
 .param tper={1/flo}
-.param tjump={20.8*tper}
+.param tjump={9*tper}
 
-* supply and LO
+* supply, and CLK through the kit inverters of the LO driver
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
+vclk clki 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
+xclk clki clk vdd 0 lodrive
 
 * VBB steps inside an off phase; RF follows behind 50 ohm
 vbb bb 0 pwl(0 {vbb} {tjump} {vbb} {tjump+50p} {vbb+0.1})
@@ -22,9 +23,9 @@ cbb bb 0 {cbb}
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.ck xdut.boost bb
-tran 5p 66n
-wrdata cbstep.dat v(xdut.ck) v(xdut.boost) v(bb)
+save xdut.ck xdut.boost bb xdut.a
+tran 5p 21n 0 5p
+wrdata cbstep.dat v(xdut.ck) v(xdut.boost) v(bb) v(xdut.a)
 rusage trantime traniter
 .endc
 .end

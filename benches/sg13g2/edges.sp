@@ -1,14 +1,15 @@
-* edges: 10-90 % rise and fall of M0's gate at VBB bias (bootsw, sg13g2)
-* budget: 223 extracted devices x 8488 points x 42 us = 80 s of CPU per corner (79 to 82 s measured), signoff run at commit 6eb4486
+* edges: 10-90 % rise and fall of M0's gate at VBB bias, and of CLK (bootsw, sg13g2)
 .include sizing.spice
+.include clock.spice
 .param vdd=1.2
 .param tper={1/flo}
 
-* supply and LO
+* supply, and CLK through the kit inverters of the LO driver
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
+vclk clki 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
+xclk clki clk vdd 0 lodrive
 
-* RF source behind 50 ohm, lifted by the DC droop so that BB sits at VBB at VBB
+* RF source behind 50 ohm, lifted by the DC droop so that BB sits at VBB
 vrf src 0 {vbb*(1+droop)}
 rsrc src rf 50
 
@@ -20,9 +21,9 @@ cbb bb 0 {cbb}
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.ck xdut.g
-tran 5p 40n
-wrdata edges.dat v(xdut.ck) v(xdut.g)
+save clk xdut.ck xdut.g
+tran 5p 16n 0 10p
+wrdata edges.dat v(clk) v(xdut.ck) v(xdut.g)
 rusage trantime traniter
 .endc
 .end

@@ -20,7 +20,7 @@ from anapathsizer.layout.sg13g2.devices import MimArray, Transistor, tap
 from anapathsizer.layout.sg13g2.draw import Canvas, DrawError, box
 
 CELL = "bootsw"
-DEVICES = ["MI1N", "MI1P", "MI2N", "MI2P", "M0", "M1", "M2", "M3", "M4", "CB", "CA"]
+DEVICES = ["MI1N", "MI1P", "MI2N", "MI2P", "M0", "M1", "M2", "M3", "M4", "CB", "CA", "MA1N", "MA2N", "MA1P", "MA2P"]
 DIRECTIONS = {"CLK": "INPUT", "VBBS": "INPUT"}
 USES = {"RF": "ANALOG", "BB": "ANALOG", "VBBS": "ANALOG", "CLK": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}
 
@@ -28,8 +28,8 @@ GAP = 0.5                 # between device blocks
 G_STRAP = 2.0             # Metal4 strap of G in the channel between the rows
 RAIL = 0.6                # ptap rails
 NTAP = 1.0                # ntap rails, 1 um wide for the nBuLay that ntap1 draws
-TRACK = 0.8               # Metal4 track of A
-WIDE_TRACK = 1.6          # Metal4 track of CKB
+TRACK = 0.8               # Metal4 tracks of A and of CK to the NOR
+WIDE_TRACK = 1.6          # Metal4 track of CKA
 DROP = 2.4                # TopVia1 drops from TopMetal1 to Metal5
 PAD = 0.5                 # via pads on gate straps
 PLATE_VIAS = 3.0          # depth of the via arrays under a bottom plate
@@ -68,6 +68,23 @@ def join(canvas, layer, lower, upper):
     return canvas.rect(layer, box(min(lower.left, upper.left), lower.bottom, max(lower.right, upper.right), upper.top))
 
 
+def bridge(canvas, layer, first, second, side):
+    """Two buses on the same side ("top" or "bottom") of their devices, joined at the outer one's level.
+
+    Nearer the Activ the link would cross the taller device's strips, so both buses stretch out to it.
+    """
+    height = min(first.height(), second.height())
+    if side == "top":
+        outer = max(first.top, second.top)
+        low, high = outer - height, outer
+    else:
+        outer = min(first.bottom, second.bottom)
+        low, high = outer, outer + height
+    for bus in (first, second):
+        canvas.rect(layer, box(bus.left, min(bus.bottom, low), bus.right, max(bus.top, high)))
+    return canvas.rect(layer, box(min(first.left, second.left), low, max(first.right, second.right), high))
+
+
 def stripes(left, right, widest=SHEET):
     """Spans of at most widest um with 1 um between them, covering left to right."""
     count = max(1, math.ceil((right - left + 1.0) / (widest + 1.0)))
@@ -104,8 +121,12 @@ class Floorplan:
         self.m2 = self.block("M2", top="s", gate_sides=("right",), bus=0.8, strap=PAD)
         self.m3 = self.block("M3", top="d", strap=0.8)
         self.m4 = self.block("M4", top="d")
-        nmos_row = [self.mi1n, self.mi2n, self.m1, self.m0]
-        pmos = [self.mi1p, self.mi2p, self.m2]
+        self.ma2n = self.block("MA2N", top="d", strap=PAD)
+        self.ma1n = self.block("MA1N", top="d", gate_sides=("right",))
+        self.ma2p = self.block("MA2P", top="d", strap=PAD)
+        self.ma1p = self.block("MA1P", top="s", gate_sides=("right",))
+        nmos_row = [self.ma2n, self.ma1n, self.mi1n, self.mi2n, self.m1, self.m0]
+        pmos = [self.ma2p, self.ma1p, self.mi1p, self.mi2p, self.m2]
         charger = [self.m3, self.m4]
 
         # rows: nmos Activ bottoms on y = 0, pmos Activ tops level under their taps
@@ -118,8 +139,21 @@ class Floorplan:
         self.p_top = tech.snap(self.g_strap_y + G_STRAP + 0.4 + depth)
         self.tap_bottom = tech.snap_up(self.p_top + max(block.gate_reach for block in pmos) + wide)
 
+        # place: the NOR left of the first inverter, its CK pair outermost
+        x_ma2 = max(self.ma2n.left, self.ma2p.left)
+        x_ma1 = (x_ma2 + max(self.ma2n.width, self.ma2p.width) + max(self.ma2n.right, self.ma2p.right) + GAP
+                 + max(self.ma1n.left, self.ma1p.left))
+        ma1_width = max(self.ma1n.width, self.ma1p.width)
+        self.ma2n.draw(x_ma2, 0)
+        self.ma2p.draw(x_ma2, self.p_top - self.ma2p.height)
+        # MA1N and MA1P keep their gate straps on the right, so they align on their right edges
+        self.ma1n.draw(x_ma1 + ma1_width - self.ma1n.width, 0)
+        self.ma1p.draw(x_ma1 + ma1_width - self.ma1p.width, self.p_top - self.ma1p.height)
+
         # place: the two inverters, nmos under pmos
-        x_mi1 = max(self.mi1n.left, self.mi1p.left)
+        x_mi1 = (x_ma1 + ma1_width + max(self.ma1n.right, self.ma1p.right) + GAP
+                 + max(self.mi1n.left, self.mi1p.left))
+        self.buffer_left = x_mi1 - max(self.mi1n.left, self.mi1p.left)
         x_mi2 = x_mi1 + max(self.mi1n.width, self.mi1p.width) + GAP + max(self.mi2n.left, self.mi2p.left)
         self.mi1n.draw(x_mi1, 0)
         self.mi1p.draw(x_mi1, self.p_top - self.mi1p.height)
@@ -127,8 +161,10 @@ class Floorplan:
         self.mi2p.draw(x_mi2, self.p_top - self.mi2p.height)
         enclose = tech.NWELL_ENCLOSE_PACTIV
         well_top = self.tap_bottom + NTAP + tech.NWELL_ENCLOSE_TAP
-        self.vdd_well = box(x_mi1 - enclose, min(self.mi1p.activ.bottom, self.mi2p.activ.bottom) - enclose,
-                            max(self.mi1p.activ.right, self.mi2p.activ.right) + enclose, well_top)
+        vdd_pmos = [self.ma2p, self.ma1p, self.mi1p, self.mi2p]
+        self.vdd_well = box(min(block.activ.left for block in vdd_pmos) - enclose,
+                            min(block.activ.bottom for block in vdd_pmos) - enclose,
+                            max(block.activ.right for block in vdd_pmos) + enclose, well_top)
 
         # place: reset, switch, boost and charger devices. M1's gate strap lies under the gap between the
         # wells, where VDD comes down to it.
@@ -161,7 +197,8 @@ class Floorplan:
         self.band_top = max(self.vdd_well.top, self.boost_well.top, self.m3.outline.top, self.m4.outline.top)
 
     def route_rails(self):
-        for block, rail in ((self.mi1n, self.vss_rail), (self.mi2n, self.vss_rail), (self.mi1p, self.vdd_tap),
+        for block, rail in ((self.ma2n, self.vss_rail), (self.ma1n, self.vss_rail), (self.mi1n, self.vss_rail),
+                            (self.mi2n, self.vss_rail), (self.ma1p, self.vdd_tap), (self.mi1p, self.vdd_tap),
                             (self.mi2p, self.vdd_tap), (self.m2, self.boost_tap)):
             bus = block.bus["s"]
             self.canvas.rect("Metal2", box(bus.left, min(bus.bottom, rail.bottom), bus.right, max(bus.top, rail.top)))
@@ -170,9 +207,12 @@ class Floorplan:
     def route_buffer(self):
         canvas, mi1n, mi1p, mi2n, mi2p, m1 = self.canvas, self.mi1n, self.mi1p, self.mi2n, self.mi2p, self.m1
 
-        # CLK on the first inverter's gates
-        self.clk = canvas.rect("Metal1", box(mi1n.gate["left"].left, mi1n.gate["left"].top, mi1n.gate["left"].right,
-                                             mi1p.gate["left"].bottom))
+        # CLK on the first inverter's gates and the NOR's CLK pair, across the channel between their straps
+        left, right = self.ma1n.gate["right"], mi1n.gate["left"]
+        canvas.rect("Metal1", box(left.left, left.top, left.right, self.ma1p.gate["right"].bottom))
+        canvas.rect("Metal1", box(right.left, right.top, right.right, mi1p.gate["left"].bottom))
+        self.clk = canvas.rect("Metal1", box(left.left, min(left.top, right.top), right.right,
+                                             max(self.ma1p.gate["right"].bottom, mi1p.gate["left"].bottom)))
 
         # CKB onto the second inverter's gates
         self.ckb_join = join(canvas, "Metal2", mi1n.bus["d"], mi1p.bus["d"])
@@ -198,6 +238,26 @@ class Floorplan:
                                         self.vdd_tap.top))
         canvas.rect("Metal3", box(self.vdd_pad.left, self.vdd_pad.bottom, self.vdd_pad.right, bus.top))
         canvas.via("Via2", box(self.vdd_pad.left, bus.bottom, self.vdd_pad.right, bus.top))
+
+    def route_nor(self):
+        canvas, ma1n, ma2n, ma1p, ma2p = self.canvas, self.ma1n, self.ma2n, self.ma1p, self.ma2p
+
+        # PA between the two pmos
+        bridge(canvas, "Metal2", ma2p.bus["s"], ma1p.bus["d"], "bottom")
+
+        # CKA: both nmos drains, joined under the middle of MA2P's drain bus, where route_ca takes them up
+        drain = ma2p.bus["d"]
+        middle = drain.center().x
+        self.cka_column = box(max(drain.left, middle - WIDE_TRACK / 2), drain.bottom,
+                              min(drain.right, middle + WIDE_TRACK / 2), drain.top)
+        link = bridge(canvas, "Metal2", ma2n.bus["d"], ma1n.bus["d"], "top")
+        self.cka_link = canvas.rect("Metal2", link + box(self.cka_column.left, link.bottom, self.cka_column.right,
+                                                         link.top))
+
+        # CK onto the CK pair's gates, with a via stack in the channel for the track from the second inverter
+        strap = ma2n.gate["left"]
+        canvas.rect("Metal1", box(strap.left, strap.top, strap.right, ma2p.gate["left"].bottom))
+        self.ck_pad = strap_stack(canvas, strap, self.g_strap_y, self.g_strap_y + TRACK, "Metal4")
 
     def route_gate(self):
         canvas, m0, m1 = self.canvas, self.m0, self.m1
@@ -250,19 +310,23 @@ class Floorplan:
         self.a_pad = strap_stack(canvas, m3.gate["left"], m3.gate["left"].top - 1.0, m3.gate["left"].top, "Metal3")
 
     def place_caps(self):
-        """CB over the rows, wide enough to reach over the second inverter and M2 when it has the units."""
+        """CB from the first inverter on, wide enough to reach over the second inverter and M2 when it has the units.
+
+        CB leaves the NOR uncovered, because from the cell's left edge it would need a third column to reach M2.
+        """
         self.a_track_y = self.band_top + 0.4
-        self.ckb_track_y = self.a_track_y + TRACK + 0.4
-        self.drop_y = self.ckb_track_y + WIDE_TRACK + 0.5
+        self.cka_track_y = self.a_track_y + TRACK + 0.4
+        self.drop_y = self.cka_track_y + WIDE_TRACK + 0.5
         self.cap_y = self.drop_y + DROP + tech.METAL_RULES["TopMetal1"][1] + 0.1
         device = self.devices["CB"]
         pitch = MimArray.pitch(device)
-        reach = max(self.mi2p.activ.right, self.m2.bus["s"].center().x + DROP / 2) + 1.0
+        reach = max(self.mi2p.activ.right, self.m2.bus["s"].center().x + DROP / 2) + 1.0 - self.buffer_left
         columns = int(min(max(round(device.count ** 0.5), -(-reach // pitch)), device.count))
         gap = MimArray.PLATE_GAP
         if columns == device.count > 1 and columns * pitch < reach + gap:
             gap += (reach + gap - columns * pitch) / (columns - 1)
-        self.cb = MimArray(self.canvas, device, tech.MIM_METAL5_ENCLOSURE, self.cap_y, columns=columns, gap=gap)
+        self.cb = MimArray(self.canvas, device, self.buffer_left + tech.MIM_METAL5_ENCLOSURE, self.cap_y,
+                           columns=columns, gap=gap)
 
     def route_ck(self):
         """Metal3 sheets over the second inverter's pmos, from its drain strips up into CB's bottom plates."""
@@ -283,6 +347,12 @@ class Floorplan:
                 if overlap(landing, plate) >= 0.3:
                     canvas.cuts("Via4", landing & plate)
             self.ck_sheets.append(sheet)
+
+        # CK along the channel to the NOR
+        sheet = self.ck_sheets[0]
+        landing = box(sheet.left, self.ck_pad.bottom, min(sheet.right, sheet.left + WIDE_TRACK), self.ck_pad.top)
+        self.ck_track = canvas.rect("Metal4", box(self.ck_pad.left, landing.bottom, landing.right, landing.top))
+        canvas.cuts("Via3", landing)
 
     def route_boost(self):
         """M2's source bus up to a TopVia1 drop, and TopMetal1 from there into the nearest of CB's top plates."""
@@ -310,7 +380,7 @@ class Floorplan:
         self.boost_metal = self.boost_metal + self.boost_drop
 
     def route_ca(self):
-        """CA beside CB, its top plate down to a Metal4 track over the A terminals, CKB along a track into it."""
+        """CA beside CB, its top plate down to a Metal4 track over the A terminals, CKA along a track into it."""
         canvas, m4 = self.canvas, self.m4
         spacing = tech.METAL_RULES["TopMetal1"][1]
         x = max(self.cb.outline.right + 1.0, self.boost_metal.right + spacing) + tech.MIM_METAL5_ENCLOSURE
@@ -332,16 +402,18 @@ class Floorplan:
         for start, stop in merged_spans([(foot.left, foot.right) for foot in feet]):
             canvas.via("Via3", box(start, self.a_track.bottom, stop, self.a_track.top))
 
-        # CKB, up over the first inverter and along the upper track
-        canvas.via("Via2", self.ckb_join)
-        column = canvas.rect("Metal3", box(self.ckb_join.left, self.ckb_join.bottom, self.ckb_join.right,
-                                           self.ckb_track_y + WIDE_TRACK))
-        stub = box(max(drop.right + 0.5, bottom_plate.right - 0.3 - WIDE_TRACK), self.ckb_track_y,
+        # CKA, up over MA2P and along the upper track
+        link, column = self.cka_link, self.cka_column
+        canvas.via("Via2", box(column.left, link.bottom, column.right, link.top))
+        canvas.via("Via2", column)
+        canvas.rect("Metal3", box(column.left, link.bottom, column.right, self.cka_track_y + WIDE_TRACK))
+        stub = box(max(drop.right + 0.5, bottom_plate.right - 0.3 - WIDE_TRACK), self.cka_track_y,
                    bottom_plate.right - 0.3, bottom_plate.bottom + PLATE_VIAS)
         if stub.width() < 0.8:
-            raise DrawError(f"CA of {self.devices['CA'].w:g} um leaves no room beside its A drop for CKB")
-        canvas.rect("Metal4", box(column.left, self.ckb_track_y, stub.right, self.ckb_track_y + WIDE_TRACK))
-        canvas.via("Via3", box(column.left, self.ckb_track_y, column.right, self.ckb_track_y + WIDE_TRACK))
+            raise DrawError(f"CA of {self.devices['CA'].w:g} um leaves no room beside its A drop for CKA")
+        self.cka_track = canvas.rect("Metal4", box(column.left, self.cka_track_y, stub.right,
+                                                   self.cka_track_y + WIDE_TRACK))
+        canvas.via("Via3", box(column.left, self.cka_track_y, column.right, self.cka_track_y + WIDE_TRACK))
         canvas.rect("Metal4", stub)
         canvas.via("Via4", box(stub.left, bottom_plate.bottom + 0.2, stub.right, stub.top))
 
@@ -367,6 +439,7 @@ class Floorplan:
             "A": ("Metal4", self.a_track),
             "CK": ("Metal2", self.ck),
             "CKB": ("Metal2", self.ckb),
+            "CKA": ("Metal4", self.cka_track),
         }
         for net, (metal, area) in list(ports.items()) + list(inner.items()):
             canvas.label(net, metal, area)
@@ -379,6 +452,7 @@ def draw(canvas, cell):
     plan.place()
     plan.route_rails()
     plan.route_buffer()
+    plan.route_nor()
     plan.route_gate()
     plan.route_charger()
     plan.place_caps()

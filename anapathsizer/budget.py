@@ -1,0 +1,403 @@
+"""Planned simulation of a chip's sign-off in device-points, held against its committed budget."""
+
+import dataclasses
+import math
+import re
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+from . import record
+
+ROOT = Path(__file__).resolve().parent.parent
+BUDGETS = Path("benches") / "budget.toml"
+
+# Ratio of transient time points to TSTOP over TMAX, 1.14 to 1.15 in the runs of the extracted bootsw
+# testbenches at a 10 ps maximum step.
+POINTS_PER_STEP = 1.15
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?s?", re.IGNORECASE)
+TRAN_FIELDS = ("TSTEP", "TSTOP", "TSTART", "TMAX")
+KIT_MOS = re.compile(r"nmos|pmos|nfet|pfet", re.IGNORECASE)
+LAYOUT_FIGURES = {"area_um2", "width_um", "height_um"}
+LOOPS = {"repeat", "while", "dowhile", "foreach"}
+
+
+class BudgetError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    name: str
+    cell: str
+    deck: Path
+    devices: int
+    points: int
+    runs: int
+
+    @property
+    def device_points(self):
+        return self.devices * self.points * self.runs
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    chip: str
+    budget: float
+    benches: list
+    unplanned: list
+
+    @property
+    def total(self):
+        return sum(bench.device_points for bench in self.benches)
+
+    @property
+    def over(self):
+        return self.total > self.budget
+
+
+def shown(path, root):
+    try:
+        return str(Path(path).relative_to(root))
+    except ValueError:
+        return str(path)
+
+
+def load(path, root):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BudgetError(f"{shown(path, root)} not found") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise BudgetError(f"{shown(path, root)}: {error}") from None
+
+
+def entries(path, root, seen=()):
+    """[[bench]], [[corner]], [[spec]] and [[fault]] of a configuration and the files it includes."""
+    data = load(path, root)
+    found = {key: list(data.get(key, [])) for key in ("bench", "corner", "spec", "fault")}
+    for key, items in found.items():
+        for item in items:
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+                raise BudgetError(f"{shown(path, root)}: a [[{key}]] entry has no name")
+
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    for name in includes:
+        if not isinstance(name, str):
+            raise BudgetError(f"{shown(path, root)}: include = {name!r} is not a path")
+        included = (root / name).resolve()
+        if included in seen:
+            raise BudgetError(f"{shown(path, root)} includes {name} twice over")
+        for key, items in entries(included, root, seen + (included,)).items():
+            found[key] += items
+    return found
+
+
+def number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(path, root, title):
+    """Token lists of a SPICE file with continuations joined and comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise BudgetError(f"{shown(path, root)} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BudgetError(f"{shown(path, root)}: {error}") from None
+
+    raw_lines = text.splitlines()[1:] if title else text.splitlines()
+    lines = []
+    for raw in raw_lines:
+        line = raw.split(";")[0].split(" $ ")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1].extend(line[1:].split())
+        else:
+            lines.append(line.split())
+    return lines
+
+
+def tran_steps(tokens, deck):
+    fields = tokens[1:]
+    if fields and fields[-1].lower() == "uic":
+        fields = fields[:-1]
+    if len(fields) < 4:
+        raise BudgetError(f"{deck}: '{' '.join(tokens)}' gives no maximum step (TMAX)")
+    if len(fields) > 4:
+        raise BudgetError(f"{deck}: '{' '.join(tokens)}' has more fields than TSTEP TSTOP TSTART TMAX")
+
+    values = {}
+    for name, text in zip(TRAN_FIELDS, fields):
+        value = number(text)
+        if value is None or value < 0 or (value == 0 and name != "TSTART"):
+            raise BudgetError(f"{deck}: cannot read {name} '{text}' of '{' '.join(tokens)}'")
+        values[name] = value
+
+    # The solver steps from time zero whatever TSTART is, so TSTART saves output and no time points.
+    return round(values["TSTOP"] / values["TMAX"] * POINTS_PER_STEP)
+
+
+def time_points(deck, root=ROOT):
+    """Transient time points of one run of a deck, over all its tran lines."""
+    name = shown(deck, root)
+    points = 0
+    found = 0
+    control = False
+    blocks = []
+    for tokens in logical_lines(deck, root, title=True):
+        keyword = tokens[0].lower()
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif control and keyword in LOOPS | {"if"}:
+            blocks.append(keyword)
+        elif control and keyword == "end" and blocks:
+            blocks.pop()
+        elif (control and keyword == "tran") or (not control and keyword == ".tran"):
+            if LOOPS.intersection(blocks):
+                raise BudgetError(f"{name}: '{' '.join(tokens)}' sits in a loop, whose runs cannot be counted")
+            points += tran_steps(tokens, name)
+            found += 1
+    if not found:
+        raise BudgetError(f"{name} has no tran line")
+    return points
+
+
+def deck_devices(deck, root=ROOT):
+    """MOS instance lines of a deck and of the files it includes from its own folder."""
+    folder = Path(deck).resolve().parent
+    pending = [(Path(deck).resolve(), True)]
+    read = set()
+    count = 0
+    while pending:
+        path, title = pending.pop()
+        if path in read:
+            continue
+        read.add(path)
+
+        control = False
+        for tokens in logical_lines(path, root, title):
+            keyword = tokens[0].lower()
+            if keyword == ".control":
+                control = True
+            elif keyword == ".endc":
+                control = False
+            elif control:
+                continue
+            elif keyword in (".include", ".inc") and len(tokens) > 1:
+                target = tokens[1].strip("'\"")
+                if "$" not in target and (path.parent / target).resolve().parent == folder:
+                    pending.append(((path.parent / target).resolve(), False))
+            elif keyword.startswith("m"):
+                count += 1
+            elif keyword.startswith("x"):
+                words = [word for word in tokens[1:] if "=" not in word and word.lower() != "params:"]
+                if words and KIT_MOS.search(words[-1]):
+                    count += 1
+    return count
+
+
+def cell_devices(cell):
+    """Devices of the cell's extracted netlist, one for each MOS finger and each MIM."""
+    return sum(device.count if device.type == "mim" else device.ng * device.count for device in cell.devices)
+
+
+def bench_deck(bench, root):
+    if "deck" in bench and "command" in bench:
+        raise BudgetError(f"bench {bench['name']} has both a deck and a command")
+    if "deck" in bench:
+        path = bench["deck"]
+    elif "command" in bench:
+        decks = [word for word in shlex.split(bench["command"]) if word.endswith(".sp")]
+        if len(decks) != 1:
+            raise BudgetError(f"bench {bench['name']}: the command names {len(decks)} decks (.sp), expected one")
+        path = decks[0]
+    else:
+        raise BudgetError(f"bench {bench['name']} has neither a deck nor a command")
+
+    deck = root / path
+    if not deck.is_file():
+        raise BudgetError(f"bench {bench['name']}: deck {path} not found")
+    return deck
+
+
+def conditions(row):
+    """Combinations of a row's `at` table, each one a run at each corner."""
+    at = row.get("at", {})
+    if not isinstance(at, dict):
+        raise BudgetError(f"row {row['name']}: at must be a table")
+    return math.prod(len(value) if isinstance(value, list) else 1 for value in at.values())
+
+
+def samples(row):
+    value = row.get("samples", 0)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise BudgetError(f"row {row['name']}: samples = {value!r} is not a count")
+    return value
+
+
+def row_corners(row, corners):
+    names = row.get("corners")
+    if names is None:
+        return None
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise BudgetError(f"row {row['name']}: unknown corners {', '.join(map(str, unknown))}")
+    return list(names)
+
+
+def bench_runs(bench, rows, faults, corners, typical):
+    once = bool(bench.get("no_corners"))
+    nominal = {}
+    sampled = {}
+
+    # nominal and mismatch runs
+    for row in rows:
+        combinations = conditions(row)
+        count = samples(row)
+        if count:
+            names = row_corners(row, corners) or [typical(row)]
+            for name in (["once"] if once else names):
+                sampled[name] = max(sampled.get(name, 0), count * combinations)
+        else:
+            names = row_corners(row, corners) or corners
+            for name in (["once"] if once else names):
+                nominal[name] = max(nominal.get(name, 0), combinations)
+    if not rows:
+        nominal = {name: 1 for name in (["once"] if once else corners)}
+
+    # fault runs
+    repeated = 0
+    for row in faults:
+        repeated += 1 if once else len(row_corners(row, corners) or corners)
+    return sum(nominal.values()) + sum(sampled.values()) + repeated
+
+
+def read_budget(chip, root):
+    path = root / BUDGETS
+    table = load(path, root).get("device_points")
+    if not isinstance(table, dict):
+        raise BudgetError(f"{BUDGETS} has no [device_points] table")
+    value = table.get(chip)
+    if value is None:
+        raise BudgetError(f"{BUDGETS} holds no device_points budget for {chip}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BudgetError(f"{BUDGETS}: device_points.{chip} = {value!r} is not a positive number")
+    return float(value)
+
+
+def plan(chip, root=ROOT):
+    root = Path(root)
+    configuration = root / "signoff" / f"{chip}.toml"
+    if not configuration.is_file():
+        raise BudgetError(f"signoff/{chip}.toml not found")
+    found = entries(configuration, root, (configuration.resolve(),))
+    budget = read_budget(chip, root)
+    try:
+        sized = record.read(root / "sizing" / f"{chip}.json")
+    except record.RecordError as error:
+        raise BudgetError(str(error).replace(f"{root}/", "")) from None
+
+    corners = [corner["name"] for corner in found["corner"]]
+    if not corners:
+        raise BudgetError(f"signoff/{chip}.toml and its includes name no corner")
+    typicals = [corner["name"] for corner in found["corner"] if corner["name"] == "tt" or corner.get("process") == "tt"]
+
+    def typical(row):
+        if not typicals:
+            raise BudgetError(f"row {row['name']} has samples but no corner is typical (tt)")
+        return typicals[0]
+
+    # rows by bench
+    benches = {bench["name"]: bench for bench in found["bench"]}
+    rows = {name: [] for name in benches}
+    absent = {}
+    for row in found["spec"]:
+        figure = row.get("figure")
+        if not isinstance(figure, str) or "." not in figure:
+            raise BudgetError(f"row {row['name']}: figure {figure!r} is not BENCH.NAME")
+        prefix, measured = figure.split(".", 1)
+        if prefix in benches:
+            rows[prefix].append(row)
+        elif measured not in LAYOUT_FIGURES:
+            absent.setdefault(prefix, []).append(row["name"])
+    unplanned = [f"bench {name} is not in signoff/{chip}.toml, for {'rows' if len(names) > 1 else 'row'} {', '.join(names)}"
+                 for name, names in absent.items()]
+
+    # faults by bench
+    by_row = {row["name"]: row for row in found["spec"]}
+    faults = {name: [] for name in benches}
+    for fault in found["fault"]:
+        fails = fault.get("fails", "")
+        if not isinstance(fails, str) or not fails.startswith("spec:"):
+            continue
+        row = by_row.get(fails[len("spec:"):])
+        if row is None:
+            raise BudgetError(f"fault {fault['name']}: no row {fails[len('spec:'):]}")
+        bench = row["figure"].split(".", 1)[0]
+        if bench in faults:
+            faults[bench].append(row)
+        else:
+            unplanned.append(f"fault {fault['name']} (row {row['name']}): bench {bench} is not in signoff/{chip}.toml")
+
+    planned = []
+    for name, bench in benches.items():
+        cells = {row["cell"] for row in rows[name] if "cell" in row} | ({bench["cell"]} if "cell" in bench else set())
+        if len(cells) != 1:
+            raise BudgetError(f"bench {name}: its rows and entry name {len(cells)} cells ({', '.join(sorted(cells))}), expected one")
+        cell = cells.pop()
+        if cell not in sized.cells:
+            raise BudgetError(f"bench {name}: sizing/{chip}.json has no cell {cell}")
+
+        deck = bench_deck(bench, root)
+        planned.append(Bench(name=name, cell=cell, deck=deck,
+                             devices=cell_devices(sized.cell(cell)) + deck_devices(deck, root),
+                             points=time_points(deck, root),
+                             runs=bench_runs(bench, rows[name], faults[name], corners, typical)))
+    return Plan(chip=chip, budget=budget, benches=planned, unplanned=unplanned)
+
+
+def table(plan):
+    heading = ("bench", "cell", "devices", "points/run", "runs", "device-points")
+    lines = [heading] + [(bench.name, bench.cell, f"{bench.devices:,}", f"{bench.points:,}", f"{bench.runs:,}",
+                          f"{bench.device_points:,}") for bench in plan.benches]
+    widths = [max(len(line[column]) for line in lines) for column in range(len(heading))]
+    text = []
+    for line in lines:
+        text.append("  ".join(field.ljust(width) if column < 2 else field.rjust(width)
+                              for column, (field, width) in enumerate(zip(line, widths))).rstrip())
+
+    share = plan.total / plan.budget
+    verdict = "over budget" if plan.over else "within budget"
+    text.append(f"{plan.chip}: {plan.total:,} device-points of {plan.budget:,.0f} ({share:.0%}), {verdict}")
+    text.extend(f"not planned: {item}" for item in plan.unplanned)
+    return "\n".join(text)
+
+
+def main(arguments=None, root=ROOT):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("usage: python3 -m anapathsizer.budget CHIP", file=sys.stderr)
+        return 2
+    try:
+        planned = plan(arguments[0], root)
+    except BudgetError as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 2
+    print(table(planned))
+    return 1 if planned.over else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,132 @@
+import dataclasses
+import re
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from anapathsizer import budget  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "budget"
+DECKS = CASE / "decks"
+
+BUDGETS = tomllib.loads((ROOT / "benches" / "budget.toml").read_text())["device_points"]
+CHIPS = sorted(chip for chip in BUDGETS if (ROOT / "signoff" / f"{chip}.toml").is_file())
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_a_chip_is_held():
+    assert CHIPS
+
+
+@pytest.mark.parametrize("chip", CHIPS)
+def test_committed_chip_holds_its_budget(chip):
+    planned = budget.plan(chip)
+    assert planned.benches
+    assert not planned.over, budget.table(planned)
+
+
+def test_hand_calculation():
+    planned = budget.plan("tiny", CASE)
+    benches = {bench.name: bench for bench in planned.benches}
+
+    # sw fingers 2 x 3 + 4 + 2 MIM, and the deck's xbuf, xn and mp
+    ramp = benches["ramp"]
+    assert (ramp.cell, ramp.devices) == ("sw", 15)
+
+    # (2n / 10p + 1u / 1n) x 1.15
+    assert ramp.points == 1380
+
+    # three corners, twenty samples at tt, three reruns for slow_gate
+    assert ramp.runs == 26
+    assert ramp.device_points == 538200
+
+    # command form, one corner and one rerun for leaky_hold
+    hold = benches["hold"]
+    assert (hold.deck.name, hold.devices, hold.points, hold.runs) == ("hold.sp", 12, 230, 2)
+
+    assert planned.total == 543720
+    assert any("trim_open" in item for item in planned.unplanned)
+    assert any("bench trim" in item for item in planned.unplanned)
+
+
+def test_just_past_the_budget_fails():
+    planned = budget.plan("tiny", CASE)
+    assert dataclasses.replace(planned, budget=planned.total - 1).over
+    assert not dataclasses.replace(planned, budget=planned.total + 1).over
+
+
+def test_exit_status(case, capsys):
+    assert budget.main(["tiny"], case) == 0
+    assert "not planned: fault trim_open" in capsys.readouterr().out
+
+    edit(case / "benches" / "budget.toml", "600e3", "543719")
+    assert budget.main(["tiny"], case) == 1
+    assert "over budget" in capsys.readouterr().out
+
+    edit(case / "benches" / "budget.toml", "543719", "543721")
+    assert budget.main(["tiny"], case) == 0
+
+
+@pytest.mark.parametrize("deck, reason", [
+    ("no_tmax.sp", "no maximum step (TMAX)"),
+    ("braces.sp", "cannot read TSTOP '{tstop}'"),
+    ("no_tran.sp", "has no tran line"),
+    ("looped.sp", "sits in a loop"),
+])
+def test_deck_refused(deck, reason):
+    with pytest.raises(budget.BudgetError, match=f"{deck}.*{re.escape(reason)}"):
+        budget.time_points(DECKS / deck)
+
+
+def test_refused_deck_stops_the_plan(case, capsys):
+    shutil.copy(DECKS / "no_tmax.sp", case / "benches" / "tiny" / "ramp.sp")
+    assert budget.main(["tiny"], case) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["budget: benches/tiny/ramp.sp: 'tran 5p 16n 0' gives no maximum step (TMAX)"]
+
+
+def test_missing_deck(case):
+    edit(case / "signoff" / "tiny.toml", "ramp.sp", "gone.sp")
+    with pytest.raises(budget.BudgetError, match="bench ramp: deck benches/tiny/gone.sp not found"):
+        budget.plan("tiny", case)
+
+
+def test_missing_include_next_to_the_deck(case):
+    (case / "benches" / "tiny" / "drive.spice").unlink()
+    with pytest.raises(budget.BudgetError, match="drive.spice not found"):
+        budget.plan("tiny", case)
+
+
+def test_command_without_deck(case):
+    edit(case / "signoff" / "tiny.toml", "benches/tiny/hold.sp", "benches/tiny/hold.cir")
+    with pytest.raises(budget.BudgetError, match="bench hold: the command names 0 decks"):
+        budget.plan("tiny", case)
+
+
+def test_cell_without_record_entry(case):
+    edit(case / "sizing" / "tiny.json", '"sw":', '"switch":')
+    with pytest.raises(budget.BudgetError, match="bench ramp: sizing/tiny.json has no cell sw"):
+        budget.plan("tiny", case)
+
+
+def test_chip_without_budget(case):
+    edit(case / "benches" / "budget.toml", "tiny =", "small =")
+    with pytest.raises(budget.BudgetError, match="no device_points budget for tiny"):
+        budget.plan("tiny", case)
