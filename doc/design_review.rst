@@ -8,8 +8,9 @@ three reviewers who had the requirements and the plan, the second by a reading o
 the plan and the specification alone. We keep every finding here with the fix
 that the design now carries, or the reason why there is none yet, and the test or
 run that covers it. A finding whose part is not built yet names the work that
-will cover it, and its case stands on signoff/pending until then. The last table
-holds what we found ourselves while sizing bootsw.
+will cover it, and its case stands on signoff/pending until then. Two tables
+hold what we found ourselves, while sizing bootsw and while repairing it after a
+review of the landed cell.
 
 First review
 ------------
@@ -58,20 +59,24 @@ First review
      - Twelve serial transients per corner on extracted front ends overrun
        the CI budget.
      - high
-     - Each bootsw bench sets `minutes` and saves only what it measures
-       (stress writes every node, because it judges every device). The
-       conventional optimum is recorded at design time. Not built yet for the
-       iip3 bench.
-     - The CPU time of each CI stage, printed by .ci/run, and the cost per
-       bench run given in the closing note of the bootsw work.
+     - Every bootsw testbench runs ngspice with KLU, in its short form with a
+       maximum step checked by halving at tt, and saves only what it
+       measures. The stress testbench saves the terminal nets of every MOS,
+       listed from the extracted netlist at run time. Each chip has a
+       committed budget of 125 M planned device-points. The conventional
+       optimum of the iip3 testbench is recorded at design time (not built
+       yet).
+     - tests/test_budget.py, which fails when a chip's plan passes its
+       budget (24.4 M for the bootsw testbenches and their fault runs), and
+       the CPU time of each CI stage, printed by .ci/run.
    * - R5
      - An M3 cut tenfold falls below the kit's smallest model width, so the
        planted fault crashes instead of failing, and the probed nets are not
        reachable under a layout fault.
      - medium
-     - M3 is ten equal devices of 4 um (the kit's smallest is 0.15 um), and the
-       fault keeps one of them. G, BOOST, A, CK and CKB are labelled on metal
-       in the top cell.
+     - M3 is ten equal devices of 8 um in two fingers (the kit's smallest
+       finger is 0.15 um), and the fault keeps one of them. G, BOOST, A, CK,
+       CKB and CKA are labelled on metal in the top cell.
      - The faults check of `signoff run`, which must report m3_width_cut
        caught by spec:cb_settle with a figure, and tests/test_faults.py, which
        applies each patch to a copy and holds every device to the model range.
@@ -96,12 +101,15 @@ First review
      - Comparing the M3 residual within 20 % is a 3 % band on tau, and charge
        sharing scales the error by k each cycle.
      - medium
-     - cbstep prints tau_ps fitted to e(n+1)/e(n) = k exp(-T_off/tau) over
-       cycles 1 to 4, with k_share measured in the same run. CK and CKB come
-       from two inverters, so their overlap is counted in M3's drive.
-     - tests/test_measure.py on a synthetic decay of known k and tau, which
-       must come back within 1 %. The comparison with the equation comes with
-       the sizing check.
+     - cbstep prints tau_ps fitted to e(2)/e(1) = k exp(-T_off/tau), after
+       taking away the error that stays 12 cycles after the step, with
+       k_share measured in the same run. Where e(2) is under 0.1 % of the
+       step, tau is not printed and the line says why.
+     - tests/test_measure.py on synthetic decays of known k and tau, with
+       and without an error that stays, which must come back within 1 %.
+       After extraction tau is 332 ps at ss_hot and not resolved at tt and
+       ff_cold (`signoff run signoff/sg13g2.toml` at commit 8006a2d). The
+       comparison with the equation comes with the sizing check.
    * - R9
      - The worst stress rises with the gate's on level, and the iip3 two-tone
        drive lifts BB, which a single-tone stress bench would not see.
@@ -186,16 +194,14 @@ Found while sizing bootsw
      - The stress testbench, which starts from the hold, at three corners
        after R/C extraction.
    * - B2
-     - The 15 ps CLK edge of the benches couples through the first inverter's
-       gate-drain capacitance and lifts CKB about 50 mV above VDD. At ff_cold
-       (1.26 V) MI1N's VDS reaches 1.305 V against 1.32 V after extraction.
+     - The 15 ps CLK edge of the benches coupled through the first inverter's
+       gate-drain capacitance and lifted CKB about 50 mV above VDD. At ff_cold
+       (1.26 V) MI1N's VDS reached 1.305 V against 1.32 V after extraction.
      - medium
-     - The first inverter is kept at 60/24 um (p/n), the size that meets the
-       gate rise at ss_hot. A poly resistor in series with CLK cut the peak
-       only to 1.297 V on the schematic (scratch run), so it was left out.
-       The margin is 15 mV.
-     - The stress testbench at ff_cold after R/C extraction, which names the
-       device and pair (`signoff run signoff/sg13g2.toml` at commit 6eb4486).
+     - The bootsw testbenches now drive CLK through two kit inverters (F4
+       below), so the edge is one that a driver on the chip can make.
+     - The stress testbench at ff_cold after R/C extraction (1.302 V, on the
+       NOR's MA2P, `signoff run signoff/sg13g2.toml` at commit 8006a2d).
    * - B3
      - The switch is off through reset, so BB has no DC path and starts from
        0 V at power-up. The first edges after release then run with VBB near
@@ -205,22 +211,179 @@ Found while sizing bootsw
      - To come with the startup testbench of the chip (pending row
        layout:sg13g2:chip).
    * - B4
-     - With M3 at ten devices of 4 um, C_B settles within about one cycle, and
-       the error of cbstep changes sign after one or two cycles. The fit of
-       e(n+1)/e(n) = k exp(-T_off/tau) is then undefined.
+     - With M3 at ten devices of 4 um, C_B settled within about one cycle,
+       the error of cbstep changed sign after one or two cycles, and the fit
+       of e(n+1)/e(n) = k exp(-T_off/tau) was undefined.
      - low
-     - cbstep prints err_pct and leaves out tau_ps with a line that gives the
-       reason. The settling equation has no simulated tau to be held to until
-       the sizing step changes M3 or the bench.
+     - Measured against the level before the step plus the step (F1), the
+       error settles to a value that stays, because C_B's shortfall at the
+       end of the off phase grows with VBB. tau is now fitted to the first
+       two cycles less that value.
      - Pending row sizing:sg13g2:m3_tau; tests/test_measure.py covers the
-       fit on a synthetic decay and the cases with a wrong sign.
+       fit, the cases with a wrong sign and the floor.
    * - B5
      - The path's DC current puts BB 20 to 25 % below the RF source's DC
        level in the single-path benches, so a staircase on the source alone
        would not reach VBB + 200 mV at BB.
      - medium
-     - The benches lift the source's DC level by bb_droop (0.21) from the
-       sizing record, and vgs_on prints bb_dc_v (0.583 to 0.607 V against
-       0.6 V at the three corners after extraction, signoff run at commit
-       6eb4486).
+     - The benches lift the source's DC level by bb_droop from the sizing
+       record, 0.25 since the charger grew (F2, B8). vgs_on prints bb_dc_v,
+       0.582 to 0.612 V against 0.6 V at the three corners after extraction
+       (`signoff run signoff/sg13g2.toml` at commit 8006a2d).
      - The vgs_on testbench's bb_dc_v in every signoff run.
+
+Review of the landed bootsw
+---------------------------
+
+One reviewer read the landed cell, its testbenches and post scripts, and ran
+schematic testbenches at tt, ss_hot and ff_cold. A second measured the cost of
+simulating the extracted cell. The figures in the fix column come from the
+R/C-extracted cell in `signoff run signoff/sg13g2.toml` at commit 8006a2d
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - cb_settle compared C_B with its own level 40 cycles later, so a C_B
+       that took 59.8 mV of a 100 mV step printed 0.031 %, like an untouched
+       run.
+     - high
+     - err_pct is e(4) = v_cb(4) - (level before the step + step), with the
+       level averaged over the 4 cycles before the step, and err_settled_pct
+       gives e(12). After extraction cb_settle is 0.29, 0.78 and 0.17 % at
+       tt, ss_hot and ff_cold.
+     - tests/test_measure.py: synthetic cases in which C_B takes 60 % and
+       97.5 % of the step (both fail) and 98.5 % (passes), and the extracted
+       ss_hot waveform in tests/cases/cbstep edited so that C_B takes 60 % of
+       the step (40.8 %, fails). The fault m3_width_cut is caught by
+       cb_settle at 12.9 %.
+   * - F2
+     - C_A was driven from CKB, which rises one inverter delay before CK
+       falls, so it pumped A while M4 still clamped A to VBBS. A rose only
+       0.467 V above VBBS at ss_hot.
+     - high
+     - C_A's bottom plate (CKA) is driven by NOR(CLK, CK), which falls as
+       soon as CLK rises and rises only after CK has fallen. A now rises 0.93
+       to 0.98 V above VBBS, and C_B ends its charge at most 0.7 mV short of
+       VBBS, over the three corners.
+     - vgs_on prints a_pump_v and cb_short_mv at every corner, and the
+       datasheet gives them. The stress testbench judges the NOR's four
+       devices with the rest.
+   * - F3
+     - The record's on-resistance basis (887 ohm um at VGS 1.0 V, VSB 0) was
+       36 % below a DC run at the operating point, and Ron moved +-11 % over
+       the VBB staircase while vgs_on reported 1.6 %.
+     - medium
+     - vgs_on prints ron_lo_ohm, ron_mid_ohm, ron_hi_ohm and ron_dev_pct
+       from M0's current through the 50 ohm source and its VDS, read in the
+       third quarter of each on phase. The record's comment now gives both
+       bases. After extraction Ron at bias is 6.4, 7.9 and 5.5 ohm and moves
+       10.5, 13.8 and 9.7 % at tt, ss_hot and ff_cold. The equation belongs
+       to the characterisation step.
+     - tests/test_measure.py runs a lone 250 um switch in the way of
+       vgs_on and compares ron_mid_ohm with a DC operating point of the same
+       device at the same VGS and VSB (4.43 against 4.28 ohm, 3.4 % apart;
+       the test allows 10 %).
+   * - F4
+     - The stress margin at ff_cold came from the bench's ideal 15 ps CLK
+       edge kicking MI1N's drain.
+     - medium
+     - Every bootsw testbench drives CLK through two kit inverters of 10/4
+       and 60/24 um (p/n), benches/sg13g2/clock.spice, the output stage we
+       expect divider4 to have. CLK's 10-90 % edges are 42 to 69 ps over the
+       corners. The stress row still covers every device of the cell and
+       is 1.302 V at ff_cold.
+     - edges prints clk_rise_ps and clk_fall_ps, and the datasheet gives
+       them. Pending row layout:sg13g2:divider4 holds divider4 to this
+       output stage.
+   * - F5
+     - The four testbenches and the fault run cost about 73 M device-points,
+       and the stress bench wrote every vector (about 430 MB per corner).
+     - high
+     - KLU in [spice]; short forms (edges 16 ns, cbstep 21 ns, vgs_on
+       60.5 ns in steps of 20 cycles, stress 102 ns with the two tones
+       cresting together 25 ns after they start); maximum steps of 10 ps
+       (cbstep 5 ps) from a halving check at tt; stress saves only the MOS
+       terminal nets. The plan is 24.4 M device-points, and the signoff run
+       took 618 s of CPU against 1951 s at the landed commit on this
+       machine.
+     - tests/test_budget.py and tests/test_stress_run.py. The table in the
+       README gives the cost of each testbench.
+
+Found while repairing bootsw
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B6
+     - With the NOR, CK's fall drags BOOST down, BOOST drags A through M3's
+       and M4's gate capacitance, and C_A passes A's dip on to CKA, which
+       only a 4 um MA2N holds at that moment. CKA dipped to -0.15 V while
+       PA sat at VDD, and MA2P's VDS reached 1.359 V at ff_cold (schematic
+       run of the stress bench).
+     - high
+     - MA2N is 16 um, which holds CKA through the edge. Putting the CK-gated
+       pmos at VDD instead was tried and is worse: PA then floats while both
+       pmos are off, and CK's rise kicks it to 1.46 V at tt (schematic).
+     - The stress testbench at ff_cold after R/C extraction (1.302 V on
+       MA2P).
+   * - B7
+     - A testbench driver with a 16/6 um first stage kicked CLK above VDD at
+       the start of each fall, through its output stage's gate-drain
+       capacitance, and MI1N's VGS reached 1.3201 V at ff_cold (schematic).
+     - medium
+     - The first stage is 10/4 um, a taper of about six into the 60/24 um
+       output stage; the schematic then gave 1.314 V, on MI2P. divider4 must
+       keep this stage or the testbenches must follow its own.
+     - The stress testbench at ff_cold; pending row layout:sg13g2:divider4.
+   * - B8
+     - After extraction, with M3 at ten devices of 4 um, cb_settle was
+       1.998 % at ss_hot against 2 %. The charger left C_B short of VBBS by
+       an amount that grows with VBB, because M3's threshold rises with its
+       source voltage. Ten devices of 8 um gave 1.55 %, but their gate
+       capacitance dropped A's pump from 0.95 to 0.84 V.
+     - high
+     - M3 is ten devices of 8 um, C_A is 20 x 20 um and the NOR's pmos are
+       48 um each, which brings A back to 0.93 V and cb_settle to 0.78 % at
+       ss_hot. The cell grew from 6474 to 8214 um2.
+     - cbstep at three corners after R/C extraction.
+   * - B9
+     - Ron read over the last quarter of the on phase took in the start of
+       the gate's fall, which gave 0.1 to 2.6 ohm for a 4.4 ohm switch on the
+       schematic.
+     - medium
+     - Ron is read in the third quarter, where the gate has settled.
+     - The DC comparison of F3.
+   * - B10
+     - C_B sampled at CK's 10 % crossing took in the charge sharing that
+       starts with the CK edge (9 of 11.6 mV of shortfall at ss_hot on the
+       schematic), and that part depends on VBB.
+     - medium
+     - vgs_on and cbstep sample C_B where A falls through half its pump
+       height and M3 turns off, before CK rises.
+     - tests/test_measure.py (synthetic A and BOOST with known shortfalls,
+       and a charger gate that is never pumped or never falls, which must
+       fail).
+   * - B11
+     - The extracted cell reaches 6.4 ohm at tt, not the 4 ohm that the plan
+       gives for the bandwidth window over corners, and VGS_on is 0.87 V at
+       tt against 0.94 V on the schematic, because BOOST and G carry 690 fF of
+       wiring.
+     - high
+     - Not fixed here. The front end's bandwidth sizing must start from the
+       extracted figure.
+     - Pending row sizing:sg13g2:bw_below_lo.
