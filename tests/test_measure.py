@@ -621,20 +621,30 @@ def test_stress_refuses_bad_input(tmp_path, fault):
     refused("stress", tmp_path)
 
 
-def test_stress_on_an_ngspice_run(tmp_path):
-    # Drain of XM2 is DRN + 0.25 V, so its VDS peaks at 1.05 + 0.25 V when the PWL source peaks at 2 ns.
+def kit_case(folder, case, names):
+    """Copies a case's decks and the kit's .spiceinit into folder; returns a runner of ngspice there."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed"
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
-    for name in ("run.sp", "cells.spice"):
-        shutil.copy(CASES / "stress_raw" / name, tmp_path)
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    for name in names:
+        shutil.copy(CASES / case / name, folder)
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert (tmp_path / "stress.raw").exists(), result.stdout
+
+    def simulate(deck):
+        result = subprocess.run([ngspice, "-b", deck], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
+        return result.stdout
+    return simulate
+
+
+def test_stress_on_an_ngspice_run(tmp_path):
+    # Drain of XM2 is DRN + 0.25 V, so its VDS peaks at 1.05 + 0.25 V when the PWL source peaks at 2 ns.
+    simulate = kit_case(tmp_path, "stress_raw", ("run.sp", "cells.spice"))
+    output = simulate("run.sp")
+    assert (tmp_path / "stress.raw").exists(), output
 
     figures, notes = measured("stress", tmp_path)
     assert figures["max_v"] == pytest.approx(1.30, abs=1e-3)
@@ -644,33 +654,23 @@ def test_stress_on_an_ngspice_run(tmp_path):
 def test_vgs_on_ron_against_a_dc_run(tmp_path):
     # A lone 250 um switch is driven like M0, its gate held 0.95 V above BB while CK is high. Its on-resistance
     # from the vgs_on script must agree with a DC operating point of the same device at the same VGS and VSB.
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    for name in ("run.sp", "dc.sp"):
-        shutil.copy(CASES / "ron_switch" / name, tmp_path)
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
+    simulate = kit_case(tmp_path, "ron_switch", ("run.sp", "dc.sp"))
+    simulate("run.sp")
     figures, _ = measured("vgs_on", tmp_path)
 
     (tmp_path / "level.spice").write_text(f".param vsb={figures['bb_dc_v']:.6f}\n")
-    result = subprocess.run([ngspice, "-b", "dc.sp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    printed = re.search(r"^5m/\(-i\(vd\)\) = (\S+)$", result.stdout, re.MULTILINE)
-    assert printed, result.stdout
+    output = simulate("dc.sp")
+    printed = re.search(r"^5m/\(-i\(vd\)\) = (\S+)$", output, re.MULTILINE)
+    assert printed, output
     assert figures["ron_mid_ohm"] == pytest.approx(float(printed.group(1)), rel=0.1)
 
 
 @pytest.mark.parametrize("share, fails", [(1.0, False), (0.60, True)])
 def test_cbstep_on_an_extracted_run_edited_to_take_part_of_the_step(tmp_path, share, fails):
-    # tests/cases/cbstep/ss_hot.dat is the output of the extracted cbstep run at ss_hot (signoff sim of the
-    # sized cell in this change). Taking away (1 - share) of the VBBS step from BOOST after the step leaves
-    # C_B following only share of it.
+    # tests/cases/cbstep/ss_hot.dat is the output of the cbstep testbench at ss_hot on the extracted cell of
+    # commit 8006a2d, run by signoff sim with the 10 ps maximum step that the deck had before its halving
+    # check. Taking away (1 - share) of the VBBS step from BOOST after the step leaves C_B following only
+    # share of it.
     data = np.loadtxt(CASES / "cbstep" / "ss_hot.dat", skiprows=1)
     before = data[data[:, 0] < 8e-9, 3].mean()
     data[:, 2] -= (1 - share) * (data[:, 3] - before)

@@ -50,8 +50,37 @@ and nothing written.
 | anapathsizer/ | spec reader, kit facts, netlister, CLI; layout/ holds the generators run inside KLayout, measure/ the testbenches' post scripts |
 | cells/CHIP/*.spice | cell netlists written from the record, the LVS schematics |
 | views/CHIP/ | LEF views |
-| benches/CHIP/*.sp | ngspice testbenches that signoff runs |
+| benches/CHIP/*.sp | ngspice testbenches that signoff runs; clock.spice is their LO driver |
+| benches/budget.toml | each chip's budget of planned device-points |
 | signoff/CHIP.toml | sign-off configuration, including the locked signoff/CHIP.limits.toml |
 | signoff/pending | what is not built or not met yet, printed by CI |
 | tests/ | unit tests, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (planted faults) |
 | doc/ | design review, datasheets |
+
+## CI
+
+CI must end within 60 minutes on a machine that may have only 2 cores, and
+simulation is most of its cost. A device-point is one device of the extracted
+netlist over one transient time point, and costs about 22 to 27 us of CPU in
+ngspice. Every testbench runs with KLU and an explicit maximum step, chosen by
+halving it once at tt on the extracted cell, where the row figures moved by less
+than 1 % (cbstep at 10 ps moved 4 % of its 0.29 %, so it runs at 5 ps). Each chip
+has a budget of 125 M planned device-points in benches/budget.toml, and
+tests/test_budget.py fails when the plan passes it. `python3 -m anapathsizer.budget sg13g2`
+prints the plan: devices of the cell as the record fingers them plus the
+testbench's own devices, time points of 1.15 x span over maximum step, and runs over
+corners, samples and fault reruns.
+
+| testbench | devices | planned points a run | runs | planned device-points | points a run | CPU s, three runs |
+|---|---|---|---|---|---|---|
+| vgs_on | 269 | 6958 | 3 | 5.6 M | 6875 to 6933 | 127 |
+| stress | 269 | 11730 | 3 | 9.5 M | 11594 to 11692 | 221 |
+| edges | 269 | 1840 | 3 | 1.5 M | 1827 to 1841 | 37 |
+| cbstep | 269 | 4830 | 3 | 3.9 M | 4466 | 76 |
+| cbstep under m3_width_cut | 251 | 4830 | 3 | 3.9 M (planned as 269 devices) | 4466 | 61 |
+| SG13G2 | | | | 24.4 M of 125 M | | 522 |
+
+The points and CPU seconds are those of .ci/run on a clean clone of commit
+5d72472 (ngspice's transient analysis time of each run, added over the corners).
+That CI run took 214 s of wall time, 202 s of it in `make test`.
+
