@@ -2,6 +2,7 @@
 
 import json
 import subprocess
+import tempfile
 import sys
 from pathlib import Path
 
@@ -96,3 +97,23 @@ def test_missing_kit_root_is_an_error(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(run.LayoutError, match="PDK_ROOT"):
         run.environment("ihp-sg13g2")
+
+
+def test_each_generator_run_has_a_temporary_folder_of_its_own(monkeypatch, tmp_path):
+    # The kit's PCell library writes fixed file names into the temporary folder, so two builds side by side
+    # must not share one.
+    folders = []
+
+    def fake_run(command, env, **options):
+        folder = Path(env["TMPDIR"])
+        assert folder.is_dir() and folder != Path(tempfile.gettempdir())
+        folders.append(folder)
+        return subprocess.CompletedProcess(command, 1, "", "stopped here")
+
+    monkeypatch.setattr(run.subprocess, "run", fake_run)
+    sized = record.read(RECORD)
+    for _ in range(2):
+        with pytest.raises(run.LayoutError, match="stopped here"):
+            run.build(sized, RECORD, lambda text: None)
+    assert len(set(folders)) == 2
+    assert not any(folder.exists() for folder in folders)

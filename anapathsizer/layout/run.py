@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -50,11 +51,15 @@ def build(record, record_path, say):
         command = [klayout, "-zz", "-r", str(script), "-rd", f"record={Path(record_path).resolve()}",
                    "-rd", f"gds={gds}", "-rd", f"lef={lef}"]
         started = time.time()
-        try:
-            result = subprocess.run(command, cwd=ROOT, env=environment(record.kit), capture_output=True, text=True,
-                                    timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise LayoutError(f"{record.chip}: the {cell} generator ran over {TIMEOUT} s") from None
+        # The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and
+        # deletes them after import, so two KLayout processes that start together (signoff builds its layout
+        # faults side by side) take each other's files. Each process gets a temporary folder of its own.
+        with tempfile.TemporaryDirectory(prefix="klayout-") as scratch:
+            try:
+                result = subprocess.run(command, cwd=ROOT, env=environment(record.kit) | {"TMPDIR": scratch},
+                                        capture_output=True, text=True, timeout=TIMEOUT)
+            except subprocess.TimeoutExpired:
+                raise LayoutError(f"{record.chip}: the {cell} generator ran over {TIMEOUT} s") from None
         if result.returncode != 0:
             raise LayoutError(f"{record.chip}: the {cell} generator exited with {result.returncode}:\n"
                               f"{(result.stdout + result.stderr).strip()}")
