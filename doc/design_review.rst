@@ -387,3 +387,15 @@ Found while repairing bootsw
      - Not fixed here. The front end's bandwidth sizing must start from the
        extracted figure.
      - Pending row sizing:sg13g2:bw_below_lo.
+   * - B12
+     - A .ci/run of commit a7cd0e7 failed in the faults check. The kit's
+       PCell library writes each preprocessed module to a fixed name in the
+       temporary folder and deletes it after import, and signoff builds the
+       two layout faults side by side, so one KLayout process lost its file
+       (FileNotFoundError on bondpad_code_pre.py). Earlier runs passed by
+       chance.
+     - medium
+     - The layout runner gives each KLayout process a temporary folder of
+       its own through TMPDIR.
+     - tests/test_layout_sg13g2.py, which holds two generator runs to two
+       separate folders, and the faults check of CI.
