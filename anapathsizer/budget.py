@@ -9,6 +9,8 @@ import tomllib
 from pathlib import Path
 
 from . import record
+from .measure.stress import spice_lines
+from .measure.waveforms import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 BUDGETS = Path("benches") / "budget.toml"
@@ -107,24 +109,12 @@ def number(text):
 
 def logical_lines(path, root, title):
     """Token lists of a SPICE file with continuations joined and comments dropped."""
+    if not Path(path).is_file():
+        raise BudgetError(f"{shown(path, root)} not found")
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BudgetError(f"{shown(path, root)} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
+        return spice_lines(path, title)
+    except MeasureError as error:
         raise BudgetError(f"{shown(path, root)}: {error}") from None
-
-    raw_lines = text.splitlines()[1:] if title else text.splitlines()
-    lines = []
-    for raw in raw_lines:
-        line = raw.split(";")[0].split(" $ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1].extend(line[1:].split())
-        else:
-            lines.append(line.split())
-    return lines
 
 
 def tran_steps(tokens, deck):

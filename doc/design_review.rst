@@ -320,6 +320,11 @@ unless another run is named.
 Found while repairing bootsw
 ----------------------------
 
+The figures of B6 to B10 come from `signoff sim` runs of the stress, vgs_on and
+cbstep testbenches on the working tree while it was being sized, before commit
+8006a2d, so no commit holds those states. Figures named with a commit come from
+the `signoff run` or CI run of that commit.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 25 8 32 30

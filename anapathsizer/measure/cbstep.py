@@ -55,7 +55,8 @@ def measure(folder):
     step = after - before
 
     # C_B at the end of every off phase, where M3 turns off
-    _, stops = charger_stops(t, wave["a"] - wave["vbbs"], clock.off_phases(), clock.period)
+    off = clock.off_phases()
+    _, stops = charger_stops(t, wave["a"] - wave["vbbs"], off, clock.period)
     v_cb = np.interp(stops, t, boost - ck)
 
     # the level before the step, over the last off phases that ended before it
@@ -73,7 +74,6 @@ def measure(folder):
 
     # charge sharing and off time
     on = clock.on_phases()
-    off = clock.off_phases()
     if len(on) < LEVEL_CYCLES:
         raise MeasureError(f"found {len(on)} complete on phases, at least {LEVEL_CYCLES} needed")
     boost_on = float(last_quarter_means(t, boost, on[-LEVEL_CYCLES:]).mean())
@@ -89,8 +89,8 @@ def measure(folder):
     # per-cycle ratio fit; the settling figure stands without it
     try:
         tau = fitted_tau(error, step, k_share, t_off)
-    except MeasureError as error:
-        return figures + [f"tau_ps not printed: {error}"]
+    except MeasureError as reason:
+        return figures + [f"tau_ps not printed: {reason}"]
     return figures + [("tau_ps", tau * 1e12)]
 
 

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from .stress import spice_lines
-from .waveforms import Clock, MeasureError, charger_stops, last_quarter_means, read_table, run, window_mean
+from .waveforms import (Clock, MeasureError, charger_stops, last_quarter_means, read_table, run, third_quarters,
+                        window_mean)
 
 COLUMNS = ("time", "ck", "g", "src", "rf", "bb", "a", "boost")
 STEPS = 3
@@ -52,10 +53,8 @@ def measure(folder):
     # On-resistance per step, from M0's current through the source resistor and its VDS. Both are read
     # in the third quarter of the on phase, because the gate starts to fall inside the last one.
     resistor = source_resistance(folder / "run.sp")
-    length = steps[..., 1] - steps[..., 0]
-    third = np.stack((steps[..., 0] + length / 2, steps[..., 0] + length * 3 / 4), axis=-1)
     ron_steps = []
-    for phases in third:
+    for phases in third_quarters(steps):
         current = float(np.mean([window_mean(t, (wave["src"] - wave["rf"]) / resistor, *phase) for phase in phases]))
         vds = float(np.mean([window_mean(t, wave["rf"] - bb, *phase) for phase in phases]))
         if current * vds <= 0:

@@ -110,11 +110,17 @@ def last_quarter_means(t, y, phases):
     return np.array([window_mean(t, y, stop - (stop - start) / 4, stop) for start, stop in phases])
 
 
+def third_quarters(phases):
+    """(start, stop) of the third quarter of each phase, clear of both its edges."""
+    phases = np.asarray(phases)
+    length = phases[..., 1] - phases[..., 0]
+    return np.stack((phases[..., 0] + length / 2, phases[..., 0] + length * 3 / 4), axis=-1)
+
+
 def charger_stops(t, height, off, period):
     """Pumped height of the charger's gate in the third quarter of each off phase, before CKA falls, and the
     time at which it falls through half that height, so that M3 turns off before CK's rise shares C_B's charge."""
-    heights = np.array([window_mean(t, height, start + (stop - start) / 2, start + (stop - start) * 3 / 4)
-                        for start, stop in off])
+    heights = np.array([window_mean(t, height, start, stop) for start, stop in third_quarters(off)])
     if np.any(heights <= 0):
         raise MeasureError(f"A does not rise above VBBS in an off phase ({heights.min() * 1e3:.1f} mV)")
     stops = []
