@@ -10,11 +10,17 @@ all: size gds
 size:
 	$(PYTHON) -m anapathsizer size $(SPEC)
 
-# netlists, bench parameters, GDS and LEF from the sizing record; no analysis
+# Every view from the sizing record, no analysis. The planted faults patch the record and rebuild
+# with `make gds`, so this target writes the netlists and the LEF with the GDS.
 gds:
 	$(PYTHON) -m anapathsizer build $(SPEC)
 
-netlist lef: gds
+# one view alone
+netlist:
+	$(PYTHON) -m anapathsizer build $(SPEC) --view netlist
+
+lef:
+	$(PYTHON) -m anapathsizer build $(SPEC) --view lef
 
 check-layout:
 	$(PYTHON) -m anapathsizer check-layout $(SPEC)

@@ -1,28 +1,39 @@
-"""Datasheet of a chip, filled only from the figures of one signoff run."""
+"""Datasheet of a chip's cells, filled only from the figures and waveforms of one signoff run."""
 
 import csv
 import datetime
 import hashlib
 import json
+import re
 import subprocess
 import tomllib
 from pathlib import Path
 
-CORNER_ORDER = ("tt", "ss_hot", "ff_cold")
+from .measure.stress import spice_lines
+from .measure.waveforms import MeasureError, read_table
 
-# figures that no row judges, as the benches print them
+CORNER_ORDER = ("tt", "ss_hot", "ff_cold")
+PLOT_LIMIT = 100_000      # bytes of one PNG
+
+# figures that no row judges: bench, figure, parameter, unit
 CHARACTERISED = (
-    ("edges", "clk_rise_ps", "CLK rise (10-90 %) from the testbenches' LO driver", "ps"),
-    ("edges", "clk_fall_ps", "CLK fall (90-10 %) from the testbenches' LO driver", "ps"),
-    ("vgs_on", "vgs_mid_v", "VGS_on of M0 at VBB bias", "V"),
-    ("vgs_on", "ron_mid_ohm", "on-resistance of M0 at VBB bias", "ohm"),
+    ("vgs_on", "vgs_mid_v", "VGS_on of M0 at VBB", "V"),
+    ("vgs_on", "ron_mid_ohm", "on-resistance of M0 at VBB", "ohm"),
     ("vgs_on", "ron_dev_pct", "on-resistance deviation over VBB +-200 mV", "%"),
+    ("vgs_on", "bb_dc_v", "BB DC level at VBB", "V"),
     ("vgs_on", "a_pump_v", "least height of A above VBBS in the off phase", "V"),
     ("vgs_on", "cb_short_mv", "largest shortfall of C_B below VBBS where M3 turns off", "mV"),
-    ("vgs_on", "bb_dc_v", "BB DC level at VBB bias", "V"),
+    ("edges", "g_high_v", "M0 gate high level", "V"),
+    ("edges", "g_low_v", "M0 gate low level", "V"),
+    ("edges", "idd_ua", "supply current from VDD at f_LO", "uA"),
     ("cbstep", "err_settled_pct", "C_B error 12 cycles after a 100 mV VBB step", "%"),
     ("cbstep", "tau_ps", "charger time constant from the first two cycles after the step", "ps"),
 )
+
+# report figures of each cell: figure, parameter, unit
+LAYOUT = (("area_um2", "cell area", "um2"), ("wiring_fF", "wiring capacitance of the extracted cell", "fF"))
+
+PARAMETERS = ("flo", "vbb", "droop", "cbb", "tedge")
 
 
 class DatasheetError(ValueError):
@@ -30,20 +41,20 @@ class DatasheetError(ValueError):
 
 
 def run_identity(root, report_path, report):
-    """Configuration, commit and date of the run. The commit is named only if every input of the run is as committed."""
+    """Commit and date of the run. The commit is named only if every input of the run is as committed."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise DatasheetError("no git commit to name the run by") from None
+    if not report.get("inputs"):
+        raise DatasheetError(f"{report_path} lists no inputs, so its run can't be tied to a commit")
     changed = []
-    for name, digest in sorted(report.get("inputs", {}).items()):
+    for name, digest in sorted(report["inputs"].items()):
         if name.startswith("build/"):
             continue
         shown = subprocess.run(["git", "show", f"HEAD:{name}"], cwd=root, capture_output=True)
         if shown.returncode != 0 or hashlib.sha256(shown.stdout).hexdigest() != digest:
             changed.append(name)
-    if not report.get("inputs"):
-        raise DatasheetError(f"{report_path} lists no inputs, so its run can't be tied to a commit")
     if changed:
         raise DatasheetError(f"the run's inputs differ from commit {commit}: {', '.join(changed)}")
     date = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
@@ -66,13 +77,13 @@ def read_values(path):
         with open(path, newline="") as handle:
             table = list(csv.DictReader(handle))
     except OSError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
     found = {}
     for line in table:
         try:
             corner = line["where"].split()[0]
             found.setdefault((line["row"], corner), []).append((float(line["value"]), line["unit"], line["netlist"]))
-        except (KeyError, IndexError, ValueError, TypeError):
+        except (KeyError, IndexError, ValueError, TypeError, AttributeError):
             raise DatasheetError(f"{path}: a line can't be read: {line}") from None
     return found
 
@@ -82,7 +93,7 @@ def read_log(path):
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
+        raise DatasheetError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
     figures, reasons = {}, {}
     for line in lines:
         name, equals, value = line.partition(" = ")
@@ -97,28 +108,8 @@ def read_log(path):
     return figures, reasons
 
 
-def characterised_lines(folder, benches, run):
-    """Rows of the figures that no row judges, from each bench's post script output at each corner."""
-    lines = []
-    for bench, figure, parameter, unit in CHARACTERISED:
-        entry = benches.get(bench)
-        if entry is None:
-            continue
-        log = "command.log" if "command" in entry else "post.log"
-        for corner in CORNER_ORDER:
-            path = folder / "spec" / bench / corner / log
-            if not path.parent.is_dir():
-                lines.append(f"| {parameter} | {bench} | {corner} | | | | {unit} | not measured in this run |")
-                continue
-            figures, reasons = read_log(path)
-            if figure in figures:
-                value = f"{figures[figure]:.4g}"
-            elif figure in reasons:
-                value = f"not printed ({reasons[figure]})"
-            else:
-                raise DatasheetError(f"{path} has no figure {figure}")
-            lines.append(f"| {parameter} | {bench} | {corner} | | {value} | | {unit} | {run} |")
-    return lines
+def number(value):
+    return f"{value:.4g}"
 
 
 def limit_text(row):
@@ -131,51 +122,324 @@ def limit_text(row):
     return ""
 
 
-def render(root, chip, cells):
-    folder = root / "build" / "signoff" / chip
-    report_path = folder / "report.json"
-    try:
-        report = json.loads(report_path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise DatasheetError(f"{report_path}: {error}") from None
-    limits = tomllib.loads((root / "signoff" / f"{chip}.limits.toml").read_text())
-    values = read_values(folder / "spec" / "values.csv")
-    commit, date = run_identity(root, report_path, report)
-    run = f"signoff/{chip}.toml, {commit}, {date}"
+class Run:
+    """One signoff run of a chip: its limits, figures, logs and decks."""
 
-    lines = [f"# {chip} datasheet", "",
-             f"Generated by `anapathsizer datasheet` from the figures of `signoff run signoff/{chip}.toml` "
-             f"(verdict {report.get('verdict', 'unknown')}) at commit {commit} on {date}. "
-             "Every value is the worst one measured at its corner on the R/C-extracted netlist. "
-             "The run's committed inputs equal the commit's; its GDS is built from them and not committed, so it is not compared. Do not edit.", "",
-             "| parameter | cell | condition | min | typ | max | unit | limit | run |", "|---|---|---|---|---|---|---|---|---|"]
-    shown = 0
-    for row in limits.get("spec", []):
+    def __init__(self, root, chip):
+        self.root, self.chip = root, chip
+        self.folder = root / "build" / "signoff" / chip
+        self.report_path = self.folder / "report.json"
+        try:
+            self.report = json.loads(self.report_path.read_text())
+        except OSError as error:
+            raise DatasheetError(f"{self.report_path}: {error.strerror or error}") from None
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{self.report_path}: not JSON ({error})") from None
+        self.limits = tomllib.loads((root / "signoff" / f"{chip}.limits.toml").read_text())
+        self.configuration = tomllib.loads((root / "signoff" / f"{chip}.toml").read_text())
+        self.benches = {entry.get("name"): entry for entry in self.configuration.get("bench", [])}
+        self.values = read_values(self.folder / "spec" / "values.csv")
+        self.commit, self.date = run_identity(root, self.report_path, self.report)
+
+    def bench_folder(self, bench, corner):
+        if bench not in self.benches:
+            raise DatasheetError(f"signoff/{self.chip}.toml has no bench {bench}")
+        folder = self.folder / "spec" / bench / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder} is missing, so the run did not simulate {bench} at {corner}")
+        return folder
+
+    def log(self, bench, corner):
+        log = "command.log" if "command" in self.benches.get(bench, {}) else "post.log"
+        return read_log(self.bench_folder(bench, corner) / log)
+
+    def figure(self, name):
+        value = self.report.get("figures", {}).get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise DatasheetError(f"{self.report_path} has no figure {name}")
+        return float(value)
+
+    def parameters(self, bench):
+        """The bench's .param values, the RF source resistor and the nets of the cell under test, as the run ran it."""
+        deck = self.bench_folder(bench, CORNER_ORDER[0]) / "run.sp"
+        try:
+            lines = spice_lines(deck)
+        except (OSError, MeasureError) as error:
+            raise DatasheetError(f"{deck}: {error}") from None
+        found, dut = {}, None
+        for tokens in lines:
+            head = tokens[0].lower()
+            if head == ".param":
+                for item in " ".join(tokens[1:]).split():
+                    name, equals, value = item.partition("=")
+                    if equals:
+                        found[name.lower()] = value
+            elif head == "rsrc" and len(tokens) >= 4:
+                found["rsrc"] = tokens[3]
+            elif head == "xdut":
+                dut = [token.lower() for token in tokens[1:-1]]
+        numbers = {}
+        for name in PARAMETERS + ("rsrc",):
+            try:
+                numbers[name] = float(found[name])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{deck}: no plain value of {name}") from None
+        if dut is None:
+            raise DatasheetError(f"{deck}: no cell under test xdut")
+        return numbers, dut
+
+
+def spec_rows(run, cells):
+    """Rows of the specification that judge the built cells: (row, [worst value per corner], unit)."""
+    rows = []
+    for row in run.limits.get("spec", []):
         if row.get("cell") not in cells or row.get("stretch"):
             continue
+        values = []
         for corner in CORNER_ORDER:
-            measured = values.get((row["name"], corner))
+            measured = run.values.get((row["name"], corner))
             if not measured:
-                lines.append(f"| {row['name']} | {row['cell']} | {corner} | | | | {row.get('unit', '')} | {limit_text(row)} | not measured in this run |")
-                continue
+                raise DatasheetError(f"{run.folder / 'spec' / 'values.csv'}: row {row['name']} has no value at {corner}")
             netlists = {netlist for _, _, netlist in measured}
             if netlists != {"layout"}:
-                raise DatasheetError(f"row {row['name']} at {corner} was simulated on {', '.join(sorted(netlists))}, not the netlist extracted from the layout")
-            value = worst([value for value, _, _ in measured], row)
-            columns = ["", "", ""]
-            columns[0 if "min" in row and "max" not in row else 2] = f"{value:.4g}"
-            lines.append(f"| {row['name']} | {row['cell']} | {corner} | {' | '.join(columns)} | {measured[0][1]} | {limit_text(row)} | {run} |")
-            shown += 1
-    if not shown:
-        raise DatasheetError(f"{folder}: no row of the cells {', '.join(cells)} was measured")
-    benches = {entry.get("name"): entry for entry in
-               tomllib.loads((root / "signoff" / f"{chip}.toml").read_text()).get("bench", [])}
-    characterised = characterised_lines(folder, benches, run)
-    if characterised:
-        lines += ["", "The testbenches also print these figures, which no row of the specification judges. "
-                  "Each is the value of its corner's run on the R/C-extracted netlist.", "",
-                  "| parameter | bench | condition | min | typ | max | unit | run |", "|---|---|---|---|---|---|---|---|"]
-        lines += characterised
-    lines += ["", f"Rows of cells not built yet ({', '.join(sorted({row.get('cell', '') for row in limits.get('spec', []) if row.get('cell') not in cells}))}) "
-              "and the stretch rows are left out; signoff/pending lists them.", ""]
+                raise DatasheetError(f"row {row['name']} at {corner} was simulated on {', '.join(sorted(netlists))}, "
+                                     "not the netlist extracted from the layout")
+            values.append(worst([value for value, _, _ in measured], row))
+        rows.append((row, values, measured[0][1]))
+    if not rows:
+        raise DatasheetError(f"{run.folder}: no row of the cells {', '.join(cells)} was measured")
+    return rows
+
+
+def characterised(run):
+    """{(bench, figure): ([value or None per corner], {corner: reason})}"""
+    found = {}
+    for bench, figure, _, _ in CHARACTERISED:
+        values, reasons = [], {}
+        for corner in CORNER_ORDER:
+            figures, why = run.log(bench, corner)
+            if figure in figures:
+                values.append(figures[figure])
+            elif figure in why:
+                values.append(None)
+                reasons[corner] = why[figure]
+            else:
+                raise DatasheetError(f"{run.folder / 'spec' / bench / corner} has no figure {figure}")
+        found[bench, figure] = (values, reasons)
+    return found
+
+
+def spread(values):
+    """min, typ (tt) and max over the corners, of the values that were printed."""
+    printed = [value for value in values if value is not None]
+    typ = values[0]
+    return (number(min(printed)) if printed else "", "" if typ is None else number(typ),
+            number(max(printed)) if printed else "")
+
+
+def pins(root, chip, cell, ports):
+    """Direction of each port from the cell's LEF view."""
+    path = root / "views" / chip / f"{cell}.lef"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    directions = dict(re.findall(r"^\s*PIN (\S+)\s*\n\s*DIRECTION (\S+) ;", text, re.MULTILINE))
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise DatasheetError(f"{path} gives no direction for {', '.join(missing)}")
+    return {port: directions[port].lower() for port in ports}
+
+
+def corner_lines(run):
+    """One line per corner: process, supply, temperature, R/C corner and the CLK edges of the edges testbench."""
+    corners = {entry["name"]: entry for entry in run.limits.get("corner", [])}
+    lines = []
+    for name in CORNER_ORDER:
+        if name not in corners:
+            raise DatasheetError(f"signoff/{run.chip}.limits.toml has no corner {name}")
+        entry = corners[name]
+        figures, _ = run.log("edges", name)
+        try:
+            edges = f"{number(figures['clk_rise_ps'])} | {number(figures['clk_fall_ps'])}"
+        except KeyError as error:
+            raise DatasheetError(f"{run.folder / 'spec' / 'edges' / name} has no figure {error.args[0]}") from None
+        rc = ", ".join(f"{key} {entry[key]}" for key in ("res", "cap") if key in entry) or "typical"
+        lines.append(f"| {name} | {entry['process']} | {entry['vdd']:g} | {entry['temp']:g} | {rc} | {edges} |")
+    return lines
+
+
+def plot_gate(run, target, caption):
+    """M0's gate over the last two LO cycles of the edges testbench at each corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=90)
+    for corner in CORNER_ORDER:
+        path = run.bench_folder("edges", corner) / "edges.dat"
+        try:
+            wave = read_table(path, ("time", "clk", "ck", "g", "i_vdd"))
+        except MeasureError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        t = wave["time"]
+        period = 1 / run.parameters("edges")[0]["flo"]
+        shown = t >= t[-1] - 2 * period
+        axes.plot((t[shown] - t[-1] + 2 * period) * 1e9, wave["g"][shown], label=corner, linewidth=1.2)
+    axes.set_xlabel("time in the last two LO cycles (ns)")
+    axes.set_ylabel("V(G) (V)")
+    axes.grid(True, linewidth=0.4)
+    axes.legend(loc="upper right", fontsize=8)
+    return save(figure, target, caption, pyplot)
+
+
+def plot_vgs(run, target, caption):
+    """VGS_on of M0 against the BB level at the three steps of the vgs_on testbench."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=90)
+    for corner in CORNER_ORDER:
+        figures, _ = run.log("vgs_on", corner)
+        try:
+            levels = [figures[name] for name in ("bb_lo_v", "bb_dc_v", "bb_hi_v")]
+            vgs = [figures[name] for name in ("vgs_lo_v", "vgs_mid_v", "vgs_hi_v")]
+        except KeyError as error:
+            raise DatasheetError(f"{run.folder / 'spec' / 'vgs_on' / corner} has no figure {error.args[0]}") from None
+        axes.plot(levels, vgs, marker="o", label=corner, linewidth=1.2)
+    axes.set_xlabel("BB level (V)")
+    axes.set_ylabel("VGS_on of M0 (V)")
+    axes.grid(True, linewidth=0.4)
+    axes.legend(loc="best", fontsize=8)
+    return save(figure, target, caption, pyplot)
+
+
+def save(figure, target, caption, pyplot):
+    """Writes the plot with the run named under it and in its metadata."""
+    title, _, source = caption.partition("; ")
+    figure.suptitle(title, fontsize=9)
+    figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    temporary = target.with_name(target.stem + ".tmp.png")
+    figure.savefig(temporary, metadata={"Software": None, "Description": caption})
+    pyplot.close(figure)
+    size = temporary.stat().st_size
+    if size > PLOT_LIMIT:
+        temporary.unlink()
+        raise DatasheetError(f"{target.name} came out at {size} bytes, over {PLOT_LIMIT}")
+    temporary.replace(target)
+    return target
+
+
+def load_cells(root):
+    path = root / "doc" / "datasheets" / "cells.toml"
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not a TOML file ({error})") from None
+
+
+def render(root, chip, cells, plots=None):
+    """The datasheet's text; plots maps each plot's name to its path relative to the datasheet."""
+    run = Run(root, chip)
+    texts = load_cells(root)
+    rows = spec_rows(run, cells)
+    figures = characterised(run)
+    parameters, dut = run.parameters("edges")
+
+    lines = [f"# {', '.join(cells)} on {chip}", "",
+             f"Generated by `anapathsizer datasheet` from `signoff run signoff/{chip}.toml` at commit {run.commit} "
+             f"on {run.date} (verdict "
+             f"{run.report.get('verdict', 'unknown')}). Every figure is measured on the R/C-extracted layout in that "
+             "run, and the plots are drawn from its waveforms and figures. Do not edit.", ""]
+
+    for cell in cells:
+        entry = texts.get(cell)
+        if not entry or "description" not in entry or "pins" not in entry:
+            raise DatasheetError(f"doc/datasheets/cells.toml has no description and pins of {cell}")
+        ports = next((item["ports"].split() for item in run.configuration.get("cell", []) if item.get("name") == cell), None)
+        if ports is None:
+            raise DatasheetError(f"signoff/{chip}.toml lists no ports of {cell}")
+        directions = pins(root, chip, cell, ports)
+        lines += ["## Description", "", " ".join(entry["description"].split()), "", "## Pins", "",
+                  "| pin | direction | function |", "|---|---|---|"]
+        for port in ports:
+            if port not in entry["pins"]:
+                raise DatasheetError(f"doc/datasheets/cells.toml gives no function of {cell}'s pin {port}")
+            lines.append(f"| {port} | {directions[port]} | {' '.join(entry['pins'][port].split())} |")
+        lines.append("")
+
+    # conditions
+    ports = next(item["ports"].split() for item in run.configuration.get("cell", []) if item.get("name") == cells[0])
+    nets = dict(zip(ports, dut))
+    tied = "tied to BB" if nets.get("VBBS") == nets.get("BB") else "driven apart from BB"
+    lines += ["## Operating conditions", "",
+              "The testbenches drive one path at these conditions.", "",
+              "| condition | value |", "|---|---|",
+              f"| LO frequency f_LO | {parameters['flo'] / 1e9:g} GHz, CLK high for a quarter of the period |",
+              f"| baseband level VBB | {parameters['vbb']:g} V (vgs_on steps it by -200 and +200 mV) |",
+              f"| baseband capacitor C_BB | {parameters['cbb'] * 1e12:g} pF from BB to ground |",
+              f"| RF source | {parameters['rsrc']:g} ohm, its DC level {parameters['droop'] * 100:g} % above VBB so that BB sits at VBB |",
+              f"| CLK | through the testbenches' LO driver (two kit inverters) from a {parameters['tedge'] * 1e12:g} ps ideal edge |",
+              f"| VBBS | {tied} |", "",
+              f"The corners are those of the specification, with the kit's R/C corner in the extraction. "
+              "CLK's 10-90 % edges are measured in the edges testbench.", "",
+              "| corner | process | VDD (V) | temperature (C) | R/C corner | CLK rise (ps) | CLK fall (ps) |",
+              "|---|---|---|---|---|---|---|"]
+    lines += corner_lines(run)
+
+    # characteristics
+    lines += ["", "## Characteristics", "",
+              "min and max are over the three corners, and typ is the tt corner. A limit is the specification's; "
+              "the other figures are printed by the testbenches and judged by no row.", "",
+              "| parameter | testbench | min | typ | max | unit | limit |", "|---|---|---|---|---|---|---|"]
+    for row, values, unit in rows:
+        low, typ, high = spread(values)
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {row['about']} ({row['name']}) | {bench} | {low} | {typ} | {high} | {unit} | {limit_text(row)} |")
+    notes = []
+    for bench, figure, parameter, unit in CHARACTERISED:
+        values, reasons = figures[bench, figure]
+        low, typ, high = spread(values)
+        lines.append(f"| {parameter} | {bench} | {low} | {typ} | {high} | {unit} | |")
+        for corner, reason in reasons.items():
+            notes.append(f"{parameter} is not printed at {corner}: {reason}.")
+    for cell in cells:
+        for figure, parameter, unit in LAYOUT:
+            lines.append(f"| {parameter} | layout | | {number(run.figure(f'{cell}.{figure}'))} | | {unit} | |")
+    if notes:
+        lines += [""] + notes
+
+    if plots:
+        lines += ["", "## Plots", ""]
+        for title, path in plots.items():
+            lines += [f"![{title}]({path})", "", f"{title}.", ""]
+        lines.append("Both plots are generated by `anapathsizer datasheet` from the same run.")
+
+    built = ", ".join(sorted({row.get("cell", "") for row in run.limits.get("spec", []) if row.get("cell") not in cells}))
+    lines += ["", f"Rows of cells not built yet ({built}) and the stretch rows are left out; signoff/pending lists them.", ""]
     return "\n".join(lines)
+
+
+def write(root, chip, cells):
+    """Writes doc/datasheets/CHIP.md and its plots; returns the paths written."""
+    target = root / "doc" / "datasheets" / f"{chip}.md"
+    run = Run(root, chip)
+    name = f"signoff run signoff/{chip}.toml at commit {run.commit} on {run.date}"
+    folder = target.parent / chip
+    plots = {
+        "M0's gate over the last two LO cycles of the edges testbench": ("gate.png", plot_gate),
+        "VGS_on of M0 against the BB level in the vgs_on testbench": ("vgs_on_vbb.png", plot_vgs),
+    }
+    written = []
+    for title, (file_name, draw) in plots.items():
+        written.append(draw(run, folder / file_name, f"{title}; generated by anapathsizer datasheet from {name}"))
+    text = render(root, chip, cells, {title: f"{chip}/{file_name}" for title, (file_name, _) in plots.items()})
+    temporary = target.with_name(target.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(target)
+    return [target] + written

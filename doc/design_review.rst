@@ -12,8 +12,20 @@ will cover it, and its case stands on signoff/pending until then. Two tables
 hold what we found ourselves, while sizing bootsw and while repairing it after a
 review of the landed cell.
 
+Every figure names the run that gave it. Most come from
+``signoff run signoff/sg13g2.toml`` at a named commit, on the R/C-extracted
+cell. Sizes that no commit holds, and drives that the testbenches do not apply,
+are repeated on the schematic by the review decks in tests/cases/review, which
+signoff/review-sg13g2.toml runs beside the project's testbenches (see Review
+decks at the end). Those runs are named as ``signoff sim`` commands at commit
+091c164.
+
 First review
 ------------
+
+The failing cases give the reviewers' figures, from hand calculations and short
+runs on the plan before any part existed (Design review of the plan, sections R1
+to R9). No deck of the project repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +54,10 @@ First review
      - high
      - The LO buffer, M1 and M2 are sized at ss_hot. The inverters are 60/24
        and 280/112 um (p/n), M1 60 um and M2 200 um, giving 91.9 ps rise and
-       82.8 ps fall at ss_hot after R/C extraction (`signoff run
-       signoff/sg13g2.toml` at commit 6854af2).
+       82.8 ps fall at ss_hot after R/C extraction
+       (``signoff run signoff/sg13g2.toml`` at commit 6854af2).
      - The edges testbench at tt, ss_hot and ff_cold after R/C extraction in
-       `signoff run signoff/sg13g2.toml`; the edge equations of the sizing
+       ``signoff run signoff/sg13g2.toml``. The edge equations of the sizing
        step are still to come.
    * - R3
      - IIP3 tones at f_LO + 20 and + 30 MHz put second-order products on both
@@ -77,7 +89,7 @@ First review
      - M3 is ten equal devices of 8 um in two fingers (the kit's smallest
        finger is 0.15 um), and the fault keeps one of them. G, BOOST, A, CK,
        CKB and CKA are labelled on metal in the top cell.
-     - The faults check of `signoff run`, which must report m3_width_cut
+     - The faults check of ``signoff run``, which must report m3_width_cut
        caught by spec:cb_settle with a figure, and tests/test_faults.py, which
        applies each patch to a copy and holds every device to the model range.
    * - R6
@@ -108,7 +120,7 @@ First review
      - tests/test_measure.py on synthetic decays of known k and tau, with
        and without an error that stays, which must come back within 1 %.
        After extraction tau is 332 ps at ss_hot and not resolved at tt and
-       ff_cold (`signoff run signoff/sg13g2.toml` at commit 8006a2d). The
+       ff_cold (``signoff run signoff/sg13g2.toml`` at commit 8006a2d). The
        comparison with the equation comes with the sizing check.
    * - R9
      - The worst stress rises with the gate's on level, and the iip3 two-tone
@@ -120,14 +132,14 @@ First review
        the staircase's 0.37 to 0.86 V at every corner (extracted stress runs
        of the CI run at commit 7445fa4, whose inputs equal 6854af2's).
      - The stress testbench at ff_cold after R/C extraction in
-       `signoff run signoff/sg13g2.toml`.
+       ``signoff run signoff/sg13g2.toml``.
 
 Second review
 -------------
 
 The second reading of the plan and the specification raised two cases, with
-nothing simulated. We ran the shortest simulation that shows each where the part
-exists.
+nothing simulated, so the figures of S1 are its hand estimates. We ran the
+shortest simulation that shows each where the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -163,13 +175,20 @@ exists.
        hold; the startup testbench will check that the phases stay low in
        reset.
 
-For S2 we ran bootsw on the schematic at tt with CLK held high from a state in
-which BOOST, G and A had leaked to VBB (0.6 V), then clocked it. The first fall
-put 1.50 V on M3's gate-drain (scratch deck, not part of the project), so the
-case holds for a phase held high, and the divider rule stands. From the CLK-low
-hold of the stress bench the extracted bootsw reaches 1.305 V at ff_cold, on the
-first inverter and not on M3 (`signoff run signoff/sg13g2.toml` at commit
-6eb4486).
+For S2 the review deck phase_high holds CLK high for four LO periods from a
+state in which BOOST, G and A have leaked to VBB (0.6 V), and then clocks the
+schematic of bootsw. At tt the first fall takes BOOST to -0.30 V and puts
+1.30 V on M3's gate-drain. At ff_cold M3 sees 1.33 V and MA2P's VDS reaches
+1.34 V, both in the first fall
+(``signoff sim signoff/review-sg13g2.toml phase_high --schematic --corner tt,ff_cold``
+at 091c164). From the CLK-low hold of the stress testbench the
+same schematic reaches 1.31 V at tt and 1.34 V at ff_cold, also on M3 in the
+first on phase
+(``signoff sim signoff/review-sg13g2.toml stress --schematic --corner tt,ff_cold``
+at 091c164), and the extracted cell 1.302 V at ff_cold, on MA2P
+(``signoff run signoff/sg13g2.toml`` at commit 8006a2d). With the present cell a
+phase held high is about as hard on the devices as the hold. The stress
+testbench does not start from it, so the divider rule stands.
 
 Found while sizing bootsw
 -------------------------
@@ -184,24 +203,39 @@ Found while sizing bootsw
      - fix, or reason for none
      - covered by
    * - B1
-     - After a long CLK-low hold A has leaked to VBB, so the first CKB fall
-       drives it to about VBB - 0.9 V while BOOST rises. With M4 of 8 um this
-       put 1.40 V on the gate-drain of M3 and M4 at tt (schematic run of the
-       stress bench at the sizes of that step).
+     - After a long CLK-low hold A has leaked to VBBS and CKA sits at VDD, so
+       the first CLK rise pulls A below VBBS just before CK lifts BOOST. With
+       M4 of 8 um A goes 0.88 V below VBBS, and the gate-drain of M3 and M4
+       sees 1.50 V at tt
+       (``signoff sim signoff/review-sg13g2.toml m4_8um --schematic --corner tt``
+       at 091c164).
      - high
-     - M4 is 16 um, which pulls A back to VBBS before BOOST peaks, so the
-       first edges no longer set the stress on M3 or M4.
+     - M4 is 16 um, which pulls A back to VBBS sooner. In the same run the
+       present cell reaches 1.31 V there, with A 0.81 V below VBBS. The first
+       on phase after the hold still sets the largest stress of the schematic
+       at every corner, on M3's gate-drain: 1.31 V at tt, 1.28 V at ss_hot and
+       1.34 V at ff_cold, which is over the 1.32 V limit
+       (``signoff sim signoff/review-sg13g2.toml stress --schematic --corner tt,ss_hot,ff_cold``
+       at 091c164). The row is judged after R/C extraction,
+       where the stress is 1.275 V at tt and 1.302 V at ff_cold
+       (``signoff run signoff/sg13g2.toml`` at commit 8006a2d).
      - The stress testbench, which starts from the hold, at three corners
        after R/C extraction.
    * - B2
      - The 15 ps CLK edge of the benches coupled through the first inverter's
-       gate-drain capacitance and lifted CKB about 50 mV above VDD. At ff_cold
-       (1.26 V) MI1N's VDS reached 1.305 V against 1.32 V after extraction.
+       gate-drain capacitance and lifted CKB above VDD. At ff_cold (1.26 V)
+       CKB rises 64 mV above VDD on the schematic and MI1N's VDS reaches
+       1.324 V, against 34 mV and 1.294 V behind the two kit inverters in the
+       same run
+       (``signoff sim signoff/review-sg13g2.toml ideal_clock --schematic --corner ff_cold``
+       at 091c164). After extraction the ideal edge put
+       1.305 V on MI1N against 1.32 V
+       (``signoff run signoff/sg13g2.toml`` at commit 6854af2).
      - medium
      - The bootsw testbenches now drive CLK through two kit inverters (F4
        below), so the edge is one that a driver on the chip can make.
      - The stress testbench at ff_cold after R/C extraction (1.302 V, on the
-       NOR's MA2P, `signoff run signoff/sg13g2.toml` at commit 8006a2d).
+       NOR's MA2P, ``signoff run signoff/sg13g2.toml`` at commit 8006a2d).
    * - B3
      - The switch is off through reset, so BB has no DC path and starts from
        0 V at power-up. The first edges after release then run with VBB near
@@ -211,9 +245,15 @@ Found while sizing bootsw
      - To come with the startup testbench of the chip (pending row
        layout:sg13g2:chip).
    * - B4
-     - With M3 at ten devices of 4 um, C_B settled within about one cycle,
-       the error of cbstep changed sign after one or two cycles, and the fit
-       of e(n+1)/e(n) = k exp(-T_off/tau) was undefined.
+     - With M3 at ten devices of 4 um, C_B settled within about one cycle at
+       tt, and the fit of e(n+1)/e(n) = k exp(-T_off/tau) was undefined.
+       Measured as cbstep does now, e(2) less its settled value is 0.028 mV,
+       under 0.1 % of the step, so tau is not printed
+       (``signoff sim signoff/review-sg13g2.toml cbstep_m3_4um --schematic --corner tt``
+       at 091c164). Against its own level 40 cycles later, as
+       cbstep measured then, the error also changed sign after one or two
+       cycles. That measure was replaced (F1), so no deck repeats the sign
+       change.
      - low
      - Measured against the level before the step plus the step (F1), the
        error settles to a value that stays, because C_B's shortfall at the
@@ -222,24 +262,28 @@ Found while sizing bootsw
      - Pending row sizing:sg13g2:m3_tau; tests/test_measure.py covers the
        fit, the cases with a wrong sign and the floor.
    * - B5
-     - The path's DC current puts BB 20 to 25 % below the RF source's DC
+     - The path's DC current puts BB about a fifth below the RF source's DC
        level in the single-path benches, so a staircase on the source alone
        would not reach VBB + 200 mV at BB.
      - medium
      - The benches lift the source's DC level by bb_droop from the sizing
        record, 0.25 since the charger grew (F2, B8). vgs_on prints bb_dc_v,
-       0.582 to 0.612 V against 0.6 V at the three corners after extraction
-       (`signoff run signoff/sg13g2.toml` at commit 8006a2d).
+       0.582 to 0.612 V against 0.6 V at the three corners after extraction,
+       18 to 22 % below the 0.75 V source
+       (``signoff run signoff/sg13g2.toml`` at commit 8006a2d).
      - The vgs_on testbench's bb_dc_v in every signoff run.
 
 Review of the landed bootsw
 ---------------------------
 
-One reviewer read the landed cell, its testbenches and post scripts, and ran
-schematic testbenches at tt, ss_hot and ff_cold. A second measured the cost of
-simulating the extracted cell. The figures in the fix column come from the
-R/C-extracted cell in `signoff run signoff/sg13g2.toml` at commit 8006a2d
-unless another run is named.
+One reviewer read the landed cell (as at commit 6854af2), its testbenches and
+post scripts, and ran schematic testbenches at tt, ss_hot and ff_cold. A second
+measured the cost of simulating the extracted cell. The failing cases give their
+figures (Design review of the plan, section Review of the first landed cell).
+Where a review deck repeats one on the schematic of the landed cell, that figure
+follows it. The figures in the fix column come from the R/C-extracted cell in
+``signoff run signoff/sg13g2.toml`` at commit 8006a2d unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +297,8 @@ unless another run is named.
    * - F1
      - cb_settle compared C_B with its own level 40 cycles later, so a C_B
        that took 59.8 mV of a 100 mV step printed 0.031 %, like an untouched
-       run.
+       run. The post script that printed it was replaced at 8006a2d, so no
+       deck repeats these figures.
      - high
      - err_pct is e(4) = v_cb(4) - (level before the step + step), with the
        level averaged over the 4 cycles before the step, and err_settled_pct
@@ -267,7 +312,10 @@ unless another run is named.
    * - F2
      - C_A was driven from CKB, which rises one inverter delay before CK
        falls, so it pumped A while M4 still clamped A to VBBS. A rose only
-       0.467 V above VBBS at ss_hot.
+       0.467 V above VBBS at ss_hot. On the landed cell's schematic today A's
+       pump is 0.63 V at ss_hot and C_B ends its charge 33 mV short of VBBS
+       (``signoff sim signoff/review-sg13g2.toml vgs_on_landed --schematic --corner ss_hot``
+       at 091c164).
      - high
      - C_A's bottom plate (CKA) is driven by NOR(CLK, CK), which falls as
        soon as CLK rises and rises only after CK has fallen. A now rises 0.93
@@ -279,7 +327,9 @@ unless another run is named.
    * - F3
      - The record's on-resistance basis (887 ohm um at VGS 1.0 V, VSB 0) was
        36 % below a DC run at the operating point, and Ron moved +-11 % over
-       the VBB staircase while vgs_on reported 1.6 %.
+       the VBB staircase while vgs_on reported 1.6 %. The landed cell's
+       schematic today gives 13.1 % and 1.6 % at ss_hot (vgs_on_landed, the
+       run named in F2).
      - medium
      - vgs_on prints ron_lo_ohm, ron_mid_ohm, ron_hi_ohm and ron_dev_pct
        from M0's current through the 50 ohm source and its VDS, read in the
@@ -287,10 +337,10 @@ unless another run is named.
        bases. After extraction Ron at bias is 6.4, 7.9 and 5.5 ohm and moves
        10.5, 13.8 and 9.7 % at tt, ss_hot and ff_cold. The equation belongs
        to the characterisation step.
-     - tests/test_measure.py runs a lone 250 um switch in the way of
-       vgs_on and compares ron_mid_ohm with a DC operating point of the same
-       device at the same VGS and VSB (4.43 against 4.28 ohm, 3.4 % apart;
-       the test allows 10 %).
+     - test_vgs_on_ron_against_a_dc_run in tests/test_measure.py runs a lone
+       250 um switch in the way of vgs_on and compares ron_mid_ohm with a DC
+       operating point of the same device at the same VGS and VSB (4.43
+       against 4.28 ohm, 3.4 % apart, where the test allows 10 %).
    * - F4
      - The stress margin at ff_cold came from the bench's ideal 15 ps CLK
        edge kicking MI1N's drain.
@@ -304,26 +354,32 @@ unless another run is named.
        them. Pending row layout:sg13g2:divider4 holds divider4 to this
        output stage.
    * - F5
-     - The four testbenches and the fault run cost about 73 M device-points,
-       and the stress bench wrote every vector (about 430 MB per corner).
+     - The four testbenches and the fault run cost about 73 M device-points
+       by the reviewer's count, and the stress bench wrote every vector,
+       about 430 MB per corner by the note in that testbench at 6854af2.
      - high
      - KLU in [spice]; short forms (edges 16 ns, cbstep 21 ns, vgs_on
        60.5 ns in steps of 20 cycles, stress 102 ns with the two tones
        cresting together 25 ns after they start); maximum steps of 10 ps
        (cbstep 5 ps) from a halving check at tt; stress saves only the MOS
-       terminal nets. The plan is 24.4 M device-points, and the signoff run
-       took 618 s of CPU against 1951 s at the landed commit on this
-       machine.
+       terminal nets. The plan is 24.4 M device-points, and
+       ``signoff run signoff/sg13g2.toml`` took 618 s of CPU at 8006a2d
+       against 1951 s in a run before the repair on the same machine. That
+       run's log is not kept in the project, and its commit (5856288) is
+       inferred from the log's time only.
      - tests/test_budget.py and tests/test_stress_run.py. The table in the
        README gives the cost of each testbench.
 
 Found while repairing bootsw
 ----------------------------
 
-The figures of B6 to B10 come from `signoff sim` runs of the stress, vgs_on and
-cbstep testbenches on the working tree while it was being sized, before commit
-8006a2d, so no commit holds those states. Figures named with a commit come from
-the `signoff run` or CI run of that commit.
+The states of B6 to B10 existed on the working tree while it was being sized,
+before commit 8006a2d, and no commit holds them. Each is repeated on the
+schematic by a review deck with the one size or drive of that step, or by the
+project's vgs_on deck read the way the post script read it then. The rest of
+the cell and the testbenches have moved on since, so these figures differ from
+the ones we saw at the time. Figures named with a commit come from the
+``signoff run`` or CI run of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -337,46 +393,77 @@ the `signoff run` or CI run of that commit.
    * - B6
      - With the NOR, CK's fall drags BOOST down, BOOST drags A through M3's
        and M4's gate capacitance, and C_A passes A's dip on to CKA, which
-       only a 4 um MA2N holds at that moment. CKA dipped to -0.15 V while
-       PA sat at VDD, and MA2P's VDS reached 1.359 V at ff_cold (schematic
-       run of the stress bench).
+       only MA2N holds at that moment. With MA2N at 4 um CKA dips to
+       -0.18 V while PA sits at VDD, and MA2P's VDS reaches 1.370 V at
+       ff_cold on the schematic
+       (``signoff sim signoff/review-sg13g2.toml ma2n_4um --schematic --corner ff_cold``
+       at 091c164).
      - high
-     - MA2N is 16 um, which holds CKA through the edge. Putting the CK-gated
-       pmos at VDD instead was tried and is worse: PA then floats while both
-       pmos are off, and CK's rise kicks it to 1.46 V at tt (schematic).
-     - The stress testbench at ff_cold after R/C extraction (1.302 V on
-       MA2P).
+     - MA2N is 16 um, which holds CKA better through the edge. In the same
+       run the present cell's CKA dips to -0.13 V and MA2P's VDS is 1.324 V,
+       still just over the limit on the schematic. After R/C extraction the
+       stress at ff_cold is 1.302 V, on MA2P
+       (``signoff run signoff/sg13g2.toml`` at commit 8006a2d). Putting the
+       CK-gated pmos at VDD instead is worse: PA then floats while both pmos
+       are off, and CK's rise kicks it to 1.45 V at tt, against 1.25 V in
+       the present order
+       (``signoff sim signoff/review-sg13g2.toml pmos_swap --schematic --corner tt``
+       at 091c164).
+     - The stress testbench at ff_cold after R/C extraction.
    * - B7
      - A testbench driver with a 16/6 um first stage kicked CLK above VDD at
        the start of each fall, through its output stage's gate-drain
-       capacitance, and MI1N's VGS reached 1.3201 V at ff_cold (schematic).
+       capacitance. At ff_cold CLK overshoots VDD by 60 mV and MI1N's VGS
+       reaches 1.320 V
+       (``signoff sim signoff/review-sg13g2.toml driver_16um --schematic --corner ff_cold``
+       at 091c164).
      - medium
      - The first stage is 10/4 um, a taper of about six into the 60/24 um
-       output stage; the schematic then gave 1.314 V, on MI2P. divider4 must
-       keep this stage or the testbenches must follow its own.
+       output stage. In the same run CLK then overshoots by 41 mV and MI1N's
+       VGS is 1.301 V, and the stress testbench's largest figure on the
+       schematic is on M3, not on the driver's load (B1). divider4 must keep
+       this stage or the testbenches must follow its own.
      - The stress testbench at ff_cold; pending row layout:sg13g2:divider4.
    * - B8
-     - After extraction, with M3 at ten devices of 4 um, cb_settle was
-       1.998 % at ss_hot against 2 %. The charger left C_B short of VBBS by
-       an amount that grows with VBB, because M3's threshold rises with its
-       source voltage. Ten devices of 8 um gave 1.55 %, but their gate
-       capacitance dropped A's pump from 0.95 to 0.84 V.
+     - With M3 at ten devices of 4 um, the R/C-extracted layout of that step
+       only just met the 2 % limit of cb_settle at ss_hot. No commit holds
+       that layout, so its figure is left out. On the schematic cb_settle is
+       0.53 % at ss_hot with 4 um devices against 0.28 % with the present
+       8 um ones. The charger left C_B short of VBBS by an amount that grew
+       with VBB, because M3's threshold rises with its source voltage.
+       Devices of 8 um settle faster, but their gate capacitance lowers A's
+       pump: with C_A at its earlier 16 x 16 um it is 0.87 V at ss_hot,
+       against 1.03 V with 4 um devices, and cb_settle is 0.48 %
+       (``signoff sim signoff/review-sg13g2.toml cbstep_m3_4um vgs_on_m3_4um cbstep_ca_16um vgs_on_ca_16um cbstep --schematic --corner ss_hot``
+       at 091c164).
      - high
      - M3 is ten devices of 8 um, C_A is 20 x 20 um and the NOR's pmos are
-       48 um each, which brings A back to 0.93 V and cb_settle to 0.78 % at
-       ss_hot. The cell grew from 6474 to 8214 um2.
+       48 um each. This brings A's pump back to 0.93 V and cb_settle to
+       0.78 % at ss_hot after extraction
+       (``signoff run signoff/sg13g2.toml`` at commit 8006a2d), and to 0.96 V
+       and 0.28 % on the schematic
+       (``signoff sim signoff/review-sg13g2.toml vgs_on cbstep --schematic --corner ss_hot``
+       at 091c164). The cell outline grew from 79.46 x
+       81.47 um (6474 um2, the LEF at 6854af2) to 100.82 x 81.47 um
+       (8214 um2, bootsw.area_um2 of the signoff run at 8006a2d).
      - cbstep at three corners after R/C extraction.
    * - B9
      - Ron read over the last quarter of the on phase took in the start of
-       the gate's fall, which gave 0.1 to 2.6 ohm for a 4.4 ohm switch on the
-       schematic.
+       the gate's fall. At tt on the schematic that window gives 0.25, 1.7
+       and 2.8 ohm over the VBB staircase, against 4.0, 4.4 and 5.0 ohm in
+       the third quarter
+       (``signoff sim signoff/review-sg13g2.toml windows --schematic --corner tt``
+       at 091c164).
      - medium
      - Ron is read in the third quarter, where the gate has settled.
      - The DC comparison of F3.
    * - B10
      - C_B sampled at CK's 10 % crossing took in the charge sharing that
-       starts with the CK edge (9 of 11.6 mV of shortfall at ss_hot on the
-       schematic), and that part depends on VBB.
+       starts with the CK edge, and that part depends on VBB. At ss_hot on
+       the schematic that reading gives a shortfall of 9.5 mV, against
+       -1.9 mV where M3 turns off
+       (``signoff sim signoff/review-sg13g2.toml windows --schematic --corner ss_hot``
+       at 091c164).
      - medium
      - vgs_on and cbstep sample C_B where A falls through half its pump
        height and M3 turns off, before CK rises.
@@ -386,8 +473,12 @@ the `signoff run` or CI run of that commit.
    * - B11
      - The extracted cell reaches 6.4 ohm at tt, not the 4 ohm that the plan
        gives for the bandwidth window over corners, and VGS_on is 0.87 V at
-       tt against 0.94 V on the schematic, because BOOST and G carry 690 fF of
-       wiring.
+       tt (``signoff run signoff/sg13g2.toml`` at commit 8006a2d). The
+       schematic gives 4.4 ohm and 0.93 V
+       (``signoff sim signoff/review-sg13g2.toml vgs_on --schematic --corner tt``
+       at 091c164). The difference is the wiring on BOOST and
+       G, part of the 690 fF of wiring that the extracted cell carries in all
+       (bootsw.wiring_fF of the signoff run at 8006a2d).
      - high
      - Not fixed here. The front end's bandwidth sizing must start from the
        extracted figure.
@@ -404,3 +495,92 @@ the `signoff run` or CI run of that commit.
        its own through TMPDIR.
      - tests/test_layout_sg13g2.py, which holds two generator runs to two
        separate folders, and the faults check of CI.
+
+Review decks
+------------
+
+signoff/review-sg13g2.toml includes signoff/sg13g2.toml, so the project's
+testbenches run under it too, and adds one bench for each deck in
+tests/cases/review. A figure named above is repeated with the command it
+names, for example::
+
+    signoff sim signoff/review-sg13g2.toml m4_8um --schematic --corner tt --out build/review/m4_8um
+
+Give ``--out`` every time. The configuration takes the name sg13g2 from the file
+it includes, so without it ``signoff sim`` empties and fills build/signoff/sg13g2,
+the folder of the main signoff run. Each of these runs takes under half a
+minute on the schematic.
+
+A deck that needs an older size includes its own copy of bootsw under another
+name (bootsw_m4_8um, for example), taken from cells/sg13g2/bootsw.spice with the
+one change named in its first line, because signoff replaces any cell named
+bootsw with the project's. signoff runs only a deck that instantiates a project
+cell, so the present bootsw sits beside each copy, idle in the cbstep and vgs_on
+decks. In the stress decks it is driven the same way, and the deck prints its
+figures again with the prefix now\_. ideal_clock and driver_16um run a second
+bootsw behind the present LO driver in the same way.
+tests/cases/review/stress_post.py hands a deck's copy of the cell to the
+project's stress script, and tests/cases/review/windows.py reads a vgs_on run in
+the windows of B9 and B10. tests/test_review.py runs both scripts on
+the synthetic staircase and the ngspice stress case of the unit tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 15 25
+
+   * - bench
+     - what it runs
+     - findings
+     - corners named
+   * - phase_high
+     - the present cell, clocked after CLK was held high with BOOST, G and A
+       at VBB
+     - S2
+     - tt, ff_cold
+   * - m4_8um
+     - the stress testbench's drive on bootsw with M4 of 8 um
+     - B1
+     - tt
+   * - ideal_clock
+     - the stress testbench's drive with CLK straight from the 15 ps pulse
+     - B2
+     - ff_cold
+   * - cbstep_m3_4um
+     - cbstep on bootsw with M3 of ten 4 um devices
+     - B4, B8
+     - tt, ss_hot
+   * - vgs_on_m3_4um
+     - vgs_on on the same copy
+     - B8
+     - ss_hot
+   * - cbstep_ca_16um, vgs_on_ca_16um
+     - cbstep and vgs_on on bootsw with C_A of 16 x 16 um
+     - B8
+     - ss_hot
+   * - vgs_on_landed
+     - vgs_on on the landed cell of 6854af2 (C_A on CKB, M3 of 4 um, no NOR)
+     - F2, F3
+     - ss_hot
+   * - ma2n_4um
+     - the stress testbench's drive on bootsw with MA2N of 4 um
+     - B6
+     - ff_cold
+   * - pmos_swap
+     - the stress testbench's drive on bootsw with the NOR's CK-gated pmos at
+       VDD
+     - B6
+     - tt
+   * - driver_16um
+     - the stress testbench's drive through an LO driver with a 16/6 um first
+       stage
+     - B7
+     - ff_cold
+   * - windows
+     - the vgs_on deck, with Ron read in the last and third quarters of the on
+       phase and C_B's shortfall at CK's 10 % crossing and where M3 turns off
+     - B9, B10
+     - tt, ss_hot
+   * - stress, vgs_on, cbstep
+     - the project's testbenches on the schematic
+     - S2, B1, B8, B11
+     - as named

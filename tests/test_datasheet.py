@@ -1,4 +1,4 @@
-"""The datasheet takes the worst value per corner, refuses unreadable runs, and names a run only by its own commit."""
+"""The datasheet takes min, typ and max over the corners, refuses incomplete or unreadable runs, and names a run only by its own commit."""
 
 import hashlib
 import json
@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,15 +15,101 @@ sys.path.insert(0, str(ROOT))
 
 from anapathsizer import datasheet  # noqa: E402
 
-VALUES = """row,where,value,unit,netlist
-vgs_on,tt,1.5,%,layout
-vgs_on,ss_hot,1.2,%,layout
-vgs_on,ff_cold,1.7,%,layout
-gate_rise,tt,70,ps,layout
-gate_rise,ss_hot,99.5,ps,layout
-gate_rise,ff_cold,50,ps,layout
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+VALUES = {
+    "vgs_on": ("%", (2.7, 2.4, 3.0)),
+    "stress": ("V", (1.275, 1.253, 1.302)),
+    "gate_rise": ("ps", (70, 99.5, 50)),
+    "gate_fall": ("ps", (68.8, 85.4, 56.6)),
+    "cb_settle": ("%", (0.29, 0.78, 0.17)),
+}
+
+LOGS = {
+    "vgs_on": "vgs_lo_v = 0.89\nvgs_mid_v = {v}\nvgs_hi_v = 0.85\nron_lo_ohm = 5.9\nron_mid_ohm = 6.4\nron_hi_ohm = 7.1\n"
+              "bb_lo_v = 0.41\nbb_dc_v = 0.60\nbb_hi_v = 0.80\ndev_pct = 2.7\nron_dev_pct = 10.5\na_pump_v = 0.96\n"
+              "cb_short_mv = 0.5\n",
+    "edges": "rise_ps = 68.5\nfall_ps = 68.8\ng_high_v = 1.52\ng_low_v = 0.026\nclk_rise_ps = 55.0\nclk_fall_ps = 54.4\n"
+             "idd_ua = 2541\n",
+    "cbstep": "err_pct = 0.29\nerr_settled_pct = 0.29\ntau_ps = 332.4\n",
+}
+
+RUN_SP = """* run at tt, 1.2 V, 27 C
+.param vdd=1.2
+.param flo=1000000000.0
+.param vbb=0.6
+.param droop=0.25
+.param cbb=1.6e-11
+.param tedge=1.5e-11
+.param tper={1/flo}
+vdd vdd 0 {vdd}
+vrf src 0 {vbb*(1+droop)}
+rsrc src rf 50
+xdut rf bb bb clk vdd 0 bootsw
+.end
 """
 
+
+def values_csv(values=VALUES, netlist="layout"):
+    lines = ["row,where,value,unit,netlist"]
+    for row, (unit, figures) in values.items():
+        lines += [f"{row},{corner},{value},{unit},{netlist}" for corner, value in zip(CORNERS, figures)]
+    return "\n".join(lines) + "\n"
+
+
+def edges_dat(path):
+    """Two gate pulses a period apart, enough for the plot."""
+    t = np.arange(0, 16e-9, 10e-12)
+    g = np.where((t % 1e-9) < 0.25e-9, 1.5, 0.0)
+    np.savetxt(path, np.column_stack((t, g, g, g, -2.5e-3 * np.ones_like(t))), fmt="%.6e",
+               header="time v(clk) v(xdut.ck) v(xdut.g) i(vdd)", comments="")
+
+
+def project(tmp_path, values=None, commit_inputs=True, logs=LOGS):
+    """A small committed project with one signoff run of it."""
+    for folder in ("signoff",):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    for name in ("views/sg13g2/bootsw.lef", "doc/datasheets/cells.toml"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    bench = tmp_path / "benches" / "edges.sp"
+    bench.parent.mkdir()
+    bench.write_text("* edges\n")
+
+    run = tmp_path / "build" / "signoff" / "sg13g2"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(values_csv() if values is None else values)
+    for bench_name, text in logs.items():
+        for index, corner in enumerate(CORNERS):
+            folder = run / "spec" / bench_name / corner
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(text.replace("{v}", str(0.87 - 0.05 * index)))
+            if bench_name == "edges":
+                (folder / "run.sp").write_text(RUN_SP)
+                edges_dat(folder / "edges.dat")
+    digest = hashlib.sha256(bench.read_bytes()).hexdigest()
+    inputs = {"benches/edges.sp": digest, "build/gds/sg13g2/bootsw.gds": "0" * 64}
+    figures = {"bootsw.area_um2": 8213.8, "bootsw.wiring_fF": 690.1}
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": inputs, "figures": figures}))
+
+    git = ["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid"]
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
+    subprocess.run(git + ["add", "signoff"] + (["benches"] if commit_inputs else []), cwd=tmp_path, check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "run"], cwd=tmp_path, check=True)
+    return tmp_path
+
+
+def render(folder):
+    return datasheet.render(folder, "sg13g2", ["bootsw"])
+
+
+def row(text, start):
+    found = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(found) == 1, start
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+# worst of one corner's values
 
 @pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
 def test_worst_of_a_maximum_is_the_largest(values):
@@ -39,101 +126,156 @@ def test_worst_of_a_window_is_the_nearest_bound(values):
     assert datasheet.worst(values, {"min": 42.5, "max": 57.5}) == 56.0
 
 
-def project(tmp_path, values=VALUES, commit_inputs=True):
-    """A small committed project with one signoff run of it."""
-    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
-    bench = tmp_path / "benches" / "edges.sp"
-    bench.parent.mkdir()
-    bench.write_text("* edges\n")
-    run = tmp_path / "build" / "signoff" / "sg13g2"
-    (run / "spec").mkdir(parents=True)
-    (run / "spec" / "values.csv").write_text(values)
-    digest = hashlib.sha256(bench.read_bytes()).hexdigest()
-    inputs = {"benches/edges.sp": digest, "build/gds/sg13g2/bootsw.gds": "0" * 64}
-    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": inputs}))
-    git = ["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid"]
-    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
-    subprocess.run(git + ["add", "signoff"] + (["benches"] if commit_inputs else []), cwd=tmp_path, check=True)
-    subprocess.run(git + ["commit", "-q", "-m", "run"], cwd=tmp_path, check=True)
-    return tmp_path
-
-
-def test_rows_show_the_worst_per_corner(tmp_path):
-    text = datasheet.render(project(tmp_path), "sg13g2", ["bootsw"])
-    rise = [line for line in text.splitlines() if line.startswith("| gate_rise |")]
-    assert [line.split("|")[3].strip() for line in rise] == ["tt", "ss_hot", "ff_cold"]
-    assert "| 99.5 |" in rise[1]
-    assert all("signoff/sg13g2.toml" in line for line in rise)
-
-
-def test_a_row_missing_from_the_run_says_so(tmp_path):
-    text = datasheet.render(project(tmp_path), "sg13g2", ["bootsw"])
-    assert "| stress | bootsw | tt | | | | V | at most 1.32 | not measured in this run |" in text
-
-
-def test_inputs_not_committed_are_refused(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="differ from commit"):
-        datasheet.render(project(tmp_path, commit_inputs=False), "sg13g2", ["bootsw"])
-
-
-def test_a_garbled_values_line_is_refused(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="can't be read"):
-        datasheet.render(project(tmp_path, VALUES + "gate_rise,tt,fast,ps,layout\n"), "sg13g2", ["bootsw"])
-
-
-def test_a_schematic_value_is_refused(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="schematic"):
-        datasheet.render(project(tmp_path, VALUES.replace("99.5,ps,layout", "99.5,ps,schematic")), "sg13g2", ["bootsw"])
-
-
-def test_a_missing_report_is_refused(tmp_path):
-    folder = project(tmp_path)
-    (folder / "build" / "signoff" / "sg13g2" / "report.json").unlink()
-    with pytest.raises(datasheet.DatasheetError, match="report.json"):
-        datasheet.render(folder, "sg13g2", ["bootsw"])
-
-
 @pytest.mark.parametrize("values", [[43.0, 55.0], [55.0, 43.0]])
 def test_worst_of_a_window_can_be_the_low_side(values):
     assert datasheet.worst(values, {"min": 42.5, "max": 57.5}) == 43.0
 
 
-def post_log(folder, bench, corner, text, log="post.log"):
-    path = folder / "build" / "signoff" / "sg13g2" / "spec" / bench / corner / log
-    path.parent.mkdir(parents=True)
-    path.write_text(text)
+# rows over the corners
+
+def test_a_row_gives_min_typ_max_over_the_corners(tmp_path):
+    text = render(project(tmp_path))
+    assert row(text, "| Gate of M0, 10-90 % rise")[1:] == ["edges", "50", "70", "99.5", "ps", "at most 100"]
 
 
-def test_figures_without_a_row_come_from_the_post_scripts(tmp_path):
+def test_min_and_max_do_not_follow_the_corner_order(tmp_path):
+    swapped = dict(VALUES, gate_rise=("ps", (70, 50, 99.5)))
+    text = render(project(tmp_path, values_csv(swapped)))
+    assert row(text, "| Gate of M0, 10-90 % rise")[2:5] == ["50", "70", "99.5"]
+
+
+def test_the_worst_sample_of_a_corner_is_taken(tmp_path):
+    extra = values_csv() + "gate_rise,tt,80,ps,layout\n"
+    text = render(project(tmp_path, extra))
+    assert row(text, "| Gate of M0, 10-90 % rise")[3] == "80"
+
+
+def test_characterised_figures_and_layout(tmp_path):
+    text = render(project(tmp_path))
+    assert row(text, "| VGS_on of M0 at VBB")[2:6] == ["0.77", "0.87", "0.87", "V"]
+    assert row(text, "| supply current from VDD")[3] == "2541"
+    assert row(text, "| cell area")[3] == "8214"
+    assert row(text, "| ss_hot |")[1:] == ["ss", "1.14", "85", "res wcs, cap wcs", "55", "54.4"]
+    assert "| VBBS | tied to BB |" in text
+    assert "| RF source | 50 ohm, its DC level 25 % above VBB" in text
+    assert text.count("at commit ") == 1
+
+
+def test_a_figure_not_printed_at_one_corner_is_noted(tmp_path):
+    logs = dict(LOGS, cbstep="err_pct = 0.29\nerr_settled_pct = 0.29\ntau_ps not printed: tau fit undefined\n")
+    text = render(project(tmp_path, logs=logs))
+    assert row(text, "| charger time constant")[2:5] == ["", "", ""]
+    assert "charger time constant from the first two cycles after the step is not printed at tt: tau fit undefined." in text
+
+
+# refusals, each one line
+
+def refused(folder, match):
+    with pytest.raises(datasheet.DatasheetError, match=match) as error:
+        render(folder)
+    assert "\n" not in str(error.value)
+
+
+def test_a_row_missing_at_a_corner_is_refused(tmp_path):
+    missing = values_csv().replace("stress,ss_hot,1.253,V,layout\n", "")
+    refused(project(tmp_path, missing), "row stress has no value at ss_hot")
+
+
+def test_a_garbled_values_line_is_refused(tmp_path):
+    refused(project(tmp_path, values_csv() + "gate_rise,tt,fast,ps,layout\n"), "can't be read")
+
+
+def test_a_schematic_value_is_refused(tmp_path):
+    refused(project(tmp_path, values_csv(netlist="schematic")), "schematic")
+
+
+def test_inputs_not_committed_are_refused(tmp_path):
+    refused(project(tmp_path, commit_inputs=False), "differ from commit")
+
+
+def test_a_missing_report_is_refused(tmp_path):
     folder = project(tmp_path)
-    post_log(folder, "edges", "ss_hot", "rise_ps = 87.3\nclk_rise_ps = 66.961052\nclk_fall_ps = 67.689\n")
-    post_log(folder, "cbstep", "tt", "err_pct = 0.5\nerr_settled_pct = 0.41\ntau_ps not printed: tau fit undefined: "
-             "e(2) less its settled value is 0.057 mV, under 0.1 % of the step\n")
-    text = datasheet.render(folder, "sg13g2", ["bootsw"]).splitlines()
-    assert "| CLK rise (10-90 %) from the testbenches' LO driver | edges | ss_hot | | 66.96 | | ps |" in \
-        " ".join(text)
-    tau = [line for line in text if line.startswith("| charger time constant") and "| tt |" in line]
-    assert len(tau) == 1 and "not printed (tau fit undefined" in tau[0]
-    assert any(line.startswith("| CLK fall") and "| tt |" in line and "not measured in this run" in line
-               for line in text)
+    (folder / "build" / "signoff" / "sg13g2" / "report.json").unlink()
+    refused(folder, "report.json")
+
+
+def test_a_garbled_report_is_refused(tmp_path):
+    folder = project(tmp_path)
+    (folder / "build" / "signoff" / "sg13g2" / "report.json").write_text("{verdict")
+    refused(folder, "not JSON")
 
 
 def test_a_garbled_post_line_is_refused(tmp_path):
-    folder = project(tmp_path)
-    post_log(folder, "edges", "tt", "clk_rise_ps = fast\n")
-    with pytest.raises(datasheet.DatasheetError, match="can't be read"):
-        datasheet.render(folder, "sg13g2", ["bootsw"])
+    refused(project(tmp_path, logs=dict(LOGS, edges=LOGS["edges"].replace("idd_ua = 2541", "idd_ua = lots"))),
+            "can't be read")
 
 
 def test_a_post_log_without_the_figure_is_refused(tmp_path):
-    folder = project(tmp_path)
-    post_log(folder, "edges", "tt", "rise_ps = 60\n")
-    with pytest.raises(datasheet.DatasheetError, match="no figure clk_rise_ps"):
-        datasheet.render(folder, "sg13g2", ["bootsw"])
+    refused(project(tmp_path, logs=dict(LOGS, edges=LOGS["edges"].replace("idd_ua = 2541\n", ""))),
+            "no figure idd_ua")
 
 
 def test_a_missing_post_log_is_refused(tmp_path):
     folder = project(tmp_path)
-    (folder / "build" / "signoff" / "sg13g2" / "spec" / "edges" / "tt").mkdir(parents=True)
-    with pytest.raises(datasheet.DatasheetError, match="post.log"):
-        datasheet.render(folder, "sg13g2", ["bootsw"])
+    (folder / "build" / "signoff" / "sg13g2" / "spec" / "cbstep" / "ff_cold" / "post.log").unlink()
+    refused(folder, "post.log")
+
+
+def test_a_missing_bench_folder_is_refused(tmp_path):
+    folder = project(tmp_path)
+    shutil.rmtree(folder / "build" / "signoff" / "sg13g2" / "spec" / "vgs_on" / "ss_hot")
+    refused(folder, "did not simulate vgs_on at ss_hot")
+
+
+def test_a_missing_area_is_refused(tmp_path):
+    folder = project(tmp_path)
+    report = folder / "build" / "signoff" / "sg13g2" / "report.json"
+    data = json.loads(report.read_text())
+    del data["figures"]["bootsw.area_um2"]
+    report.write_text(json.dumps(data))
+    refused(folder, "no figure bootsw.area_um2")
+
+
+def test_a_lef_without_a_pin_is_refused(tmp_path):
+    folder = project(tmp_path)
+    lef = folder / "views" / "sg13g2" / "bootsw.lef"
+    lef.write_text(lef.read_text().replace("PIN VBBS", "PIN VBBX"))
+    refused(folder, "no direction for VBBS")
+
+
+def test_a_pin_without_a_function_is_refused(tmp_path):
+    folder = project(tmp_path)
+    cells = folder / "doc" / "datasheets" / "cells.toml"
+    cells.write_text("\n".join(line for line in cells.read_text().splitlines() if not line.startswith("CLK =")))
+    refused(folder, "no function of bootsw's pin CLK")
+
+
+def test_a_deck_without_a_parameter_is_refused(tmp_path):
+    folder = project(tmp_path)
+    deck = folder / "build" / "signoff" / "sg13g2" / "spec" / "edges" / "tt" / "run.sp"
+    deck.write_text(RUN_SP.replace(".param cbb=1.6e-11\n", ""))
+    refused(folder, "no plain value of cbb")
+
+
+# plots
+
+def test_write_draws_small_plots_and_links_them(tmp_path):
+    folder = project(tmp_path)
+    written = datasheet.write(folder, "sg13g2", ["bootsw"])
+    text = (folder / "doc" / "datasheets" / "sg13g2.md").read_text()
+    for name in ("gate.png", "vgs_on_vbb.png"):
+        path = folder / "doc" / "datasheets" / "sg13g2" / name
+        assert path in written
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert path.stat().st_size < datasheet.PLOT_LIMIT
+        assert f"(sg13g2/{name})" in text
+
+
+def test_a_garbled_waveform_stops_the_plot(tmp_path):
+    folder = project(tmp_path)
+    path = folder / "build" / "signoff" / "sg13g2" / "spec" / "edges" / "ff_cold" / "edges.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = "garbled"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="edges.dat"):
+        datasheet.write(folder, "sg13g2", ["bootsw"])

@@ -15,12 +15,15 @@ import klayout.db as db  # noqa: E402
 
 from anapathsizer import record  # noqa: E402
 from anapathsizer.layout import run  # noqa: E402
+from test_lef import read as read_lef  # noqa: E402
 
 GENERATOR = ROOT / "anapathsizer" / "layout" / "sg13g2" / "bootsw.py"
 RECORD = ROOT / "sizing" / "sg13g2.json"
 PORTS = record.read(RECORD).cell("bootsw").ports
 INNER = ["G", "BOOST", "A", "CK", "CKB", "CKA"]
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
+CUTS = {19: ("Metal1", "Metal2"), 29: ("Metal2", "Metal3"), 49: ("Metal3", "Metal4"), 66: ("Metal4", "Metal5"),
+        125: ("Metal5", "TopMetal1")}
 
 
 def draw(record_path, folder):
@@ -60,6 +63,54 @@ def lef_pins(lef):
     return [line.split()[1] for line in lines if line.startswith("  PIN ")]
 
 
+def metal_of(gds, nets):
+    """{net: its metal on every layer}, traced through the vias by KLayout from the labels in the top cell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = {number: l2n.make_polygon_layer(layout.layer(number, 0), name) for number, name in METALS.items()}
+    for region in metals.values():
+        l2n.connect(region)
+    for number, (below, above) in CUTS.items():
+        via = l2n.make_polygon_layer(layout.layer(number, 0), f"via{number}")
+        l2n.connect(via)
+        for name in (below, above):
+            l2n.connect(via, metals[next(key for key, value in METALS.items() if value == name)])
+    l2n.extract_netlist()
+    found = {}
+    for number, region in metals.items():
+        for shape in top.shapes(layout.layer(number, 25)).each():
+            if shape.is_text() and shape.text.string in nets:
+                net = l2n.probe_net(region, shape.text.trans.disp)
+                found[shape.text.string] = sum((l2n.shapes_of_net(net, other, True) for other in metals.values()),
+                                               db.Region())
+    return found
+
+
+def assert_lef_is_the_drawing(gds, path):
+    """The power pins are the drawn rails, and TopMetal2 is kept out over G and BOOST."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    text = path.read_text()
+    _, pins, obstructions = read_lef(text)
+    metal1 = db.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
+    for name in ("VDD", "VSS"):
+        [(layer, area)] = pins[name]
+        rail = area.to_itype(layout.dbu)
+        band = metal1 & db.Region(db.Box(metal1.bbox().left, rail.bottom, metal1.bbox().right, rail.top))
+        assert layer == "Metal1" and rail in [piece.bbox() for piece in band.merged().each()], name
+        assert rail.left == metal1.bbox().left, name
+    assert pins["VSS"][0][1].to_itype(layout.dbu).right == metal1.bbox().right
+    guard = db.Region([area.to_itype(layout.dbu) for layer, area in obstructions if layer == "TopMetal2"])
+    bootstrapped = metal_of(gds, ("G", "BOOST"))
+    assert sorted(bootstrapped) == ["BOOST", "G"]
+    for net, metal in bootstrapped.items():
+        assert (metal - guard).is_empty(), net
+    assert [line.split()[0] for line in text.splitlines() if line.strip()].count("RECT") < 40
+
+
 def one_m3(tmp_path):
     data = json.loads(RECORD.read_text())
     for device in data["cells"]["bootsw"]["devices"]:
@@ -78,6 +129,7 @@ def test_labels_and_lef_pins(variant, tmp_path):
     found = labels(gds)
     assert [net for net in PORTS + INNER if net not in found] == []
     assert sorted(lef_pins(lef)) == sorted(PORTS)
+    assert_lef_is_the_drawing(gds, lef)
 
 
 def test_record_without_ca_fails_and_writes_nothing(tmp_path):

@@ -127,11 +127,12 @@ def staircase(folder, targets, period=1e-9, offsets=(-0.02, 0.03, -0.01), steps_
 
 
 def trapezoid(folder, rise, fall, period=1e-9, cycles=30, low=0.05, high=1.85, lead=0.0, clk_rise=30e-12,
-              clk_fall=40e-12):
+              clk_fall=40e-12, base=0.1e-3, peak=4e-3):
     """edges.dat: the gate ramps linearly between low and high with the given 10-90 % times.
 
     The ramp up starts lead seconds before CK's rising mid-level crossing, the ramp down at the falling one.
-    CLK leads CK by 60 ps with its own 10-90 % times.
+    CLK leads CK by 60 ps with its own 10-90 % times. The supply delivers base plus a 100 ps triangle of
+    height peak at each CK rise, in ngspice's sense (negative), so its mean is base + peak x 50 ps / period.
     """
     gate = ([0.0], [low])
     clk = ([0.0], [0.0])
@@ -142,8 +143,12 @@ def trapezoid(folder, rise, fall, period=1e-9, cycles=30, low=0.05, high=1.85, l
         gate[1].extend([low, high, high, low])
         clk[0].extend([start - 60e-12, start - 60e-12 + clk_rise / 0.8, down - 60e-12, down - 60e-12 + clk_fall / 0.8])
         clk[1].extend([0.0, HIGH, HIGH, 0.0])
-    write_table(folder / "edges.dat", ["time", "v(clk)", "v(xdut.ck)", "v(xdut.g)"],
-                [clk, clock_corners(period, cycles), gate], DELAY + cycles * period)
+    supply = ([0.0], [-base])
+    for start in rise_starts(period, cycles):
+        supply[0].extend([start, start + 50e-12, start + 100e-12])
+        supply[1].extend([-base, -base - peak, -base])
+    write_table(folder / "edges.dat", ["time", "v(clk)", "v(xdut.ck)", "v(xdut.g)", "i(vdd)"],
+                [clk, clock_corners(period, cycles), gate, supply], DELAY + cycles * period)
 
 
 def settling(folder, k_share, v_cb, step_cycle, period=1e-9, before=0.6, step=0.1):
@@ -193,7 +198,9 @@ def test_vgs_on_staircase_matches_hand_calculation(tmp_path):
     assert figures["vgs_lo_v"] == pytest.approx(1.10, abs=1e-5)
     assert figures["vgs_mid_v"] == pytest.approx(1.07, abs=1e-5)
     assert figures["vgs_hi_v"] == pytest.approx(1.05, abs=1e-5)
+    assert figures["bb_lo_v"] == pytest.approx(0.4, abs=1e-5)
     assert figures["bb_dc_v"] == pytest.approx(0.6, abs=1e-5)
+    assert figures["bb_hi_v"] == pytest.approx(0.8, abs=1e-5)
     assert figures["dev_pct"] == pytest.approx(0.03 / 1.07 * 100, rel=1e-3)
     assert figures["ron_lo_ohm"] == pytest.approx(4.0, rel=1e-4)
     assert figures["ron_mid_ohm"] == pytest.approx(4.4, rel=1e-4)
@@ -297,6 +304,12 @@ def test_edges_trapezoid_matches_hand_calculation(tmp_path, period):
     assert figures["g_low_v"] == pytest.approx(0.05, abs=1e-4)
     assert figures["clk_rise_ps"] == pytest.approx(30, rel=0.01)
     assert figures["clk_fall_ps"] == pytest.approx(40, rel=0.01)
+    assert figures["idd_ua"] == pytest.approx((0.1e-3 + 4e-3 * 50e-12 / period) * 1e6, rel=1e-3)
+
+
+def test_edges_supply_current_of_the_wrong_sense_is_refused(tmp_path):
+    trapezoid(tmp_path, rise=80e-12, fall=60e-12, base=-0.1e-3, peak=-4e-3)
+    assert "supply is wired wrong" in refused("edges", tmp_path)
 
 
 @pytest.mark.parametrize("clk_rise, clk_fall", [(25e-12, 45e-12), (45e-12, 25e-12)])
@@ -680,3 +693,12 @@ def test_cbstep_on_an_extracted_run_edited_to_take_part_of_the_step(tmp_path, sh
     assert (figures["err_pct"] > 2) == fails
     if fails:
         assert figures["err_pct"] == pytest.approx(40.8, abs=0.5)
+
+
+def test_edges_supply_current_against_c_v_f(tmp_path):
+    # A kit inverter charges 1 pF to 1.2 V once in each 2 ns period, so C V f = 600 uA. The stage's own drain
+    # capacitance and its crossover current add a little (651 uA when the case was written).
+    simulate = kit_case(tmp_path, "supply_load", ("run.sp",))
+    simulate("run.sp")
+    figures, _ = measured("edges", tmp_path)
+    assert 600 <= figures["idd_ua"] <= 1.15 * 600

@@ -37,8 +37,11 @@ def environment(kit):
     return env
 
 
-def build(record, record_path, say):
-    """Draw every cell of the record that has a generator; returns the files written."""
+def build(record, record_path, say, views=("gds", "lef")):
+    """Draw every cell of the record that has a generator and write the views asked for; returns the files written.
+
+    A generator always writes both GDS and LEF, so a view not asked for goes to the temporary folder.
+    """
     klayout = shutil.which("klayout")
     written = []
     for cell in record.cells:
@@ -47,26 +50,28 @@ def build(record, record_path, say):
             continue
         if klayout is None:
             raise LayoutError(f"{record.chip}: klayout is not on PATH, so {cell} cannot be drawn")
-        gds, lef = targets(record.chip, cell)
-        command = [klayout, "-zz", "-r", str(script), "-rd", f"record={Path(record_path).resolve()}",
-                   "-rd", f"gds={gds}", "-rd", f"lef={lef}"]
         started = time.time()
         # The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and
         # deletes them after import, so two KLayout processes that start together (signoff builds its layout
         # faults side by side) take each other's files. Each process gets a temporary folder of its own.
         with tempfile.TemporaryDirectory(prefix="klayout-") as scratch:
+            wanted = dict(zip(("gds", "lef"), targets(record.chip, cell)))
+            paths = {view: target if view in views else Path(scratch) / target.name for view, target in wanted.items()}
+            command = [klayout, "-zz", "-r", str(script), "-rd", f"record={Path(record_path).resolve()}",
+                       "-rd", f"gds={paths['gds']}", "-rd", f"lef={paths['lef']}"]
             try:
                 result = subprocess.run(command, cwd=ROOT, env=environment(record.kit) | {"TMPDIR": scratch},
                                         capture_output=True, text=True, timeout=TIMEOUT)
             except subprocess.TimeoutExpired:
                 raise LayoutError(f"{record.chip}: the {cell} generator ran over {TIMEOUT} s") from None
-        if result.returncode != 0:
-            raise LayoutError(f"{record.chip}: the {cell} generator exited with {result.returncode}:\n"
-                              f"{(result.stdout + result.stderr).strip()}")
-        for target in (gds, lef):
-            path = ROOT / target
-            if not path.is_file() or path.stat().st_mtime < started - 1:
-                raise LayoutError(f"{record.chip}: the {cell} generator exited cleanly but did not write {target}")
-            say(f"{record.chip}: wrote {target}")
-            written.append(path)
+            if result.returncode != 0:
+                raise LayoutError(f"{record.chip}: the {cell} generator exited with {result.returncode}:\n"
+                                  f"{(result.stdout + result.stderr).strip()}")
+            for view, target in paths.items():
+                path = ROOT / target
+                if not path.is_file() or path.stat().st_mtime < started - 1:
+                    raise LayoutError(f"{record.chip}: the {cell} generator exited cleanly but did not write its {view}")
+                if view in views:
+                    say(f"{record.chip}: wrote {target}")
+                    written.append(path)
     return written

@@ -1,12 +1,12 @@
-"""10-90 % rise and fall of the switch gate between its own levels, and of the CLK that drives the cell."""
+"""10-90 % rise and fall of the switch gate between its own levels, of the CLK that drives the cell, and the cell's supply current."""
 
 import sys
 
 import numpy as np
 
-from .waveforms import Clock, MeasureError, crossings, last_quarter_means, read_table, run
+from .waveforms import Clock, MeasureError, crossings, last_quarter_means, read_table, run, window_mean
 
-COLUMNS = ("time", "clk", "ck", "g")
+COLUMNS = ("time", "clk", "ck", "g", "i_vdd")
 AVERAGED = 8
 
 
@@ -37,6 +37,17 @@ def edge_durations(windows, early, late):
         if begin is not None:
             durations.append(finish - begin)
     return durations
+
+
+def supply_current(t, i_vdd, rises, periods):
+    """Mean current drawn from the supply over the last whole clock periods; ngspice counts a source's
+    delivered current as negative."""
+    if len(rises) < periods + 1:
+        raise MeasureError(f"found {len(rises)} clock rises, {periods + 1} needed for the supply current")
+    current = -window_mean(t, i_vdd, rises[-periods - 1], rises[-1])
+    if current <= 0:
+        raise MeasureError(f"the cell draws {current * 1e6:.3f} uA from VDD, so the supply is wired wrong")
+    return current
 
 
 def measure(folder):
@@ -70,9 +81,11 @@ def measure(folder):
     if len(clk_rises) < AVERAGED or len(clk_falls) < AVERAGED:
         raise MeasureError(f"found {len(clk_rises)} complete rising and {len(clk_falls)} falling CLK edges, at least {AVERAGED} of each needed")
 
+    idd = supply_current(t, wave["i_vdd"], clock.rises, AVERAGED)
     return [("rise_ps", np.mean(rises[-AVERAGED:]) * 1e12), ("fall_ps", np.mean(falls[-AVERAGED:]) * 1e12),
             ("g_high_v", high), ("g_low_v", low),
-            ("clk_rise_ps", np.mean(clk_rises[-AVERAGED:]) * 1e12), ("clk_fall_ps", np.mean(clk_falls[-AVERAGED:]) * 1e12)]
+            ("clk_rise_ps", np.mean(clk_rises[-AVERAGED:]) * 1e12), ("clk_fall_ps", np.mean(clk_falls[-AVERAGED:]) * 1e12),
+            ("idd_ua", idd * 1e6)]
 
 
 def main(argv=None):

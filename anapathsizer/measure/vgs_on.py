@@ -73,13 +73,14 @@ def measure(folder):
         pump.append(float(heights.min()))
         short.append(float(np.max(np.interp(stops, t, bb - (wave["boost"] - wave["ck"])))))
 
-    # BB level at bias
-    end = on[2 * CYCLES_PER_STEP - 1][1]
-    bb_dc = window_mean(t, bb, end - AVERAGED * clock.period, end)
+    # BB level at the end of each step
+    ends = [on[(step + 1) * CYCLES_PER_STEP - 1][1] for step in range(STEPS)]
+    bb_steps = [window_mean(t, bb, end - AVERAGED * clock.period, end) for end in ends]
 
     figures = [(f"vgs_{name}_v", value) for name, value in zip(NAMES, vgs_steps)]
     figures += [(f"ron_{name}_ohm", value) for name, value in zip(NAMES, ron_steps)]
-    return figures + [("bb_dc_v", bb_dc), ("dev_pct", deviation(vgs_steps)), ("ron_dev_pct", deviation(ron_steps)),
+    figures += [("bb_lo_v", bb_steps[0]), ("bb_dc_v", bb_steps[1]), ("bb_hi_v", bb_steps[2])]
+    return figures + [("dev_pct", deviation(vgs_steps)), ("ron_dev_pct", deviation(ron_steps)),
                       ("a_pump_v", min(pump)), ("cb_short_mv", max(short) * 1e3)]
 
 

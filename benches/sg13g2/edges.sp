@@ -1,13 +1,14 @@
-* edges: 10-90 % rise and fall of M0's gate at VBB bias, and of CLK (bootsw, sg13g2)
+* edges: 10-90 % rise and fall of M0's gate at VBB bias, of CLK, and the cell's supply current (bootsw, sg13g2)
 .include sizing.spice
 .include clock.spice
 .param vdd=1.2
 .param tper={1/flo}
 
-* supply, and CLK through the kit inverters of the LO driver
+* supplies of the cell and of the LO driver apart, so that i(vdd) is the cell's own
 vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
 vclk clki 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
-xclk clki clk vdd 0 lodrive
+xclk clki clk vdrv 0 lodrive
 
 * RF source behind 50 ohm, lifted by the DC droop so that BB sits at VBB
 vrf src 0 {vbb*(1+droop)}
@@ -21,9 +22,9 @@ cbb bb 0 {cbb}
 .control
 set wr_singlescale
 set wr_vecnames
-save clk xdut.ck xdut.g
+save clk xdut.ck xdut.g vdd#branch
 tran 5p 16n 0 10p
-wrdata edges.dat v(clk) v(xdut.ck) v(xdut.g)
+wrdata edges.dat v(clk) v(xdut.ck) v(xdut.g) i(vdd)
 rusage trantime traniter
 .endc
 .end

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from anapathsizer import record as sizing
 from anapathsizer.layout import lef
-from anapathsizer.layout.lef import Pin
+from anapathsizer.layout.lef import Guard, Pin
 from anapathsizer.layout.sg13g2 import tech
 from anapathsizer.layout.sg13g2.devices import MimArray, Transistor, tap
 from anapathsizer.layout.sg13g2.draw import Canvas, DrawError, box
@@ -23,6 +23,9 @@ CELL = "bootsw"
 DEVICES = ["MI1N", "MI1P", "MI2N", "MI2P", "M0", "M1", "M2", "M3", "M4", "CB", "CA", "MA1N", "MA2N", "MA1P", "MA2P"]
 DIRECTIONS = {"CLK": "INPUT", "VBBS": "INPUT"}
 USES = {"RF": "ANALOG", "BB": "ANALOG", "VBBS": "ANALOG", "CLK": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}
+# G and BOOST float on C_B at up to VBB + VDD while M0 is on, so charge that a wire above them couples in moves
+# M0's gate. The LEF keeps TopMetal2 out over them; every metal that the cell draws is under OBS all over.
+BOOTSTRAPPED = ("G", "BOOST")
 
 GAP = 0.5                 # between device blocks
 G_STRAP = 2.0             # Metal4 strap of G in the channel between the rows
@@ -32,6 +35,7 @@ TRACK = 0.8               # Metal4 tracks of A and of CK to the NOR
 WIDE_TRACK = 1.6          # Metal4 track of CKA
 DROP = 2.4                # TopVia1 drops from TopMetal1 to Metal5
 PAD = 0.5                 # via pads on gate straps
+LEAD = 0.6                # Metal2 lead of CLK to the cell's edge
 PLATE_VIAS = 3.0          # depth of the via arrays under a bottom plate
 SHEET = 24.0              # widest Metal3 sheet, under the 30 um that needs slits
 
@@ -425,15 +429,22 @@ class Floorplan:
         bb = canvas.rect("Metal2", box(m0.bus["s"].left, self.vss_rail.bottom, m0.bus["s"].right, m0.bus["s"].top))
         vbbs = canvas.rect("Metal2", box(self.vbbs.left, self.vbbs.bottom, right, self.vbbs.top))
         vdd = canvas.rect("Metal1", box(0, self.vdd_tap.bottom, self.vdd_tap.right, self.vdd_tap.top))
+
+        # CLK out to the left edge on Metal2, 1 um above the stack that takes CK down to the NOR
+        lead = box(self.ck_pad.left, self.ck_pad.top + 1.0, self.clk.right, self.ck_pad.top + 1.0 + LEAD)
+        if lead.top > self.clk.top:
+            raise DrawError(f"the CLK strap ends at {self.clk.top:g} um, under its lead to the edge")
+        canvas.rect("Metal2", lead)
+        canvas.via("Via1", box(self.clk.left, lead.bottom, self.clk.right, lead.top))
         ports = {
             "RF": ("Metal2", box(right - 1.0, rf.bottom, right, rf.top)),
             "BB": ("Metal2", box(bb.left, self.vss_rail.bottom, bb.right, self.vss_rail.top)),
             "VBBS": ("Metal2", box(right - 1.0, vbbs.bottom, right, vbbs.top)),
-            "CLK": ("Metal1", self.clk),
-            "VDD": ("Metal1", box(0, vdd.bottom, 1.0, vdd.top)),
-            "VSS": ("Metal1", box(0, self.vss_rail.bottom, 1.0, self.vss_rail.top)),
+            "CLK": ("Metal2", box(lead.left, lead.bottom, lead.left + 1.0, lead.top)),
+            "VDD": ("Metal1", vdd),
+            "VSS": ("Metal1", self.vss_rail),
         }
-        inner = {
+        self.inner = inner = {
             "G": ("Metal4", self.g_strap),
             "BOOST": ("TopMetal1", self.boost_drop),
             "A": ("Metal4", self.a_track),
@@ -441,8 +452,12 @@ class Floorplan:
             "CKB": ("Metal2", self.ckb),
             "CKA": ("Metal4", self.cka_track),
         }
+        # The rails' pin boxes are the whole rails, but their names stay at the left ends: Magic's resistance
+        # extraction puts the port where the name is, so the extracted network stays as it was.
+        ends = {net: box(0, area.bottom, 1.0, area.top).center() for net, (_, area) in ports.items()
+                if net in ("VDD", "VSS")}
         for net, (metal, area) in list(ports.items()) + list(inner.items()):
-            canvas.label(net, metal, area)
+            canvas.label(net, metal, area, ends.get(net))
         return [Pin(port, *ports[port], DIRECTIONS.get(port, "INOUT"), USES.get(port, "SIGNAL"))
                 for port in self.cell.ports]
 
@@ -459,7 +474,8 @@ def draw(canvas, cell):
     plan.route_ck()
     plan.route_boost()
     plan.route_ca()
-    return plan.label()
+    pins = plan.label()
+    return pins, [plan.inner[net] for net in BOOTSTRAPPED]
 
 
 def main(options):
@@ -472,7 +488,7 @@ def main(options):
     layout.technology_name = tech.TECHNOLOGY
     top = layout.create_cell(CELL)
     canvas = Canvas(layout, top)
-    pins = draw(canvas, record.cell(CELL))
+    pins, bootstrapped = draw(canvas, record.cell(CELL))
 
     # origin at the lower left, with the outline on prBoundary
     extent = top.dbbox()
@@ -480,6 +496,7 @@ def main(options):
     top.transform(shift)
     outline = canvas.rect("prBoundary", box(0, 0, extent.width(), extent.height()))
     pins = [dataclasses.replace(pin, area=shift * pin.area) for pin in pins]
+    guard = Guard(tech.ABOVE, tuple((metal, shift * area) for metal, area in bootstrapped))
 
     # GDS and LEF through temporary files, so that a failed run leaves the old ones whole
     gds = ROOT / options["gds"]
@@ -488,7 +505,8 @@ def main(options):
     try:
         layout.write(str(temporary))
         lef.write(ROOT / options["lef"], top, outline, pins,
-                  {metal: (tech.LEF_NAMES[metal], tech.LAYERS[metal]) for metal in tech.METALS})
+                  {metal: (tech.LEF_NAMES[metal], tech.LAYERS[metal]) for metal in tech.METALS},
+                  {tech.LAYERS[cut]: (below, above) for cut, (below, above, *_) in tech.CUTS.items()}, guard)
         temporary.replace(gds)
     finally:
         temporary.unlink(missing_ok=True)

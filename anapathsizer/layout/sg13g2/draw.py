@@ -123,9 +123,10 @@ class Canvas:
         for metal in tech.METALS[start + 1:stop + 1]:
             self.via(tech.cut_below(metal), area)
 
-    def label(self, net, metal, area):
-        """A pin box and the net's name on the metal's text layer."""
+    def label(self, net, metal, area, at=None):
+        """A pin box and the net's name on the metal's text layer, at the point at (default the box's centre)."""
         self.rect(f"{metal}.pin", area)
-        text = db.DText(net, db.DTrans(area.center().x, area.center().y))
+        at = area.center() if at is None else at
+        text = db.DText(net, db.DTrans(at.x, at.y))
         text.size = 0.2
         self.cell.shapes(self.index(f"{metal}.text")).insert(text)

@@ -40,6 +40,7 @@ LAYERS = {
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 LEF_NAMES = {metal: metal for metal in METALS}
+ABOVE = "TopMetal2"             # the LEF name of the metal over TopMetal1, which the cells leave to the level above
 
 # width, space
 METAL_RULES = {

@@ -1,35 +1,64 @@
 # anapathsizer
 
-anapathsizer sizes a bootstrapped N-path mixer switch and the power-on reset that
-wakes it, from one spec file per chip, and proves the sizing through layout, DRC,
-LVS, R/C extraction and re-simulation over corners and mismatch. The reference
-chips are SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V, 1 GHz LO) and SKY130
-(nfet_01v8 and pfet_01v8 at 1.8 V, 500 MHz LO). The switch follows Section II of
-"A 1-8 GHz, 190 MHz BB BW Mixer-First Receiver With Bootstrapped Mixer Switches
+anapathsizer is meant to size a bootstrapped N-path mixer switch and the power-on
+reset that wakes it, from one spec file per chip, and to prove the sizing through
+layout, DRC, LVS, R/C extraction and re-simulation over corners and mismatch. The
+reference chips are SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V, 1 GHz LO) and
+SKY130 (nfet_01v8 and pfet_01v8 at 1.8 V, 500 MHz LO). The switch follows Section II
+of "A 1-8 GHz, 190 MHz BB BW Mixer-First Receiver With Bootstrapped Mixer Switches
 Achieving Over 16 dBm In-Band IIP3" (IEEE JSSC, 2025).
+
+## What this release does
+
+This release does not size anything yet. It builds the SG13G2 chip's bootstrapped
+path (bootsw) from the committed sizing record sizing/sg13g2.json: netlists, layout
+and LEF, which `signoff run` then checks through DRC, LVS, extraction and the
+bootsw rows of the specification. The `size` step reads the spec file and checks
+that the record was made for it, and writes nothing. A spec with another chip name,
+or `KIT=sky130`, stops with one line saying that there is no sizing record for it.
+The sizing equations, the SKY130 chip, the front end, the divider and the POR are
+listed in signoff/pending.
 
 ## Use
 
-On a fresh machine:
+On a fresh machine, from the project's root:
 
-    make          # sizes the default chip (specs/sg13g2.toml) and builds its netlists, GDS and views
-    make test     # what CI runs: unit tests, the chip rebuilt from source, then `signoff run`
+    python3 -m pip install -e ".[test]"   # the Python packages; the tools are listed below
+    make                                  # checks specs/sg13g2.toml against its record and builds every view
+    make test                             # what CI runs: unit tests, the chip rebuilt from source, then `signoff run`
 
-`KIT=sky130` selects the other chip. In this release only the SG13G2 chip is
-built, so `make test` signs off SG13G2 alone; signoff/pending lists the SKY130
-work. The steps behind `make` are
+The Makefile has one target per step, and `KIT=` selects the chip (sg13g2, the
+default, or sky130):
 
-    python3 -m anapathsizer size SPEC           # reads the spec and the sizing record
-    python3 -m anapathsizer build SPEC          # cells/CHIP/*.spice, benches/CHIP/sizing.spice, build/gds/CHIP/*.gds, views/CHIP/*.lef
-    python3 -m anapathsizer datasheet SPEC      # doc/datasheets/CHIP.md from the last signoff run
+| target | what it does |
+|---|---|
+| `make size` | reads specs/CHIP.toml and checks sizing/CHIP.json against it |
+| `make gds` | writes every view from the record: cells/CHIP/*.spice, benches/CHIP/sizing.spice, build/gds/CHIP/*.gds and views/CHIP/*.lef. The planted faults rebuild through this target, so it always writes them all |
+| `make netlist` | the netlists alone |
+| `make lef` | the LEF views alone (the layout is drawn again, and its GDS is not kept) |
+| `make check-layout` | will check the POR's guard ring and interdigitation in the drawn layout. The POR is not drawn yet, so today it fails with one line saying so |
+| `make signoff` | `signoff run signoff/CHIP.toml`, every check and testbench. It takes a few minutes |
 
-and the Makefile has one target per view (size, gds, netlist, lef, check-layout,
-signoff). A bad spec file gets one line naming the key and the reason, exit status 2,
-and nothing written.
+The same steps are `python3 -m anapathsizer STEP SPEC` (`--help` lists them, and
+`build --view` picks one view). After a `make signoff` whose inputs are committed,
+
+    python3 -m anapathsizer datasheet specs/sg13g2.toml
+
+writes doc/datasheets/sg13g2.md and its plots from that run. To rerun one testbench,
+for example at tt,
+
+    signoff sim signoff/sg13g2.toml edges --corner tt               # on the extracted layout
+    signoff sim signoff/sg13g2.toml edges --corner tt --schematic   # on the netlist
+
+which prints every figure the testbench prints. The decks in benches/ do not run
+under plain ngspice, because signoff supplies the models, the corner and the cells.
+A bad spec file, a missing sizing record or a missing signoff run gets one line naming
+what is missing and what to run, exit status 2, and nothing written.
 
 ## What it needs
 
-- Python 3.11 or newer with jinja2, numpy and pytest (`pip install -e ".[test]"`).
+- Python 3.11 or newer with jinja2, numpy, matplotlib (the datasheet's plots) and pytest
+  (`pip install -e ".[test]"`).
   The klayout package from PyPI is listed too; where it is not served, the `klayout`
   binary stands in, because the layout generators run inside `klayout -zz` and the
   tests read GDS through it.
@@ -49,13 +78,13 @@ and nothing written.
 | sizing/CHIP.json | sizing record, the contract between analysis and build |
 | anapathsizer/ | spec reader, kit facts, netlister, CLI; layout/ holds the generators run inside KLayout, measure/ the testbenches' post scripts |
 | cells/CHIP/*.spice | cell netlists written from the record, the LVS schematics |
-| views/CHIP/ | LEF views |
+| views/CHIP/ | LEF views: VDD and VSS are the Metal1 rails and the signal pins sit at the cell's edges; OBS covers the whole cell on every metal it draws, and TopMetal2 over the bootstrapped nets G and BOOST |
 | benches/CHIP/*.sp | ngspice testbenches that signoff runs; clock.spice is their LO driver |
 | benches/budget.toml | each chip's budget of planned device-points |
 | signoff/CHIP.toml | sign-off configuration, including the locked signoff/CHIP.limits.toml |
 | signoff/pending | what is not built or not met yet, printed by CI |
 | tests/ | unit tests, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (planted faults) |
-| doc/ | design review, datasheets |
+| doc/ | design review, datasheets (generated) with their plots, and doc/datasheets/cells.toml, the cells' descriptions and pin functions |
 
 ## CI
 
