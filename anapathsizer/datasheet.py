@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from .measure.stress import spice_lines
-from .measure.waveforms import MeasureError, read_table
+from .measure.waveforms import Clock, MeasureError, read_table
 
 CORNER_ORDER = ("tt", "ss_hot", "ff_cold")
 PLOT_LIMIT = 100_000      # bytes of one PNG
@@ -270,26 +270,33 @@ def corner_lines(run):
 
 
 def plot_gate(run, target, caption):
-    """M0's gate over the last two LO cycles of the edges testbench at each corner."""
+    """M0's gate over two LO cycles of the edges testbench at each corner, from 0.3 period before a CK rise at tt."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=90)
+    period = 1 / run.parameters("edges")[0]["flo"]
+    waves = {}
     for corner in CORNER_ORDER:
         path = run.bench_folder("edges", corner) / "edges.dat"
         try:
-            wave = read_table(path, ("time", "clk", "ck", "g", "i_vdd"))
+            waves[corner] = read_table(path, ("time", "clk", "ck", "g", "i_vdd"))
+            rises = Clock(waves[corner]["time"], waves[corner]["ck"]).rises
         except MeasureError as error:
             raise DatasheetError(f"{path}: {error}") from None
+        if len(rises) < 3:
+            raise DatasheetError(f"{path}: CK rises {len(rises)} times, three are needed for the plot")
+    start = Clock(waves["tt"]["time"], waves["tt"]["ck"]).rises[-3] - 0.3 * period
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=90)
+    for corner, wave in waves.items():
         t = wave["time"]
-        period = 1 / run.parameters("edges")[0]["flo"]
-        shown = t >= t[-1] - 2 * period
-        axes.plot((t[shown] - t[-1] + 2 * period) * 1e9, wave["g"][shown], label=corner, linewidth=1.2)
-    axes.set_xlabel("time in the last two LO cycles (ns)")
+        shown = (t >= start) & (t <= start + 2 * period)
+        axes.plot((t[shown] - start) * 1e9, wave["g"][shown], label=corner, linewidth=1.2)
+    axes.set_xlabel("time (ns)")
     axes.set_ylabel("V(G) (V)")
     axes.grid(True, linewidth=0.4)
-    axes.legend(loc="upper right", fontsize=8)
+    axes.legend(loc="upper center", fontsize=8)
     return save(figure, target, caption, pyplot)
 
 
@@ -407,7 +414,7 @@ def render(root, chip, cells, plots=None):
         low, typ, high = spread(values)
         lines.append(f"| {parameter} | {bench} | {low} | {typ} | {high} | {unit} | |")
         for corner, reason in reasons.items():
-            notes.append(f"{parameter} is not printed at {corner}: {reason}.")
+            notes.append(f"The {parameter} is not printed at {corner} ({reason}).")
     for cell in cells:
         for figure, parameter, unit in LAYOUT:
             lines.append(f"| {parameter} | layout | | {number(run.figure(f'{cell}.{figure}'))} | | {unit} | |")
@@ -432,7 +439,7 @@ def write(root, chip, cells):
     name = f"signoff run signoff/{chip}.toml at commit {run.commit} on {run.date}"
     folder = target.parent / chip
     plots = {
-        "M0's gate over the last two LO cycles of the edges testbench": ("gate.png", plot_gate),
+        "M0's gate over two LO cycles in the edges testbench": ("gate.png", plot_gate),
         "VGS_on of M0 against the BB level in the vgs_on testbench": ("vgs_on_vbb.png", plot_vgs),
     }
     written = []

@@ -165,7 +165,7 @@ def test_a_figure_not_printed_at_one_corner_is_noted(tmp_path):
     logs = dict(LOGS, cbstep="err_pct = 0.29\nerr_settled_pct = 0.29\ntau_ps not printed: tau fit undefined\n")
     text = render(project(tmp_path, logs=logs))
     assert row(text, "| charger time constant")[2:5] == ["", "", ""]
-    assert "charger time constant from the first two cycles after the step is not printed at tt: tau fit undefined." in text
+    assert "The charger time constant from the first two cycles after the step is not printed at tt (tau fit undefined)." in text
 
 
 # refusals, each one line
@@ -278,4 +278,13 @@ def test_a_garbled_waveform_stops_the_plot(tmp_path):
     lines[5] = "garbled"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="edges.dat"):
+        datasheet.write(folder, "sg13g2", ["bootsw"])
+
+
+def test_a_gate_plot_needs_three_clock_rises(tmp_path):
+    folder = project(tmp_path)
+    path = folder / "build" / "signoff" / "sg13g2" / "spec" / "edges" / "tt" / "edges.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:220]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="three are needed"):
         datasheet.write(folder, "sg13g2", ["bootsw"])
