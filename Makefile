@@ -3,12 +3,13 @@ KIT ?= sg13g2
 PYTHON ?= python3
 SPEC = specs/$(KIT).toml
 
-.PHONY: all size gds netlist lef check-layout signoff test unit
+.PHONY: all size gds netlist lef check check-layout signoff test unit
 
 all: size gds
 
+# characterisation and sizing, into sizing/$(KIT).json
 size:
-	$(PYTHON) -m anapathsizer size $(SPEC)
+	$(PYTHON) -m anapathsizer size $(SPEC) --jobs 3
 
 # Every view from the sizing record, no analysis. The planted faults patch the record and rebuild
 # with `make gds`, so this target writes the netlists and the LEF with the GDS.
@@ -22,6 +23,10 @@ netlist:
 lef:
 	$(PYTHON) -m anapathsizer build $(SPEC) --view lef
 
+# each sizing equation against ngspice and the testbenches; writes doc/check/$(KIT).md and signoff/pending
+check:
+	$(PYTHON) -m anapathsizer check $(SPEC) --jobs 3
+
 check-layout:
 	$(PYTHON) -m anapathsizer check-layout $(SPEC)
 
@@ -31,8 +36,9 @@ signoff:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs
+# What CI runs. The record is sized again into build/sizing, and signoff's rebuilt check holds the committed
+# one to it.
 test: unit
-	$(MAKE) size KIT=sg13g2
+	$(PYTHON) -m anapathsizer size specs/sg13g2.toml --out build/sizing --jobs 2
 	$(MAKE) gds KIT=sg13g2
 	signoff run signoff/sg13g2.toml

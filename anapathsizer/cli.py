@@ -1,23 +1,27 @@
 """anapathsizer size|build|check-layout|datasheet SPEC"""
 
 import argparse
+import json
 import sys
 import tomllib
 from importlib import metadata
 from pathlib import Path
 
+from . import characterise, check, kits, netlist, record, sizing, spec
 from . import datasheet as sheet
-from . import netlist, record, spec
+from . import equations as eq
 from .layout import run as layout
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEWS = ("netlist", "gds", "lef")
 
 STEPS = {
-    "size": "read SPEC and check that the committed sizing record sizing/CHIP.json was made for it; "
-            "writes nothing, because the sizing step is not built yet",
+    "size": "read SPEC, characterise the kit at each corner into build/char/CHIP and write the sizing record "
+            "sizing/CHIP.json (--out picks another folder)",
     "build": "read sizing/CHIP.json and write the netlists cells/CHIP/*.spice and benches/CHIP/sizing.spice, "
              "the layout build/gds/CHIP/*.gds and the LEF views/CHIP/*.lef (--view picks one)",
+    "check": "hold each sizing equation, on the committed record and fresh tables, against ngspice and the "
+             "testbenches on the extracted cell; writes doc/check/CHIP.md and the misses to signoff/pending",
     "check-layout": "read the drawn layout and check the POR's guard ring and interdigitation "
                     "(fails in this release: the POR is not drawn yet)",
     "datasheet": "read the last signoff run in build/signoff/CHIP and write doc/datasheets/CHIP.md "
@@ -33,13 +37,11 @@ def say(text):
     print(f"anapathsizer: {text}", flush=True)
 
 
-def sizing_record(chip):
+def sizing_record(chip, spec_path):
     path = ROOT / "sizing" / f"{chip.name}.json"
     if not path.is_file():
-        known = sorted(item.stem for item in (ROOT / "sizing").glob("*.json"))
-        raise StepError(f"{chip.name}: no sizing record yet (sizing/{chip.name}.json). This release builds only from a "
-                        f"committed record ({', '.join(f'sizing/{name}.json' for name in known) or 'none'}), because "
-                        "the sizing step is not built yet; signoff/pending lists the work")
+        raise StepError(f"{chip.name}: no sizing record yet (sizing/{chip.name}.json); run "
+                        f"`python3 -m anapathsizer size {spec_path}` first, which takes seconds")
     sized = record.read(path)
     if (sized.kit, sized.vdd, sized.f_lo) != (chip.kit, chip.vdd, chip.f_lo):
         raise spec.SpecError(f"{path.relative_to(ROOT)} was sized for {sized.kit} at {sized.vdd} V and {sized.f_lo:g} Hz, not for this spec")
@@ -48,14 +50,28 @@ def sizing_record(chip):
 
 def size(arguments):
     chip = spec.read(arguments.spec)
-    path, _ = sizing_record(chip)
-    say(f"{chip.name}: spec read; the sizing record {path.relative_to(ROOT)} holds starting sizes that no sizing step regenerates yet, kept as they are")
+    kit = kits.KITS[chip.kit]
+    paths = characterise.run(arguments.spec, jobs=arguments.jobs)
+    tables = {path.stem: eq.Tables.read(path) for path in paths}
+    missing = [name for name in sizing.CORNERS if name not in tables]
+    if missing:
+        raise StepError(f"{chip.name}: the characterisation wrote no table of {', '.join(missing)}")
+    vbb = chip.vdd / 2
+    limits = sizing.Limits.of(chip, kit)
+    design, predictions = sizing.choose_m0(tables, chip, limits, vbb, sizing.FINGER, lambda text: say(f"{chip.name}: {text}"))
+    for line in sizing.report(design, predictions, chip, limits):
+        say(f"{chip.name}: {line}")
+    named = ", ".join(f"build/char/{chip.name}/{name}.json" for name in sizing.CORNERS)
+    data = sizing.record(chip, kit, design, predictions, vbb, tables["tt"].mim(), named)
+    target = Path(arguments.out or ROOT / "sizing") / f"{chip.name}.json"
+    netlist.write_text(target, json.dumps(data, indent=2) + "\n")
+    say(f"{chip.name}: wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
     return 0
 
 
 def build(arguments):
     chip = spec.read(arguments.spec)
-    path, sized = sizing_record(chip)
+    path, sized = sizing_record(chip, arguments.spec)
     views = VIEWS if arguments.view == "all" else (arguments.view,)
     texts = {}
     if "netlist" in views:
@@ -72,9 +88,14 @@ def build(arguments):
     return 0
 
 
+def check_equations(arguments):
+    check.run(arguments.spec, ROOT, arguments.jobs, say)
+    return 0
+
+
 def check_layout(arguments):
     chip = spec.read(arguments.spec)
-    _, sized = sizing_record(chip)
+    _, sized = sizing_record(chip, arguments.spec)
     if "por" not in sized.cells:
         print(f"anapathsizer: {chip.name}: check-layout failed: there is no por layout yet, so its guard ring and "
               "interdigitation can't be checked", file=sys.stderr)
@@ -110,10 +131,14 @@ def main(argv=None):
                                      "file such as specs/sg13g2.toml; CHIP is its chip.name.")
     parser.add_argument("--version", action="version", version=f"%(prog)s {version()}")
     steps = parser.add_subparsers(dest="step", required=True, metavar="STEP")
-    actions = {"size": size, "build": build, "check-layout": check_layout, "datasheet": datasheet}
+    actions = {"size": size, "build": build, "check": check_equations, "check-layout": check_layout, "datasheet": datasheet}
     for name, action in actions.items():
         step = steps.add_parser(name, help=STEPS[name], description=STEPS[name] + ".")
         step.add_argument("spec", metavar="SPEC", help="the chip's spec file, for example specs/sg13g2.toml")
+        if name == "size":
+            step.add_argument("--out", metavar="FOLDER", help="write the record here instead of sizing/")
+        if name in ("size", "check"):
+            step.add_argument("--jobs", type=int, default=1, metavar="N", help="ngspice runs side by side")
         if name == "build":
             step.add_argument("--view", choices=VIEWS + ("all",), default="all",
                               help="write only this view (default: all; gds and lef are drawn by one layout run)")
@@ -121,6 +146,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.action(arguments)
-    except (StepError, spec.SpecError, record.RecordError, layout.LayoutError, sheet.DatasheetError) as error:
+    except (StepError, spec.SpecError, record.RecordError, layout.LayoutError, sheet.DatasheetError,
+            characterise.CharacteriseError, eq.TableError, sizing.SizingError, check.CheckError) as error:
         print(f"anapathsizer: {error}", file=sys.stderr)
         return 2

@@ -20,6 +20,7 @@ class Kit:
     max_finger_um: float = 10.0     # widest finger that the models take
     mim_min_side_um: float = None
     mim_max_area_um2: float = None
+    mim_unit_um: float = 25.0       # side of the square units that an array of MIM capacitors is drawn from
 
     def model(self, device):
         return self.devices[device][0]
@@ -46,6 +47,7 @@ KITS = {
         pmos="sg13_lv_pmos",
         mim_min_side_um=1.14,
         mim_max_area_um2=5625.0,
+        mim_unit_um=26.0,                # the widest unit whose Metal5 plate the kit does not slit
     ),
     "sky130A": Kit(
         name="sky130A",
@@ -58,6 +60,7 @@ KITS = {
         mim_ff_per_um2=2.0,
         nmos="nfet_01v8",
         pmos="pfet_01v8",
+        mim_min_side_um=1.0,
     ),
 }
 

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 COPIED = ("anapathsizer", "sizing", "cells", "benches", "specs", "signoff", "views", "doc")
-STEPS = ("size", "build", "check-layout", "datasheet")
+STEPS = ("size", "build", "check", "check-layout", "datasheet")
 
 
 @pytest.fixture()
@@ -42,13 +42,14 @@ def spec_named(tree, name):
     return f"specs/{name}.toml"
 
 
-@pytest.mark.parametrize("step", ["size", "build", "check-layout"])
-def test_sky130_has_no_sizing_record(tree, step):
-    one_line(run(tree, step, "specs/sky130.toml"), "sky130: no sizing record yet", "signoff/pending")
+@pytest.mark.parametrize("step", ["build", "check-layout"])
+def test_a_chip_without_a_record_is_refused(tree, step):
+    (tree / "sizing" / "sky130.json").unlink(missing_ok=True)
+    one_line(run(tree, step, "specs/sky130.toml"), "sky130: no sizing record yet", "anapathsizer size")
 
 
 def test_a_new_chip_name_has_no_sizing_record(tree):
-    one_line(run(tree, "build", spec_named(tree, "mychip")), "mychip: no sizing record yet", "sizing/sg13g2.json")
+    one_line(run(tree, "build", spec_named(tree, "mychip")), "mychip: no sizing record yet", "anapathsizer size")
 
 
 def test_datasheet_without_a_signoff_run(tree):
@@ -56,7 +57,6 @@ def test_datasheet_without_a_signoff_run(tree):
 
 
 def test_datasheet_without_a_configuration(tree):
-    (tree / "sizing" / "sg13g2.json").rename(tree / "sizing" / "other.json")
     one_line(run(tree, "datasheet", "specs/sky130.toml"), "sky130: no signoff configuration yet")
 
 
@@ -71,9 +71,11 @@ def test_help_gives_every_step_a_line():
     result = run(ROOT, "--help")
     assert result.returncode == 0
     words = " ".join(result.stdout.split())
+    sys.path.insert(0, str(ROOT))
+    from anapathsizer import cli
     for step in STEPS:
         # argparse puts a long step name's words on the next line
-        assert f" {step} read " in words, words
+        assert f" {step} {' '.join(cli.STEPS[step].split()[:4])}" in words, words
 
 
 @pytest.mark.parametrize("step", STEPS)

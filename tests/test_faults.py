@@ -19,7 +19,7 @@ PATCHES = sorted(ROOT.glob("tests/faults/*/*.patch"))
 def in_range(kit, device):
     if device.type == "mim":
         area = device.w * device.l
-        return min(device.w, device.l) >= kit.mim_min_side_um and area <= kit.mim_max_area_um2
+        return min(device.w, device.l) >= kit.mim_min_side_um and area <= (kit.mim_max_area_um2 or area)
     finger = device.w / device.ng
     return kit.min_width_um <= finger <= kit.max_finger_um and device.l >= kit.min_length_um
 

@@ -1,0 +1,386 @@
+"""Sizes bootsw and C_BB from the spec and the characterisation tables, and writes the sizing record."""
+
+import dataclasses
+import math
+
+from . import equations as eq
+
+FEMTO = 1e-15
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# targets, as shares of the specification's limits
+EDGE_TARGET = 0.85          # gate edges at ss_hot, the most the sizing aims at
+# VGS_on's deviation over VBB +- 200 mV is held to 35 % of its limit. That sets C_B, and a larger C_B also lifts
+# VGS_on, so M0 meets the bandwidth ratio at a smaller width.
+VGS_ON_TARGET = 0.35
+RATIO_TARGET = 1.29         # f_3dB(ff_cold) / f_3dB(ss_hot), inside the window's 57.5 / 42.5
+RON_LEAST = 1 / 25          # of R_S: M0 is never drawn wider than this on-resistance at tt needs
+VBB_SWING = 0.2             # V, either side of VBB in the vgs_on row
+
+# The gate edges are 2.2 times an Elmore time constant of the linear on-resistances from the tables: the driving
+# inverter over CK's own load and the load that C_B passes on, then M2 (rise) or M1 (fall) over the gate node. The
+# devices spend much of an edge in saturation, so the constants are scaled by these factors, fitted to the extracted
+# bootsw of the signoff run at 899f187 (rise 1.64 to 1.85 and fall 2.36 to 2.40 over the three corners).
+RISE_FACTOR = 1.72
+FALL_FACTOR = 2.39
+
+# Charger rules at ss_hot, from the design review's B8 and the first sized record. With ten M3 devices of 4 um (tau
+# about T_off / 5.5 by this equation) the extracted cell reached cb_settle 1.998 % against 2 %, and the first sized
+# record (T_off / 8 and A pumped to 0.82 VDD, 0.90 V measured) 1.91 %. The hand-sized cell, T_off / 9.6 with A at
+# 0.93 V, reached 0.78 %. So M3 is sized for T_off / 10 and A is pumped to 0.85 VDD. M4 clamps A within a quarter
+# of the on phase, as the 16 um M4 of B1 did.
+M3_TAU_SHARE = 1 / 10
+M3_COUNT = 10
+PUMP_SHARE = 0.85
+M4_TAU_SHARE = 1 / 4
+
+# The first inverter drives the second at a taper of 4.67. The NOR's two series pull-ups move CKA within a twentieth
+# of the off phase, and its pull-downs are a third of them, wide enough to hold CKA when CK's fall kicks it through
+# C_A (4 um let CKA dip to -0.15 V and put 1.359 V on MA2P, design review B6).
+TAPER = 4.67
+NOR_PULL_DOWN = 1 / 3
+CKA_SHARE = 0.05
+
+# Wiring per um of M0, from the extracted bootsw of the signoff run at 899f187 (M0 of 250 um: 134 fF on G,
+# 141 fF on BOOST, 246 fF on CK and 95 fF on BB). SKY130 takes the same figures until its layout is drawn.
+WIRING_FF_PER_UM = {"G": 0.54, "BOOST": 0.57, "CK": 0.98, "BB": 0.38}
+
+# The single-path benches lift the RF source's DC level so that BB sits at VBB. Counted as the charge that C_B
+# refills from BB each cycle, the drop across the source came out 1.31 and 1.23 times the extracted cell's at tt
+# (0.146 V in the signoff run at 899f187 and 0.172 V with the first sized record), because M0's gate takes less
+# than its on-capacitance over the whole swing, so the estimate is scaled by 0.78.
+DROOP_FACTOR = 0.78
+
+# bench settings: two stress tones of 0.1 V peak each at the source, and the LO driver's ideal edge
+TONE_PEAK = 0.1
+CLOCK_EDGE = {"ihp-sg13g2": 15e-12, "sky130A": 30e-12}
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Limits:
+    """The bootsw rows of the specification, as the architecture derives them from the spec file."""
+    edge: float             # s, 10 % of the LO period
+    stress: float           # V, the rail plus 10 %
+    vgs_on: float = 0.10
+    cb_settle: float = 0.02
+    band: tuple = (0.85, 1.15)
+
+    @classmethod
+    def of(cls, chip, kit):
+        return cls(edge=0.1 / chip.f_lo, stress=1.1 * min(kit.rail(chip.nmos), kit.rail(chip.pmos)))
+
+
+@dataclasses.dataclass
+class Design:
+    """Widths in um and capacitances in F at tt."""
+    m0: float
+    edge_share: float = EDGE_TARGET
+    c_b: float = 0.0
+    m1: float = 1.0
+    m2: float = 1.0
+    mi2n: float = 1.0
+    mi2p: float = 1.0
+    m3: float = 10.0          # the ten devices together
+    m4: float = 1.0
+    c_a: float = 0.0
+    nor_p: float = 1.0
+    nor_n: float = 1.0
+    mi1n: float = 1.0
+    mi1p: float = 1.0
+    c_bb: float = 0.0
+
+    @classmethod
+    def of(cls, record, mim):
+        """The design that a sizing record holds; mim is the MIM capacitance per area at tt (fF/um2)."""
+        cell = record.cell("bootsw")
+        width = {device.name: device.w * device.count for device in cell.devices}
+        area = {device.name: device.w * device.l * device.count for device in cell.devices}
+        return cls(m0=width["M0"], c_b=area["CB"] * mim * FEMTO, m1=width["M1"], m2=width["M2"], mi2n=width["MI2N"],
+                   mi2p=width["MI2P"], m3=width["M3"], m4=width["M4"], c_a=area["CA"] * mim * FEMTO,
+                   nor_p=width["MA1P"], nor_n=width["MA1N"], mi1n=width["MI1N"], mi1p=width["MI1P"],
+                   c_bb=record.bias["c_bb"])
+
+
+def farad(value_ff_per_um, width):
+    return value_ff_per_um * width * FEMTO
+
+
+@dataclasses.dataclass
+class Nodes:
+    """Capacitances (F) at one corner: M0's gate, the rest of the gate node, BOOST, A and CK."""
+    gate: float
+    g_side: float
+    boost: float
+    a: float
+    ck: float
+    c_b: float
+    c_a: float
+
+    @property
+    def c_g(self):
+        return self.gate + self.g_side
+
+    @property
+    def shared(self):
+        """What C_B passes on to CK: C_B in series with the gate node and BOOST."""
+        return 1 / (1 / self.c_b + 1 / (self.c_g + self.boost))
+
+
+def nodes(design, tables, mim):
+    n, p = "nmos", "pmos"
+    return Nodes(
+        gate=farad(tables.cap(n, "cgg_on_ff_per_um"), design.m0),
+        g_side=(farad(tables.cap(n, "cj_half_ff_per_um"), design.m1) + farad(tables.cap(p, "cj_half_ff_per_um"), design.m2)
+                + farad(WIRING_FF_PER_UM["G"], design.m0)),
+        boost=(2 * farad(tables.cap(p, "cj0_ff_per_um"), design.m2) + farad(tables.cap(n, "cj0_ff_per_um"), design.m3)
+               + farad(tables.cap(n, "cgg_off_ff_per_um"), design.m4) + farad(WIRING_FF_PER_UM["BOOST"], design.m0)),
+        a=farad(tables.cap(n, "cgg_on_ff_per_um"), design.m3) + farad(tables.cap(n, "cj0_ff_per_um"), design.m4),
+        ck=(farad(tables.cap(n, "cj_half_ff_per_um"), design.mi2n) + farad(tables.cap(p, "cj_half_ff_per_um"), design.mi2p)
+            + farad(tables.cap(n, "cj0_ff_per_um"), design.m1)
+            + farad(tables.cap(n, "cgg_on_ff_per_um"), design.nor_n) + farad(tables.cap(p, "cgg_on_ff_per_um"), design.nor_p)
+            + farad(WIRING_FF_PER_UM["CK"], design.m0)),
+        c_b=design.c_b * mim,
+        c_a=design.c_a * mim,
+    )
+
+
+@dataclasses.dataclass
+class Prediction:
+    """What the equations give for one corner."""
+    corner: str
+    vdd: float
+    k: float
+    vgs_on: float
+    ron: float
+    rise: float
+    fall: float
+    tau: float
+    pump: float
+    window: float
+    conductance: float
+    c_par: float
+    c_fixed: float
+    mim: float
+    bandwidth: float = 0.0
+
+
+def edges(design, tables, node, on):
+    """10-90 % rise and fall of M0's gate."""
+    vdd = tables.vdd
+    drive = node.ck + node.shared
+    rise = RISE_FACTOR * (eq.ron(tables, "pmos", design.mi2p, vdd, 0.0) * drive
+                          + eq.ron(tables, "pmos", design.m2, on, 0.0) * node.c_g)
+    fall = FALL_FACTOR * (eq.ron(tables, "nmos", design.mi2n, vdd, 0.0) * drive
+                          + eq.ron(tables, "nmos", design.m1, vdd, 0.0) * node.c_g)
+    return eq.edge_time(rise, 1.0), eq.edge_time(fall, 1.0)
+
+
+def predict(design, tables, typical, chip, vbb):
+    vdd = tables.vdd
+    mim = tables.mim() / typical.mim()
+    node = nodes(design, tables, mim)
+    k = eq.sharing_ratio(node.c_b, node.gate, node.g_side + node.boost)
+    on = eq.vgs_on(k, vdd, vbb)
+    r0 = eq.ron(tables, "nmos", design.m0, on, -vbb)
+    rise, fall = edges(design, tables, node, on)
+
+    # charger
+    pump = node.c_a / (node.c_a + node.a) * vdd
+    tau = eq.m3_tau(eq.ron(tables, "nmos", design.m3, pump, -vbb), node.c_b, node.boost)
+
+    # Baseband load, with the switch conducting for its whole share of the period. The edges shorten that share
+    # more at ss_hot than at ff_cold, which the window estimate shows but the sizing leaves to the bw testbench.
+    window = eq.conduction_window(chip.duty, 1 / chip.f_lo, rise, fall)
+    conductance = chip.duty / (chip.source_impedance + r0) + chip.f_lo * node.c_g
+    c_fixed = node.c_b + node.c_a + farad(WIRING_FF_PER_UM["BB"], design.m0)
+    return Prediction(corner=tables.corner, vdd=vdd, k=k, vgs_on=on, ron=r0, rise=rise, fall=fall, tau=tau, pump=pump,
+                      window=window, conductance=conductance, c_par=node.c_g, c_fixed=c_fixed, mim=mim)
+
+
+def split(coefficients, total):
+    """Widths whose resistances c_i / W_i add to total, with the least total width."""
+    roots = [math.sqrt(value) for value in coefficients]
+    return [root * sum(roots) / total for root in roots]
+
+
+def size_drivers(design, slow, typical, chip, limits, vbb):
+    """M1, M2 and the second inverter for the gate edges at ss_hot, then M3, M4, C_A and the NOR for the charger."""
+    vdd = slow.vdd
+    mim = slow.mim() / typical.mim()
+    node = nodes(design, slow, mim)
+    k = eq.sharing_ratio(node.c_b, node.gate, node.g_side + node.boost)
+    on = eq.vgs_on(k, vdd, vbb)
+    drive = node.ck + node.shared
+    target = design.edge_share * limits.edge / math.log(9)
+    design.mi2p, design.m2 = split([slow.ron_w("pmos", vdd, 0.0) * drive, slow.ron_w("pmos", on, 0.0) * node.c_g],
+                                   target / RISE_FACTOR)
+    design.mi2n, design.m1 = split([slow.ron_w("nmos", vdd, 0.0) * drive, slow.ron_w("nmos", vdd, 0.0) * node.c_g],
+                                   target / FALL_FACTOR)
+
+    # charger
+    period = 1 / chip.f_lo
+    t_off, t_on = (1 - chip.duty) * period, chip.duty * period
+    design.c_a = PUMP_SHARE / (1 - PUMP_SHARE) * node.a / mim
+    pump = PUMP_SHARE * vdd
+    design.m3 = slow.ron_w("nmos", pump, -vbb) * (node.c_b + node.boost) / (M3_TAU_SHARE * t_off)
+    design.m4 = slow.ron_w("nmos", on, -vbb) * (node.c_a + node.a) / (M4_TAU_SHARE * t_on)
+    # the two equal pull-ups in series move CKA, loaded by C_A in series with A
+    cka = 1 / (1 / node.c_a + 1 / node.a) if node.c_a > 0 else node.a
+    design.nor_p = 2 * slow.ron_w("pmos", vdd, 0.0) * cka * RISE_FACTOR * math.log(9) / (CKA_SHARE * t_off)
+    design.nor_n = design.nor_p * NOR_PULL_DOWN
+    design.mi1n, design.mi1p = design.mi2n / TAPER, design.mi2p / TAPER
+
+
+def size_switch(m0, edge_share, tables, chip, limits, vbb, iterations=6):
+    """Every device for an M0 of m0 um, iterated because the drivers load the nodes that size them."""
+    typical, slow = tables["tt"], tables["ss_hot"]
+    design = Design(m0=m0, edge_share=edge_share)
+    swing = limits.vgs_on * VGS_ON_TARGET
+    need = (VBB_SWING + swing * vbb) / (VBB_SWING + swing * (typical.vdd + vbb))
+    for _ in range(iterations):
+        node = nodes(design, typical, 1.0)
+        design.c_b = need / (1 - need) * (node.c_g + node.boost)
+        size_drivers(design, slow, typical, chip, limits, vbb)
+    return design
+
+
+def centre(predictions, chip, limits):
+    """C_BB (F at tt) that centres f_3dB(ss_hot) f_3dB(ff_cold) in the window; sets each corner's bandwidth."""
+    low, high = (share * chip.bb_bandwidth for share in limits.band)
+    slow, fast = predictions["ss_hot"], predictions["ff_cold"]
+    c_bb = eq.centred_c_bb((slow.conductance, slow.mim, slow.c_fixed), (fast.conductance, fast.mim, fast.c_fixed),
+                           low * high)
+    for prediction in predictions.values():
+        prediction.bandwidth = (prediction.conductance / (2 * math.pi * (c_bb * prediction.mim + prediction.c_fixed)))
+    return c_bb
+
+
+def evaluate(design, tables, chip, limits, vbb, centred=True):
+    """Each corner's predictions; C_BB is centred first unless the design's own is to be kept."""
+    predictions = {name: predict(design, tables[name], tables["tt"], chip, vbb) for name in CORNERS}
+    if centred:
+        design.c_bb = centre(predictions, chip, limits)
+    for prediction in predictions.values():
+        prediction.bandwidth = prediction.conductance / (2 * math.pi * (design.c_bb * prediction.mim + prediction.c_fixed))
+    return predictions
+
+
+def ratio(predictions):
+    return predictions["ff_cold"].bandwidth / predictions["ss_hot"].bandwidth
+
+
+def choose_m0(tables, chip, limits, vbb, finger, say):
+    """The narrowest M0, in whole fingers, whose predicted ratio is at most RATIO_TARGET. The search stops where
+    M0's on-resistance at tt falls to RON_LEAST of R_S, and says the miss."""
+    fingers = 2
+    while True:
+        design = size_switch(fingers * finger, EDGE_TARGET, tables, chip, limits, vbb)
+        predictions = evaluate(design, tables, chip, limits, vbb)
+        if ratio(predictions) <= RATIO_TARGET:
+            return design, predictions
+        if predictions["tt"].ron <= RON_LEAST * chip.source_impedance:
+            say(f"no M0 up to {design.m0:g} um (Ron {predictions['tt'].ron:.2f} ohm at tt) brings the predicted "
+                f"ratio to {RATIO_TARGET}; it is {ratio(predictions):.3f} there")
+            return design, predictions
+        fingers += 1
+
+
+# record
+
+FINGER = 5.0        # um, widest finger that the sizing draws
+STEP = 0.1          # um, finger widths and MIM sides are snapped to this
+
+
+def snapped(value, step=STEP):
+    return round(round(value / step) * step, 6)
+
+
+def transistor(name, kind, pins, width, kit, count=1):
+    """A device entry in whole fingers of at most FINGER um, each snapped to STEP; one of several equal devices is
+    no narrower than ten times the kit's smallest width, so that the planted M3 cut still simulates."""
+    each = width / count
+    least = kit.min_width_um * (10 if count > 1 else 1)
+    fingers = max(1, math.ceil(each / FINGER - 1e-9))
+    finger = max(snapped(each / fingers), snapped(math.ceil(least / fingers / STEP) * STEP))
+    entry = {"name": name, "type": kind, "pins": pins, "w": snapped(finger * fingers), "l": kit.min_length_um,
+             "ng": fingers}
+    if count > 1:
+        entry["count"] = count
+    return entry
+
+
+def devices(design, kit, mim):
+    """bootsw's devices with their nets; mim is the MIM capacitance per area at tt (fF/um2)."""
+    n, p = "nmos", "pmos"
+    unit = kit.mim_unit_um
+    units = max(1, math.ceil(design.c_b / (unit * unit * mim * FEMTO) - 1e-9))
+    side = max(snapped(math.sqrt(design.c_a / (mim * FEMTO))), kit.mim_min_side_um or STEP)
+    return [
+        transistor("M0", n, {"d": "RF", "g": "G", "s": "BB", "b": "VSS"}, design.m0, kit),
+        transistor("M1", n, {"d": "G", "g": "VDD", "s": "CK", "b": "VSS"}, design.m1, kit),
+        transistor("M2", p, {"d": "G", "g": "VBBS", "s": "BOOST", "b": "BOOST"}, design.m2, kit),
+        transistor("M3", n, {"d": "BOOST", "g": "A", "s": "VBBS", "b": "VSS"}, design.m3, kit, M3_COUNT),
+        transistor("M4", n, {"d": "A", "g": "BOOST", "s": "VBBS", "b": "VSS"}, design.m4, kit),
+        {"name": "CB", "type": "mim", "pins": {"plus": "BOOST", "minus": "CK"}, "w": unit, "l": unit, "count": units},
+        {"name": "CA", "type": "mim", "pins": {"plus": "A", "minus": "CKA"}, "w": side, "l": side},
+        transistor("MI1N", n, {"d": "CKB", "g": "CLK", "s": "VSS", "b": "VSS"}, design.mi1n, kit),
+        transistor("MI1P", p, {"d": "CKB", "g": "CLK", "s": "VDD", "b": "VDD"}, design.mi1p, kit),
+        transistor("MI2N", n, {"d": "CK", "g": "CKB", "s": "VSS", "b": "VSS"}, design.mi2n, kit),
+        transistor("MI2P", p, {"d": "CK", "g": "CKB", "s": "VDD", "b": "VDD"}, design.mi2p, kit),
+        transistor("MA1N", n, {"d": "CKA", "g": "CLK", "s": "VSS", "b": "VSS"}, design.nor_n, kit),
+        transistor("MA2N", n, {"d": "CKA", "g": "CK", "s": "VSS", "b": "VSS"}, design.nor_n, kit),
+        transistor("MA1P", p, {"d": "PA", "g": "CLK", "s": "VDD", "b": "VDD"}, design.nor_p, kit),
+        transistor("MA2P", p, {"d": "CKA", "g": "CK", "s": "PA", "b": "VDD"}, design.nor_p, kit),
+    ]
+
+
+def droop(prediction, chip, vbb):
+    """Share by which the single-path benches lift the RF source's DC level so that BB sits at VBB: every cycle
+    C_B refills from BB the charge that it gave to the gate node, through R_S + Ron in the conduction window."""
+    current = chip.f_lo * prediction.c_par * prediction.k * (vbb + prediction.vdd)
+    return DROOP_FACTOR * current * (chip.source_impedance + prediction.ron) / chip.duty / vbb
+
+
+def record(chip, kit, design, predictions, vbb, mim, tables_named):
+    """The sizing record; mim is the MIM capacitance per area at tt (fF/um2)."""
+    tone = 10 * math.log10(TONE_PEAK ** 2 / (8 * chip.source_impedance) / 1e-3)
+    return {
+        "comment": f"Generated by `anapathsizer size specs/{chip.name}.toml` from the spec and the characterisation "
+                   f"tables ({tables_named}) with anapathsizer/sizing.py and anapathsizer/equations.py. Do not edit.",
+        "chip": chip.name,
+        "kit": chip.kit,
+        "nmos": chip.nmos,
+        "pmos": chip.pmos,
+        "vdd": chip.vdd,
+        "f_lo": chip.f_lo,
+        "bias": {
+            "vbb": round(vbb, 3),
+            "bb_droop": round(droop(predictions["tt"], chip, vbb), 2),
+            "c_bb": float(f"{design.c_bb:.3g}"),
+            "tone_dbm": round(tone, 1),
+            "clock_edge": CLOCK_EDGE[chip.kit],
+        },
+        "cells": {"bootsw": {"ports": ["RF", "BB", "VBBS", "CLK", "VDD", "VSS"], "devices": devices(design, kit, mim)}},
+    }
+
+
+def report(design, predictions, chip, limits):
+    """Each corner's predictions, the bandwidth ratio against the row and the centring error."""
+    low, high = (share * chip.bb_bandwidth for share in limits.band)
+    centring = math.sqrt(predictions["ss_hot"].bandwidth * predictions["ff_cold"].bandwidth / (low * high)) - 1
+    lines = [f"M0 {design.m0:g} um, C_B {design.c_b * 1e12:.3g} pF, C_BB {design.c_bb * 1e12:.3g} pF"]
+    for name, item in predictions.items():
+        lines.append(f"{name}: k {item.k:.3f}, VGS_on {item.vgs_on:.3f} V, Ron {item.ron:.2f} ohm, "
+                     f"rise {item.rise * 1e12:.1f} ps, fall {item.fall * 1e12:.1f} ps, tau {item.tau * 1e12:.0f} ps, "
+                     f"A pump {item.pump:.3f} V, f_3dB {item.bandwidth / 1e6:.2f} MHz")
+    slow, fast = predictions["ss_hot"], predictions["ff_cold"]
+    lines.append(f"predicted f_3dB(ff_cold) / f_3dB(ss_hot) = {ratio(predictions):.3f} against the row's "
+                 f"{high / low:.3f} (sized for {RATIO_TARGET}); centring error {centring * 100:+.2f} %")
+    lines.append(f"the gate edges shorten the conduction window to {slow.window / chip.duty * 100:.1f} % at ss_hot and "
+                 f"{fast.window / chip.duty * 100:.1f} % at ff_cold, which would take the ratio to "
+                 f"{ratio(predictions) * fast.window / slow.window:.3f}; the bw testbench will measure it")
+    return lines

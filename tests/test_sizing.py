@@ -1,0 +1,109 @@
+"""The sizing on fresh tables of both kits: its bandwidth ratio (R1), its snapping, and the limits it reads from the spec."""
+
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from anapathsizer import characterise, kits, sizing, spec  # noqa: E402
+from anapathsizer import equations as eq  # noqa: E402
+
+
+@pytest.fixture(scope="module", params=["sg13g2", "sky130"])
+def sized(request, tmp_path_factory):
+    name = request.param
+    chip = spec.read(ROOT / "specs" / f"{name}.toml")
+    kit = kits.KITS[chip.kit]
+    paths = characterise.run(ROOT / "specs" / f"{name}.toml", jobs=3, out=tmp_path_factory.mktemp("char"))
+    tables = {path.stem: eq.Tables.read(path) for path in paths}
+    limits = sizing.Limits.of(chip, kit)
+    said = []
+    design, predictions = sizing.choose_m0(tables, chip, limits, chip.vdd / 2, sizing.FINGER, said.append)
+    return name, chip, kit, tables, limits, design, predictions, said
+
+
+def test_the_predicted_ratio_is_inside_1_30(sized):
+    name, *_, predictions, said = sized
+    if name == "sky130":
+        pytest.xfail("listed miss miss:sky130:bw_ratio: the MIM's corner spread alone is 1.277, so the ratio "
+                     "stays above 1.30 up to the widest M0 that the sizing draws")
+    assert sizing.ratio(predictions) <= 1.30, said
+
+
+def test_m0_is_the_narrowest_that_meets_the_ratio(sized):
+    name, chip, kit, tables, limits, design, predictions, said = sized
+    if said:
+        pytest.xfail(f"listed miss miss:{name}:bw_ratio: {said[0]}")
+    narrower = sizing.size_switch(design.m0 - sizing.FINGER, sizing.EDGE_TARGET, tables, chip, limits, chip.vdd / 2)
+    assert sizing.ratio(sizing.evaluate(narrower, tables, chip, limits, chip.vdd / 2)) > sizing.RATIO_TARGET
+
+
+def test_c_bb_centres_the_band(sized):
+    _, chip, _, _, limits, _, predictions, _ = sized
+    product = predictions["ss_hot"].bandwidth * predictions["ff_cold"].bandwidth
+    assert product == pytest.approx(42.5e6 * 57.5e6 * (chip.bb_bandwidth / 50e6) ** 2, rel=1e-6)
+
+
+def test_edges_at_ss_hot_aim_at_85_percent(sized):
+    _, _, _, _, limits, _, predictions, _ = sized
+    slow = predictions["ss_hot"]
+    assert max(slow.rise, slow.fall) == pytest.approx(sizing.EDGE_TARGET * limits.edge, rel=0.02)
+
+
+def test_vgs_on_deviation_is_held_to_its_share(sized):
+    _, chip, _, _, limits, _, predictions, _ = sized
+    typical = predictions["tt"]
+    deviation = eq.vgs_on_deviation(typical.k, chip.vdd, chip.vdd / 2, sizing.VBB_SWING)
+    # C_B is set before the drivers settle in the last pass, which moves k a little
+    assert deviation <= sizing.VGS_ON_TARGET * limits.vgs_on * 1.01
+
+
+@pytest.mark.parametrize("name", ["sg13g2", "sky130"])
+def test_limits_from_the_spec_equal_the_locked_rows(name):
+    chip = spec.read(ROOT / "specs" / f"{name}.toml")
+    limits = sizing.Limits.of(chip, kits.KITS[chip.kit])
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())["spec"]}
+    assert limits.edge * 1e12 == pytest.approx(rows["gate_rise"]["max"]) == pytest.approx(rows["gate_fall"]["max"])
+    assert limits.stress == pytest.approx(rows["stress"]["max"])
+    assert limits.vgs_on * 100 == pytest.approx(rows["vgs_on"]["max"])
+    assert limits.cb_settle * 100 == pytest.approx(rows["cb_settle"]["max"])
+    band = rows["bb_bandwidth"]
+    assert (band["min"], band["max"]) == pytest.approx(tuple(share * chip.bb_bandwidth / 1e6 for share in limits.band))
+
+
+# snapping
+
+KIT = kits.KITS["ihp-sg13g2"]
+
+
+@pytest.mark.parametrize("width, fingers, finger", [(5.0, 1, 5.0), (5.01, 2, 2.5), (10.0, 2, 5.0), (10.2, 3, 3.4)])
+def test_fingers_are_at_most_five_um(width, fingers, finger):
+    entry = sizing.transistor("M", "nmos", {}, width, KIT)
+    assert (entry["ng"], entry["w"] / entry["ng"]) == (fingers, pytest.approx(finger))
+
+
+@pytest.mark.parametrize("width, each", [(15.0, 1.5), (14.9, 1.5), (30.0, 3.0)])
+def test_equal_devices_are_at_least_ten_times_the_smallest_width(width, each):
+    entry = sizing.transistor("M3", "nmos", {}, width, KIT, count=10)
+    assert entry["count"] == 10 and entry["w"] == pytest.approx(each)
+
+
+def test_widths_lie_on_the_snapping_step():
+    for width in (3.14159, 47.77, 281.06):
+        entry = sizing.transistor("M", "pmos", {}, width, KIT)
+        finger = entry["w"] / entry["ng"]
+        assert abs(finger / sizing.STEP - round(finger / sizing.STEP)) < 1e-6
+
+
+def test_split_gives_the_least_total_width():
+    widths = sizing.split([1.0, 4.0], 3.0)
+    assert widths == pytest.approx([1.0, 2.0])
+    assert 1.0 / widths[0] + 4.0 / widths[1] == pytest.approx(3.0)
+    # any other split with the same resistance is wider
+    other = 1.2
+    assert other + 4.0 / (3.0 - 1.0 / other) > sum(widths)
