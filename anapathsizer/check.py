@@ -79,12 +79,13 @@ def table(comparisons):
 
 def pending_rows(chip, comparisons, waiting):
     """Rows for signoff/pending: each miss with both numbers, and each quantity that has nothing to compare with yet."""
-    rows = {}
+    misses = {}
     for item in comparisons:
         if item.missed:
-            rows[f"sizing:{chip}:{item.quantity}"] = (
+            misses.setdefault(item.quantity, []).append(
                 f"the equation gives {item.predicted:.4g} {item.unit} at {item.corner}, ngspice {item.simulated:.4g} "
-                f"{item.unit} ({item.source}), {item.error * 100:+.1f} %, outside 20 %")
+                f"{item.unit} ({item.source}), {item.error * 100:+.1f} %")
+    rows = {f"sizing:{chip}:{quantity}": "; ".join(texts) + ", outside 20 %" for quantity, texts in misses.items()}
     for quantity, reason in waiting.items():
         rows[f"sizing:{chip}:{quantity}"] = f"not checked: {reason}"
     return rows

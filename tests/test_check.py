@@ -54,3 +54,10 @@ def test_pending_keeps_other_rows_and_replaces_its_own(tmp_path):
     assert lines[4].startswith("sizing:sg13g2:tau") and "68 ps" in lines[4] and "333 ps" in lines[4]
     assert not any("ron" in line for line in lines)
     assert len(lines) == 5
+
+
+def test_misses_of_one_quantity_at_two_corners_share_a_row():
+    items = [check.compare("ron", "tt", 5.0, 7.0, "ohm", "vgs_on"), check.compare("ron", "ff_cold", 4.0, 6.0, "ohm", "vgs_on")]
+    rows = check.pending_rows("sg13g2", items, {})
+    assert list(rows) == ["sizing:sg13g2:ron"]
+    assert "at tt" in rows["sizing:sg13g2:ron"] and "at ff_cold" in rows["sizing:sg13g2:ron"]
