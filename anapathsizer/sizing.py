@@ -24,7 +24,7 @@ VBB_SWING = 0.2             # V, either side of VBB in the vgs_on row
 RISE_FACTOR = 1.72
 FALL_FACTOR = 2.39
 
-# Charger rules at ss_hot, from the design review's B8 and the first sized record. With ten M3 devices of 4 um (tau
+# Charger rules at ss_hot, from the design review's B8 and E1. With ten M3 devices of 4 um (tau
 # about T_off / 5.5 by this equation) the extracted cell reached cb_settle 1.998 % against 2 %, and the first sized
 # record (T_off / 8 and A pumped to 0.82 VDD, 0.90 V measured) 1.91 %. The hand-sized cell, T_off / 9.6 with A at
 # 0.93 V, reached 0.78 %. So M3 is sized for T_off / 10 and A is pumped to 0.85 VDD. M4 clamps A within a quarter
@@ -47,7 +47,7 @@ WIRING_FF_PER_UM = {"G": 0.54, "BOOST": 0.57, "CK": 0.98, "BB": 0.38}
 
 # The single-path benches lift the RF source's DC level so that BB sits at VBB. Counted as the charge that C_B
 # refills from BB each cycle, the drop across the source came out 1.31 and 1.23 times the extracted cell's at tt
-# (0.146 V in the signoff run at 899f187 and 0.172 V with the first sized record), because M0's gate takes less
+# (0.146 V in the signoff run at 899f187 and 0.172 V with the first sized record, design review E1), because M0's gate takes less
 # than its on-capacitance over the whole swing, so the estimate is scaled by 0.78.
 DROOP_FACTOR = 0.78
 

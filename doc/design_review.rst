@@ -42,23 +42,35 @@ to R9). No deck of the project repeats them.
        bootstrapped path's load on BB and the shortened conduction window were
        left out.
      - high
-     - M0 is sized from the corner ratio of the bandwidth, and C_BB from the
-       whole BB load, centred between ss_hot and ff_cold. The bootsw benches
-       print BB's DC level (bb_dc_v). Not built yet: the sizing equations and
-       the frontend cell.
-     - To come: the bw testbench at ss_hot and ff_cold, schematic and
-       extracted, and the sizing unit test on the predicted ratio (pending
-       rows sg13g2:spec:bb_bandwidth and ``sizing:*``).
+     - ``make size`` picks the narrowest M0 whose predicted ratio
+       f_3dB(ff_cold)/f_3dB(ss_hot) is at most 1.29, with the MIM's corner
+       spread from the characterisation tables (1.658 against 1.358 fF/um2 on
+       SG13G2), and centres C_BB between ss_hot and ff_cold from the whole BB
+       load. For SG13G2 that is M0 of 200 um at a predicted 1.290 and C_BB of
+       11.5 pF. The sizing takes the conduction window as a quarter of the
+       period at every corner. Our estimate of the edges' shortening would take
+       the ratio to 1.394 (pending row sizing:sg13g2:bw_window). On SKY130 the
+       MIM spread alone is 1.277, and no M0 up to 805 um (2 ohm) reaches 1.29
+       (pending row sizing:sky130:bw_ratio).
+     - tests/test_sizing.py (the predicted ratio at most 1.30 on fresh tables
+       of each kit; SKY130 runs as a listed miss), tests/test_equations.py
+       (C_BB centring by hand). To come: the bw testbench at ss_hot and
+       ff_cold (pending row sg13g2:spec:bb_bandwidth and
+       sizing:sg13g2:c_bb).
    * - R2
      - A 250 um M0 makes the gate edges 116 to 128 ps at ss_hot against 100 ps.
      - high
-     - The LO buffer, M1 and M2 are sized at ss_hot. The inverters are 60/24
-       and 280/112 um (p/n), M1 60 um and M2 200 um, giving 91.9 ps rise and
-       82.8 ps fall at ss_hot after R/C extraction
-       (``signoff run signoff/sg13g2.toml`` at commit 6854af2).
-     - The edges testbench at tt, ss_hot and ff_cold after R/C extraction in
-       ``signoff run signoff/sg13g2.toml``. The edge equations of the sizing
-       step are still to come.
+     - The sizing takes the edges as 2.2 times an Elmore constant of the
+       tables' ss_hot on-resistances over CK's load and the gate node with its
+       wiring, scaled by factors fitted to the extracted cell at 899f187 (1.72
+       rise, 2.39 fall), and sizes the second inverter, M1 and M2 for 85 ps.
+       The sized cell (M0 of 200 um) gives 87.7 ps rise and 86.7 ps fall at
+       ss_hot after R/C extraction (``signoff run signoff/sg13g2.toml`` on the
+       record of commit de4cf06).
+     - ``anapathsizer check specs/sg13g2.toml`` at commit 2170c30
+       (doc/check/sg13g2.md): predicted 83.4 and 85.8 ps against 87.7 and
+       86.7 ps at ss_hot, within 5 %, and the edges testbench in every
+       ``signoff run``.
    * - R3
      - IIP3 tones at f_LO + 20 and + 30 MHz put second-order products on both
        IM3 bins.
@@ -86,8 +98,9 @@ to R9). No deck of the project repeats them.
        planted fault crashes instead of failing, and the probed nets are not
        reachable under a layout fault.
      - medium
-     - M3 is ten equal devices of 8 um in two fingers (the kit's smallest
-       finger is 0.15 um), and the fault keeps one of them. G, BOOST, A, CK,
+     - M3 is ten equal devices, each at least ten times the kit's smallest
+       width (7.2 um in two fingers in the record of commit de4cf06), and the
+       fault keeps one of them. G, BOOST, A, CK,
        CKB and CKA are labelled on metal in the top cell.
      - The faults check of ``signoff run``, which must report m3_width_cut
        caught by spec:cb_settle with a figure, and tests/test_faults.py, which
@@ -116,12 +129,14 @@ to R9). No deck of the project repeats them.
      - cbstep prints tau_ps fitted to e(2)/e(1) = k exp(-T_off/tau), after
        taking away the error that stays 12 cycles after the step, with
        k_share measured in the same run. Where e(2) is under 0.1 % of the
-       step, tau is not printed and the line says why.
-     - tests/test_measure.py on synthetic decays of known k and tau, with
-       and without an error that stays, which must come back within 1 %.
-       After extraction tau is 332 ps at ss_hot and not resolved at tt and
-       ff_cold (``signoff run signoff/sg13g2.toml`` at commit 8006a2d). The
-       comparison with the equation comes with the sizing check.
+       step, tau is not printed and the line says why. The check compares
+       tau, not the residual.
+     - tests/test_measure.py and tests/test_equations.py on synthetic decays
+       of known k and tau, which must come back within 1 %. The check at
+       commit 2170c30 (doc/check/sg13g2.md) gives 84 ps from M3's linear
+       on-resistance against 328 ps from cbstep at ss_hot, a miss that stands
+       as pending row sizing:sg13g2:m3_tau. cbstep does not resolve tau at tt
+       and ff_cold.
    * - R9
      - The worst stress rises with the gate's on level, and the iip3 two-tone
        drive lifts BB, which a single-tone stress bench would not see.
@@ -495,6 +510,62 @@ the ones we saw at the time. Figures named with a commit come from the
        its own through TMPDIR.
      - tests/test_layout_sg13g2.py, which holds two generator runs to two
        separate folders, and the faults check of CI.
+
+Found while sizing from the equations
+-------------------------------------
+
+The sizing step replaced the hand-sized record of commit 8006a2d. Its figures come
+from ``signoff run signoff/sg13g2.toml`` on the records named, after R/C
+extraction, and from ``anapathsizer check specs/sg13g2.toml`` at commit 2170c30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - The first sized record (tests/cases/review/sizing_first_pass.json:
+       M0 of 280 um, M3 sized for T_off / 8, A pumped to 0.82 VDD) left
+       cb_settle at 1.915 % at ss_hot against 2 %, with A only 0.904 V above
+       VBBS, and BB at 0.534 to 0.570 V under a lift of 22 %.
+     - high
+     - VGS_on's deviation is held to 35 % of its limit, which raises C_B's
+       share k and lets M0 shrink to 200 um for the same ratio. M3 is sized
+       for T_off / 10, A is pumped to 0.85 VDD, and the lift of the source is
+       scaled by 0.78 from the two runs. The record of commit de4cf06 gives
+       cb_settle 1.007 % at ss_hot and BB at 0.576 to 0.601 V.
+     - cbstep and vgs_on in every ``signoff run``; bb_level in the check.
+   * - E2
+     - The plan's edge equation with the tables' linear on-resistances gave
+       about half the extracted edges, and with each device's saturation
+       current about twice, so neither can size the drivers.
+     - high
+     - The edges are an Elmore constant over CK's own load and the gate node,
+       scaled by factors fitted to the extracted cell at 899f187. On the
+       resized cell the check finds them within 16 % at every corner and 5 %
+       at ss_hot.
+     - The check's gate_rise and gate_fall rows (doc/check/sg13g2.md).
+   * - E3
+     - The extracted on-resistance of M0 in vgs_on is 25 and 29 % above the
+       tables' at tt and ff_cold (7.7 against 5.8 ohm at tt), from the wiring
+       of the drain and source straps, and its corner spread is smaller than
+       the tables' (9.4/6.6 against 7.6/4.7 ohm).
+     - medium
+     - Not fixed. The bandwidth ratio of the sizing rests on the tables'
+       spread, so it is pessimistic on the spread and optimistic on the level.
+     - Pending row sizing:sg13g2:ron_extracted, written by the check.
+   * - E4
+     - tau from M3's linear on-resistance is 84 ps at ss_hot against 328 ps
+       fitted by cbstep, because the fit takes in the pump's rise and fall
+       within the off phase.
+     - medium
+     - Not fixed. M3's size rests on the rule of E1, which the cbstep row
+       checks.
+     - Pending row sizing:sg13g2:m3_tau, written by the check.
 
 Review decks
 ------------
