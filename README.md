@@ -41,6 +41,11 @@ default, or sky130):
 | `make check-layout` | will check the POR's guard ring and interdigitation in the drawn layout. The POR is not drawn yet, so today it fails with one line saying so |
 | `make signoff` | `signoff run signoff/CHIP.toml`, every check and testbench. It takes a few minutes |
 
+Characterisation loads the models once per corner and runs every sweep in one
+ngspice process. `python3 -m anapathsizer.characterise specs/sg13g2.toml --compare`
+times that against one model load per sweep point, sampled on 20 points and scaled:
+368 times faster on SG13G2 and 610 times on SKY130 on this machine at commit a0f80da.
+
 The same steps are `python3 -m anapathsizer STEP SPEC` (`--help` lists them, and
 `build --view` picks one view). After a `make signoff` whose inputs are committed,
 
