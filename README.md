@@ -109,14 +109,15 @@ corners, samples and fault reruns.
 
 | testbench | devices | planned points a run | runs | planned device-points | points a run | CPU s, three runs |
 |---|---|---|---|---|---|---|
-| vgs_on | 269 | 6958 | 3 | 5.6 M | 6875 to 6933 | 127 |
-| stress | 269 | 11730 | 3 | 9.5 M | 11594 to 11692 | 221 |
-| edges | 269 | 1840 | 3 | 1.5 M | 1827 to 1841 | 37 |
-| cbstep | 269 | 4830 | 3 | 3.9 M | 4466 | 76 |
-| cbstep under m3_width_cut | 251 | 4830 | 3 | 3.9 M (planned as 269 devices) | 4466 | 61 |
-| SG13G2 | | | | 24.4 M of 125 M | | 522 |
+| vgs_on | 221 | 6958 | 3 | 4.6 M | 6875 to 7003 | 89 |
+| stress | 221 | 11730 | 3 | 7.8 M | 11594 to 11839 | 154 |
+| edges | 221 | 1840 | 3 | 1.2 M | 1827 to 1877 | 23 |
+| cbstep | 221 | 4830 | 3 | 3.2 M | 4466 | 57 |
+| cbstep under m3_width_cut | 203 | 4830 | 3 | 3.2 M (planned as 221 devices) | 4466 | 49 |
+| SG13G2 | | | | 20.0 M of 125 M | | 372 |
 
-The points and CPU seconds are those of .ci/run on a clean clone of commit
-5d72472 (ngspice's transient analysis time of each run, added over the corners).
-That CI run took 214 s of wall time, 202 s of it in `make test`.
+The devices are those that the budget plans for the record of commit de4cf06 (217 in
+the extracted cell), and the points and CPU seconds are those of .ci/run on a clean
+clone of commit 63de90f (ngspice's transient analysis time of each run, added over
+the corners). That CI run took 212 s of wall time, 204 s of it in `make test` (701 s of CPU).
 
