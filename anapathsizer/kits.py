@@ -21,6 +21,8 @@ class Kit:
     mim_min_side_um: float = None
     mim_max_area_um2: float = None
     mim_unit_um: float = 25.0       # side of the square units that an array of MIM capacitors is drawn from
+    length_suffix: str = "u"        # after w and l in a netlist; the SKY130 models take plain um
+    fingers: str = "ng"             # the finger count's parameter
 
     def model(self, device):
         return self.devices[device][0]
@@ -61,6 +63,8 @@ KITS = {
         nmos="nfet_01v8",
         pmos="pfet_01v8",
         mim_min_side_um=1.0,
+        length_suffix="",
+        fingers="nf",
     ),
 }
 

@@ -30,12 +30,13 @@ def device_lines(kit, record, device):
     lines = []
     for instance in device.instances():
         nets = " ".join(device.nets())
+        unit = kit.length_suffix
         if device.type == "mim":
-            lines.append(f"X{instance} {nets} {kit.mim} w={number(device.w)}u l={number(device.l)}u")
+            lines.append(f"X{instance} {nets} {kit.mim} w={number(device.w)}{unit} l={number(device.l)}{unit}")
             continue
         model = kit.model(record.nmos if device.type == "nmos" else record.pmos)
-        fingers = "ng" if kit.family == "ihp" else "nf"
-        lines.append(f"X{instance} {nets} {model} w={number(device.w)}u l={number(device.l)}u {fingers}={device.ng}")
+        lines.append(f"X{instance} {nets} {model} w={number(device.w)}{unit} l={number(device.l)}{unit} "
+                     f"{kit.fingers}={device.ng}")
     return lines
 
 
