@@ -36,9 +36,12 @@ signoff:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# What CI runs. The record is sized again into build/sizing, and signoff's rebuilt check holds the committed
-# one to it.
+# What CI runs. Each record is sized again into build/sizing, and signoff's rebuilt check holds the committed one
+# to it.
 test: unit
 	$(PYTHON) -m anapathsizer size specs/sg13g2.toml --out build/sizing --jobs 2
+	$(PYTHON) -m anapathsizer size specs/sky130.toml --out build/sizing --jobs 2
 	$(MAKE) gds KIT=sg13g2
+	$(MAKE) gds KIT=sky130
 	signoff run signoff/sg13g2.toml
+	signoff run signoff/sky130.toml

@@ -27,12 +27,19 @@ FALL_FACTOR = 2.39
 # Charger rules at ss_hot, from the design review's B8 and E1. With ten M3 devices of 4 um (tau
 # about T_off / 5.5 by this equation) the extracted cell reached cb_settle 1.998 % against 2 %, and the first sized
 # record (T_off / 8 and A pumped to 0.82 VDD, 0.90 V measured) 1.91 %. The hand-sized cell, T_off / 9.6 with A at
-# 0.93 V, reached 0.78 %. So M3 is sized for T_off / 10 and A is pumped to 0.85 VDD. M4 clamps A within a quarter
-# of the on phase, as the 16 um M4 of B1 did.
+# 0.93 V, reached 0.78 %. So M3 is sized for T_off / 10 and A is pumped to 0.85 VDD. After a long CLK-low hold,
+# CKA's fall pulls A below VBBS before CK lifts BOOST, and M4 must bring A back while BOOST rises (B1), so its time
+# constant is 0.3 of the edge limit. A quarter of the on phase (0.6 of the SKY130 edge limit, M4 of 23.5 um) left
+# 2.077 V on M3's gate-drain of the SKY130 schematic at ff_cold against 1.98 V, and twice that width 1.969 V.
 M3_TAU_SHARE = 1 / 10
 M3_COUNT = 10
 PUMP_SHARE = 0.85
-M4_TAU_SHARE = 1 / 4
+
+# The SKY130 schematic, with A pumped to 0.85 VDD and BB sagging 0.3 V in each off phase under a C_BB smaller than
+# C_B, put 1.977 V on M3's gate-source at ff_cold against 1.98 V. The pump is held so that it and the sag stay
+# within 0.9 of the stress limit there.
+STRESS_SHARE = 0.9
+M4_EDGE_SHARE = 0.3
 
 # The first inverter drives the second at a taper of 4.67. The NOR's two series pull-ups move CKA within a twentieth
 # of the off phase, and its pull-downs are a third of them, wide enough to hold CKA when CK's fall kicks it through
@@ -207,7 +214,7 @@ def split(coefficients, total):
     return [root * sum(roots) / total for root in roots]
 
 
-def size_drivers(design, slow, typical, chip, limits, vbb):
+def size_drivers(design, slow, typical, chip, limits, vbb, pump_share=PUMP_SHARE):
     """M1, M2 and the second inverter for the gate edges at ss_hot, then M3, M4, C_A and the NOR for the charger."""
     vdd = slow.vdd
     mim = slow.mim() / typical.mim()
@@ -224,10 +231,10 @@ def size_drivers(design, slow, typical, chip, limits, vbb):
     # charger
     period = 1 / chip.f_lo
     t_off, t_on = (1 - chip.duty) * period, chip.duty * period
-    design.c_a = PUMP_SHARE / (1 - PUMP_SHARE) * node.a / mim
-    pump = PUMP_SHARE * vdd
+    design.c_a = pump_share / (1 - pump_share) * node.a / mim
+    pump = pump_share * vdd
     design.m3 = slow.ron_w("nmos", pump, -vbb) * (node.c_b + node.boost) / (M3_TAU_SHARE * t_off)
-    design.m4 = slow.ron_w("nmos", on, -vbb) * (node.c_a + node.a) / (M4_TAU_SHARE * t_on)
+    design.m4 = slow.ron_w("nmos", on, -vbb) * (node.c_a + node.a) / (M4_EDGE_SHARE * limits.edge)
     # the two equal pull-ups in series move CKA, loaded by C_A in series with A
     cka = 1 / (1 / node.c_a + 1 / node.a) if node.c_a > 0 else node.a
     design.nor_p = 2 * slow.ron_w("pmos", vdd, 0.0) * cka * RISE_FACTOR * math.log(9) / (CKA_SHARE * t_off)
@@ -244,8 +251,20 @@ def size_switch(m0, edge_share, tables, chip, limits, vbb, iterations=6):
     for _ in range(iterations):
         node = nodes(design, typical, 1.0)
         design.c_b = need / (1 - need) * (node.c_g + node.boost)
-        size_drivers(design, slow, typical, chip, limits, vbb)
+        size_drivers(design, slow, typical, chip, limits, vbb, pump_share(design, node, need, tables, limits, vbb))
+        evaluate(design, tables, chip, limits, vbb)
     return design
+
+
+def pump_share(design, node, k, tables, limits, vbb):
+    """A's pump as a share of VDD: PUMP_SHARE, or less where M3's VGS would pass STRESS_SHARE of the stress limit
+    at ff_cold. A is clamped to VBBS while the switch is on, and BB then sags in the off phase by the charge that
+    C_B refills, C_G k (VBB + VDD) / C_BB, which M3's VGS takes on top of the pump."""
+    if design.c_bb <= 0:
+        return PUMP_SHARE
+    vdd = tables["ff_cold"].vdd
+    sag = node.c_g * k * (vbb + vdd) / design.c_bb
+    return min(PUMP_SHARE, (STRESS_SHARE * limits.stress - sag) / vdd)
 
 
 def centre(predictions, chip, limits):

@@ -130,3 +130,31 @@ def test_chip_without_budget(case):
     edit(case / "benches" / "budget.toml", "tiny =", "small =")
     with pytest.raises(budget.BudgetError, match="no device_points budget for tiny"):
         budget.plan("tiny", case)
+
+
+def test_sky130_deck_devices(tmp_path):
+    # kit MOS in plain um with nf count once each, a MIM and a subcircuit call not at all
+    (tmp_path / "drive.spice").write_text(
+        "* drive\n"
+        ".subckt lodrive IN OUT VDD VSS\n"
+        "xn1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2\n"
+        "xp1 OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=38 l=0.15 nf=8\n"
+        ".ends lodrive\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(
+        "* bench\n"
+        ".include drive.spice\n"
+        "xclk clki clk vdd 0 lodrive\n"
+        "xcb a b sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "xsw d g s 0 sky130_fd_pr__nfet_01v8\n+ w=10 l=0.15 nf=2\n"
+        ".control\ntran 5p 32n 0 10p\n.endc\n.end\n")
+    assert budget.deck_devices(deck) == 3
+    assert budget.time_points(deck) == 3680
+
+
+@pytest.mark.parametrize("chip", CHIPS)
+def test_lo_driver_counts_on_top_of_the_cell(chip):
+    planned = budget.plan(chip)
+    sized = budget.record.read(ROOT / "sizing" / f"{chip}.json")
+    for bench in planned.benches:
+        assert bench.devices == budget.cell_devices(sized.cell(bench.cell)) + 4, bench.name

@@ -57,7 +57,7 @@ def test_datasheet_without_a_signoff_run(tree):
 
 
 def test_datasheet_without_a_configuration(tree):
-    one_line(run(tree, "datasheet", "specs/sky130.toml"), "sky130: no signoff configuration yet")
+    one_line(run(tree, "datasheet", spec_named(tree, "mychip")), "mychip: no signoff configuration yet")
 
 
 def test_datasheet_with_a_garbled_run(tree):

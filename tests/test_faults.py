@@ -31,7 +31,7 @@ def out_of_range(path):
 
 
 def test_every_chip_has_its_patches():
-    assert {path.parent.name for path in PATCHES} >= {"sg13g2"}
+    assert {path.parent.name for path in PATCHES} >= {"sg13g2", "sky130"}
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: f"{path.parent.name}/{path.stem}")

@@ -6,14 +6,14 @@ MACRO bootsw
   CLASS BLOCK ;
   FOREIGN bootsw 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 92.470 BY 81.670 ;
+  SIZE 94.290 BY 81.670 ;
   SYMMETRY X Y ;
   PIN RF
     DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 91.470 6.810 92.470 8.010 ;
+        RECT 93.290 6.810 94.290 8.010 ;
     END
   END RF
   PIN BB
@@ -21,7 +21,7 @@ MACRO bootsw
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 54.460 0.030 75.140 0.630 ;
+        RECT 55.480 0.030 76.160 0.630 ;
     END
   END BB
   PIN VBBS
@@ -29,7 +29,7 @@ MACRO bootsw
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 91.470 11.310 92.470 11.910 ;
+        RECT 93.290 11.310 94.290 11.910 ;
     END
   END VBBS
   PIN CLK
@@ -45,7 +45,7 @@ MACRO bootsw
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 17.790 44.150 18.790 ;
+        RECT 0.030 17.790 45.170 18.790 ;
     END
   END VDD
   PIN VSS
@@ -53,35 +53,35 @@ MACRO bootsw
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 0.030 89.060 0.630 ;
+        RECT 0.030 0.030 92.630 0.630 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 89.060 0.000 92.470 17.790 ;
-      RECT 0.000 0.630 89.060 17.790 ;
-      RECT 44.150 17.790 92.470 81.670 ;
-      RECT 0.000 18.790 44.150 81.670 ;
+      RECT 92.630 0.000 94.290 17.790 ;
+      RECT 0.000 0.630 92.630 17.790 ;
+      RECT 45.170 17.790 94.290 81.670 ;
+      RECT 0.000 18.790 45.170 81.670 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 54.460 0.630 ;
-      RECT 75.140 0.000 92.470 6.810 ;
-      RECT 0.000 0.630 75.140 10.210 ;
-      RECT 75.140 6.810 91.470 11.910 ;
-      RECT 91.470 8.010 92.470 11.310 ;
-      RECT 1.030 10.210 75.140 10.810 ;
-      RECT 0.000 10.810 75.140 81.670 ;
-      RECT 75.140 11.910 92.470 81.670 ;
+      RECT 0.000 0.000 1.030 10.210 ;
+      RECT 1.030 0.000 55.480 10.810 ;
+      RECT 76.160 0.000 93.290 11.910 ;
+      RECT 93.290 0.000 94.290 6.810 ;
+      RECT 55.480 0.630 76.160 81.670 ;
+      RECT 93.290 8.010 94.290 11.310 ;
+      RECT 0.000 10.810 55.480 81.670 ;
+      RECT 76.160 11.910 94.290 81.670 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 92.470 81.670 ;
+      RECT 0.000 0.000 94.290 81.670 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 92.470 81.670 ;
+      RECT 0.000 0.000 94.290 81.670 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 92.470 81.670 ;
+      RECT 0.000 0.000 94.290 81.670 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 92.470 81.670 ;
+      RECT 0.000 0.000 94.290 81.670 ;
     LAYER TopMetal2 ;
-      RECT 46.460 0.730 77.200 11.630 ;
-      RECT 16.270 11.630 87.570 80.670 ;
+      RECT 47.480 0.730 78.220 11.630 ;
+      RECT 17.290 11.630 91.140 80.670 ;
   END
 END bootsw
 

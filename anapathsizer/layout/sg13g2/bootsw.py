@@ -1,7 +1,6 @@
 """Layout and LEF view of bootsw on SG13G2, drawn from the sizing record by `klayout -zz -r`."""
 
 import dataclasses
-import math
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from anapathsizer import record as sizing
 from anapathsizer.layout import lef
+from anapathsizer.layout.canvas import bridge, join, merged_spans, overlap, stripes
 from anapathsizer.layout.lef import Guard, Pin
 from anapathsizer.layout.sg13g2 import tech
 from anapathsizer.layout.sg13g2.devices import MimArray, Transistor, tap
@@ -50,51 +50,6 @@ def strap_stack(canvas, strap, bottom, top, high):
     canvas.rect("Metal1", area)
     canvas.stack("Metal1", high, area)
     return area
-
-
-def merged_spans(spans, margin=0.5):
-    """Intervals that overlap, or come closer than margin, joined into one."""
-    merged = []
-    for left, right in sorted(spans):
-        if merged and left <= merged[-1][1] + margin:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], right))
-        else:
-            merged.append((left, right))
-    return merged
-
-
-def overlap(first, second):
-    return min(first.right, second.right) - max(first.left, second.left)
-
-
-def join(canvas, layer, lower, upper):
-    """A vertical piece from one bus up to another, as wide as both together."""
-    return canvas.rect(layer, box(min(lower.left, upper.left), lower.bottom, max(lower.right, upper.right), upper.top))
-
-
-def bridge(canvas, layer, first, second, side):
-    """Two buses on the same side ("top" or "bottom") of their devices, joined at the outer one's level.
-
-    Nearer the Activ the link would cross the taller device's strips, so both buses stretch out to it.
-    """
-    height = min(first.height(), second.height())
-    if side == "top":
-        outer = max(first.top, second.top)
-        low, high = outer - height, outer
-    else:
-        outer = min(first.bottom, second.bottom)
-        low, high = outer, outer + height
-    for bus in (first, second):
-        canvas.rect(layer, box(bus.left, min(bus.bottom, low), bus.right, max(bus.top, high)))
-    return canvas.rect(layer, box(min(first.left, second.left), low, max(first.right, second.right), high))
-
-
-def stripes(left, right, widest=SHEET):
-    """Spans of at most widest um with 1 um between them, covering left to right."""
-    count = max(1, math.ceil((right - left + 1.0) / (widest + 1.0)))
-    width = (right - left - (count - 1) * 1.0) / count
-    return [(tech.snap(left + index * (width + 1.0)), tech.snap(left + index * (width + 1.0) + width))
-            for index in range(count)]
 
 
 class Floorplan:
@@ -336,7 +291,7 @@ class Floorplan:
         """Metal3 sheets over the second inverter's pmos, from its drain strips up into CB's bottom plates."""
         canvas, plates = self.canvas, [unit.bbox("Metal5") for unit in self.cb.bottom_row()]
         self.ck_sheets = []
-        for left, right in stripes(self.mi2p.activ.left, self.mi2p.activ.right):
+        for left, right in stripes(self.mi2p.activ.left, self.mi2p.activ.right, SHEET):
             sheet = canvas.rect("Metal3", box(left, self.ck_join.bottom, right, self.cb.outline.bottom + PLATE_VIAS))
             self.mi2p.strip_vias("d", within=sheet)
             if overlap(self.ck_join, sheet) >= 0.3:

@@ -1,0 +1,42 @@
+* stress: largest VGS, VGD and VDS of every MOS, from a long CLK-low hold through the VBB staircase and the iip3 two-tone drive (bootsw, sky130)
+.include sizing.spice
+.include clock.spice
+.param vdd=1.8
+.param tper={1/flo}
+.param thold={2*tper}
+.param tstep={20*tper}
+.param ttone={thold+3*tstep}
+.param atone={sqrt(8*50*1m*pwr(10, tone_dbm/10))}
+
+* The two tones start from zero and crest together 25 LO cycles later, where BB has built up.
+.param tpeak={ttone+25*tper}
+.param fone={flo+30meg}
+.param ftwo={flo+40meg}
+.param tdone={tpeak-(floor(fone*25*tper-0.25)+0.25)/fone}
+.param tdtwo={tpeak-(floor(ftwo*25*tper-0.25)+0.25)/ftwo}
+
+* supply, and CLK through the kit inverters of the LO driver, held low for the first two periods
+vdd vdd 0 {vdd}
+vclk clki 0 pulse(0 {vdd} {thold+0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
+xclk clki clk vdd 0 lodrive
+
+* RF source behind 50 ohm, lifted by the DC droop so that BB sits at VBB: VBB staircase, then the iip3 tones at f_LO + 30 and + 40 MHz with VBB at bias
+vrf src t1 pwl(0 {(vbb-0.2)*(1+droop)} {thold+tstep} {(vbb-0.2)*(1+droop)} {thold+tstep+20p} {vbb*(1+droop)} {thold+2*tstep} {vbb*(1+droop)} {thold+2*tstep+20p} {(vbb+0.2)*(1+droop)} {ttone} {(vbb+0.2)*(1+droop)} {ttone+20p} {vbb*(1+droop)})
+vtone1 t1 t2 sin(0 {atone} {fone} {tdone})
+vtone2 t2 0 sin(0 {atone} {ftwo} {tdtwo})
+rsrc src rf 50
+
+* one path after a long reset: A leaked down to VBB, C_B charged to VBB
+xdut rf bb bb clk vdd 0 bootsw
+cbb bb 0 {cbb}
+.ic v(bb)={(vbb-0.2)} v(xdut.a)={(vbb-0.2)} v(xdut.boost)={(vbb-0.2)}
+
+* maximum step 20 ps, from halving at tt on the schematic: max_v 2.0231 V at 20 ps, 2.0241 V at 10 ps.
+* 40 ps passes the halving too, but ngspice then takes 1.6 times span over step in time points, where the budget plans 1.15.
+.control
+set filetype=binary
+tran 10p 204n 0 20p
+write stress.raw
+rusage trantime traniter
+.endc
+.end
