@@ -29,15 +29,15 @@ FALL_FACTOR = 2.39
 # record (T_off / 8 and A pumped to 0.82 VDD, 0.90 V measured) 1.91 %. The hand-sized cell, T_off / 9.6 with A at
 # 0.93 V, reached 0.78 %. So M3 is sized for T_off / 10 and A is pumped to 0.85 VDD. After a long CLK-low hold,
 # CKA's fall pulls A below VBBS before CK lifts BOOST, and M4 must bring A back while BOOST rises (B1), so its time
-# constant is 0.3 of the edge limit. A quarter of the on phase (0.6 of the SKY130 edge limit, M4 of 23.5 um) left
-# 2.077 V on M3's gate-drain of the SKY130 schematic at ff_cold against 1.98 V, and twice that width 1.969 V.
+# constant is 0.3 of the edge limit. A quarter of the on phase (M4 of 23.5 um on SKY130) left 2.077 V on M3's
+# gate-drain of the SKY130 schematic at ff_cold against 1.98 V (design review K1).
 M3_TAU_SHARE = 1 / 10
 M3_COUNT = 10
 PUMP_SHARE = 0.85
 
-# The SKY130 schematic, with A pumped to 0.85 VDD and BB sagging 0.3 V in each off phase under a C_BB smaller than
-# C_B, put 1.977 V on M3's gate-source at ff_cold against 1.98 V. The pump is held so that it and the sag stay
-# within 0.9 of the stress limit there.
+# With A pumped to 0.85 VDD, the SKY130 schematic put 1.977 V on M3's gate-source at ff_cold against 1.98 V,
+# because BB sagged 0.3 V in each off phase under a C_BB smaller than C_B (design review K2). The pump is held so
+# that it and the sag stay within 0.9 of the stress limit there.
 STRESS_SHARE = 0.9
 M4_EDGE_SHARE = 0.3
 

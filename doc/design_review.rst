@@ -567,6 +567,63 @@ extraction, and from ``anapathsizer check specs/sg13g2.toml`` at commit 2170c30.
        checks.
      - Pending row sizing:sg13g2:m3_tau, written by the check.
 
+Found while bringing up the SKY130 bootsw
+-----------------------------------------
+
+The SKY130 bootsw is sized by the same equations (M0 of 810 um, because its
+bandwidth ratio stays above 1.29 up to 2 ohm). Its figures come from
+``signoff sim signoff/sky130.toml stress --schematic --corner ff_cold`` on the
+records kept in tests/cases/review, and from ``signoff run signoff/sky130.toml``
+on the record of commit 57cb03c after R/C extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - After the CLK-low hold, CKA falls with CLK about 100 ps before CK rises,
+       and pulls A, which had leaked to VBBS, to -0.31 V, where its junction
+       holds it. CK then lifts BOOST to 2.2 V while M4 has only brought A back
+       to 0.16 V, which put 2.077 V on M3's gate-drain at ff_cold against
+       1.98 V (tests/cases/review/sky130_m4_quarter.json, M4 of 23.5 um).
+     - high
+     - M4's time constant is 0.3 of the edge limit instead of a quarter of
+       the on phase (51.7 um on SKY130, 44.1 um on SG13G2).
+     - The stress testbench, which starts from the hold, at three corners
+       after extraction.
+   * - K2
+     - With that M4, M3's gate-source reached 1.977 V at ff_cold
+       (tests/cases/review/sky130_pump_085.json). A is clamped to VBBS in the on
+       phase, and BB sags 0.3 V in each off phase because C_BB (6.7 pF) is
+       smaller than C_B (10.4 pF), so the sag adds to the pump.
+     - high
+     - The pump is held so that it and the predicted sag stay within 0.9 of
+       the stress limit at ff_cold (0.67 VDD on SKY130; SG13G2 keeps 0.85).
+       After extraction the stress row is 1.951 V at ff_cold.
+     - The stress testbench after extraction.
+   * - K3
+     - After extraction M0 reaches 6.2 ohm at tt in vgs_on against 1.8 ohm on
+       the schematic, so the straps of the 810 um switch add most of its
+       resistance, and the bandwidth sizing does not see them.
+     - high
+     - Not fixed. The SKY130 layout's drain and source straps must be widened
+       or paralleled on more metals before the front end is built on it.
+     - Pending row layout:sky130:m0_straps, and ron_extracted in
+       doc/check/sky130.md.
+   * - K4
+     - cbstep at its first maximum step of 2.5 ps cost 69 M of SKY130's 125 M
+       planned device-points, because err_pct of about 0.07 % moved 4 to 8 %
+       at each halving above 5 ps.
+     - medium
+     - The step is 10 ps. Halving it at tt moved err_pct from 0.0866 to
+       0.0861 % (0.6 %), and the plan is 63 M.
+     - tests/test_budget.py.
+
 Review decks
 ------------
 
