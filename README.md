@@ -16,9 +16,9 @@ and C_BB from the equations in anapathsizer/equations.py, writing the sizing rec
 sizing/CHIP.json. `make gds` builds the netlists, layout and LEF from the record,
 and `signoff run` checks them through DRC, LVS, extraction and the bootsw rows of
 the specification. `make check` holds each equation against ngspice and the
-testbenches and writes doc/check/CHIP.md. Both chips are sized, but only the SG13G2
-bootsw is drawn and signed off; the SKY130 layout, the front end, the divider and
-the POR are listed in signoff/pending.
+testbenches and writes doc/check/CHIP.md. On both chips bootsw is sized, drawn from
+our own primitives and signed off (`make test` runs both). The front end, the divider
+and the POR are listed in signoff/pending.
 
 ## Use
 
@@ -98,26 +98,35 @@ what is missing and what to run, exit status 2, and nothing written.
 CI must end within 60 minutes on a machine that may have only 2 cores, and
 simulation is most of its cost. A device-point is one device of the extracted
 netlist over one transient time point, and costs about 22 to 27 us of CPU in
-ngspice. Every testbench runs with KLU and an explicit maximum step, chosen by
-halving it once at tt on the extracted cell, where the row figures moved by less
-than 1 % (cbstep at 10 ps moved 4 % of its 0.29 %, so it runs at 5 ps). Each chip
+ngspice on the SG13G2 cell and about 50 us on the SKY130 one. Every testbench runs
+with KLU and an explicit maximum step, chosen by halving it once at tt (on the
+extracted SG13G2 cell and on the SKY130 schematic), where the row figures moved by
+less than 1 % (SG13G2's cbstep at 10 ps moved 4 % of its 0.29 %, so it runs at 5 ps). Each chip
 has a budget of 125 M planned device-points in benches/budget.toml, and
 tests/test_budget.py fails when the plan passes it. `python3 -m anapathsizer.budget sg13g2`
 prints the plan: devices of the cell as the record fingers them plus the
 testbench's own devices, time points of 1.15 x span over maximum step, and runs over
 corners, samples and fault reruns.
 
-| testbench | devices | planned points a run | runs | planned device-points | points a run | CPU s, three runs |
-|---|---|---|---|---|---|---|
-| vgs_on | 221 | 6958 | 3 | 4.6 M | 6875 to 7003 | 89 |
-| stress | 221 | 11730 | 3 | 7.8 M | 11594 to 11839 | 154 |
-| edges | 221 | 1840 | 3 | 1.2 M | 1827 to 1877 | 23 |
-| cbstep | 221 | 4830 | 3 | 3.2 M | 4466 | 57 |
-| cbstep under m3_width_cut | 203 | 4830 | 3 | 3.2 M (planned as 221 devices) | 4466 | 49 |
-| SG13G2 | | | | 20.0 M of 125 M | | 372 |
+| chip | testbench | devices | planned points a run | runs | planned device-points | points a run | CPU s, three runs |
+|---|---|---|---|---|---|---|---|
+| SG13G2 | vgs_on | 221 | 6958 | 3 | 4.6 M | 6875 to 7010 | 126 |
+| SG13G2 | stress | 221 | 11730 | 3 | 7.8 M | 11594 to 11839 | 184 |
+| SG13G2 | edges | 221 | 1840 | 3 | 1.2 M | 1827 to 1877 | 37 |
+| SG13G2 | cbstep | 221 | 4830 | 3 | 3.2 M | 4466 | 58 |
+| SG13G2 | cbstep under m3_width_cut | 203 | 4830 | 3 | 3.2 M | 4466 | 42 |
+| SG13G2 | all | | | | 20.0 M of 125 M | | 447 |
+| SKY130 | vgs_on | 657 | 6958 | 3 | 13.7 M | 6827 to 6928 | 683 |
+| SKY130 | stress | 657 | 11730 | 3 | 23.1 M | 11427 to 11633 | 1007 |
+| SKY130 | edges | 657 | 3680 | 3 | 7.3 M | 3401 | 306 |
+| SKY130 | cbstep | 657 | 4830 | 3 | 9.5 M | 4467 | 284 |
+| SKY130 | cbstep under m3_width_cut | 657 | 4830 | 3 | 9.5 M | 4467 | 197 |
+| SKY130 | all | | | | 63.1 M of 125 M | | 2477 |
 
-The devices are those that the budget plans for the record of commit de4cf06 (217 in
-the extracted cell), and the points and CPU seconds are those of .ci/run on a clean
-clone of commit 63de90f (ngspice's transient analysis time of each run, added over
-the corners). That CI run took 212 s of wall time, 204 s of it in `make test` (701 s of CPU).
+The devices are those that the budget plans for the records of commit 0377469 (217
+and 653 in the extracted cells), and the points and CPU seconds are those of .ci/run on
+a clean clone of that commit (ngspice's transient analysis time of each run, added over
+the corners), while other simulations shared the machine. That CI run took 828 s of
+wall time, 821 s of it in `make test` (2963 s of CPU). The SKY130 cell cost about 50 us
+a device-point in that run, twice SG13G2's.
 
