@@ -3,7 +3,7 @@ KIT ?= sg13g2
 PYTHON ?= python3
 SPEC = specs/$(KIT).toml
 
-.PHONY: all size gds netlist lef check check-layout signoff test unit
+.PHONY: all size gds netlist lef check check-layout signoff study test unit
 
 all: size gds
 
@@ -36,9 +36,13 @@ signoff:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the idealised-driver study on both kits; writes doc/studies/ideal_drivers.md and its study: rows on signoff/pending
+study:
+	$(PYTHON) studies/ideal_drivers.py --jobs 2
+
 # What CI runs. Each record is sized again into build/sizing, and signoff's rebuilt check holds the committed one
 # to it.
-test: unit
+test: unit study
 	$(PYTHON) -m anapathsizer size specs/sg13g2.toml --out build/sizing --jobs 2
 	$(PYTHON) -m anapathsizer size specs/sky130.toml --out build/sizing --jobs 2
 	$(MAKE) gds KIT=sg13g2

@@ -75,10 +75,17 @@ to R9). No deck of the project repeats them.
      - IIP3 tones at f_LO + 20 and + 30 MHz put second-order products on both
        IM3 bins.
      - high
-     - Tones at f_LO + 30 and + 40 MHz on the differential I output, each bin
-       input-referred. Not built yet.
-     - To come: the IIP3 extractor test on a cubic with any a2, and the
-       two-power slope check (pending rows ``study:*`` and sg13g2:spec:iip3_gain).
+     - Tones at f_LO + 30 and + 40 MHz on the differential I output, each IM3
+       bin input-referred through the response fitted to the two fundamentals
+       of the same run (anapathsizer/measure/iip3.py). The idealised-driver
+       study uses it. The iip3 testbench is not built yet.
+     - tests/test_iip3.py (the cubic's IIP3 within 0.1 dB for any a2, a
+       two-power slope of 3, the R3 tone plan refused), and the study
+       (doc/studies/ideal_drivers.md). With ngspice's pulse sources and a
+       fixed step at 250 points a cycle the study's IIP3 came out up to about
+       10 dB wrong, so the study uses smooth clock edges and error-controlled
+       steps, and the iip3 testbench must be held against a fine-step run
+       before it is trusted (pending row sg13g2:spec:iip3_gain).
    * - R4
      - Twelve serial transients per corner on extracted front ends overrun
        the CI budget.
