@@ -296,6 +296,11 @@ def labels(gds):
 
 def metal_of(gds, nets):
     """{net: its metal on every layer}, traced through the cuts by KLayout from the labels in the top cell."""
+    return {net: sum(layers.values(), db.Region()) for net, layers in metal_by_layer(gds, nets).items()}
+
+
+def metal_by_layer(gds, nets):
+    """{net: {metal: its shapes there}}, traced as in metal_of."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -314,8 +319,8 @@ def metal_of(gds, nets):
         for shape in top.shapes(layout.layer(number, 5)).each():
             if shape.is_text() and shape.text.string in nets:
                 net = l2n.probe_net(layer, shape.text.trans.disp)
-                found[shape.text.string] = sum((l2n.shapes_of_net(net, other, True) for other in metals.values()),
-                                               db.Region())
+                found[shape.text.string] = {METALS[other]: l2n.shapes_of_net(net, metal, True)
+                                            for other, metal in metals.items()}
     return found
 
 
@@ -345,6 +350,35 @@ def assert_lef_is_the_drawing(gds, path):
     for net, metal in bootstrapped.items():
         assert (metal - guard).is_empty(), net
     assert [line.split()[0] for line in text.splitlines() if line.strip()].count("RECT") < 40
+
+
+def test_m0_is_strapped_on_met3_and_met4(tmp_path):
+    """RF over the upper part of M0's fingers and BB over the lower, on both metals, with via2 on every strip."""
+    done, gds, _ = draw(RECORD, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    m0 = record.read(RECORD).cell("bootsw").device("M0")
+    width = um((m0.ng + 1) * devices.STRIP + m0.ng * m0.l)
+    diffusion = db.Region(top.begin_shapes_rec(layout.layer(65, 20))).merged()
+    [switch] = [piece.bbox() for piece in diffusion.each() if abs(piece.bbox().width() - width) <= 1]
+    area = db.Region(switch)
+
+    # sheets
+    nets = metal_by_layer(gds, ("RF", "BB"))
+    for metal in ("met3", "met4"):
+        rf, bb = ((nets[net][metal] & area).merged() for net in ("RF", "BB"))
+        assert rf.area() > 0.6 * area.area() and bb.area() > 0.1 * area.area(), metal
+        assert (rf & bb).is_empty()
+
+    # via2 over each strip
+    licon = db.Region(top.begin_shapes_rec(layout.layer(66, 44))) & area
+    strips = sorted({piece.bbox().center().x for piece in licon.each()})
+    assert len(strips) == m0.ng + 1
+    via2 = db.Region(top.begin_shapes_rec(layout.layer(69, 44))) & area
+    landed = {piece.bbox().center().x for piece in via2.each()}
+    assert [x for x in strips if not any(abs(x - other) <= 1 for other in landed)] == []
 
 
 def edited(tmp_path, change):

@@ -13,7 +13,7 @@ MACRO bootsw
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 190.175 7.230 191.300 8.430 ;
+        RECT 190.175 0.125 191.300 10.830 ;
     END
   END RF
   PIN BB
@@ -67,9 +67,9 @@ MACRO bootsw
       RECT 0.000 0.000 1.125 10.630 ;
       RECT 1.125 0.000 109.560 11.230 ;
       RECT 181.120 0.000 190.175 12.735 ;
-      RECT 190.175 0.000 191.300 7.230 ;
+      RECT 190.175 0.000 191.300 0.125 ;
       RECT 109.560 1.125 181.120 105.920 ;
-      RECT 190.175 8.430 191.300 12.135 ;
+      RECT 190.175 10.830 191.300 12.135 ;
       RECT 0.000 11.230 109.560 105.920 ;
       RECT 181.120 12.735 191.300 105.920 ;
     LAYER met3 ;

@@ -40,6 +40,9 @@ SHEET = 24.0              # widest met3 sheet of CK
 # Magic counts met3 of another net near a capm as a fault (capm.11), so the BOOST and A risers, the CKA stub
 # and the CB sheet keep this far from every capm that is not their own.
 CAP_CLEAR = snap(tech.CAPM_OTHER_M3 + 0.16)
+SPLIT = 1.0               # M0's BB sheets end and its RF sheets begin this far above its diffusion's bottom
+VIA3_BAND = 0.8           # via3 across M0's sheets
+VIA3_PITCH = 4.4
 
 
 def strap_stack(canvas, strap, bottom, top, high):
@@ -54,7 +57,8 @@ class Floorplan:
     """The nmos row at the bottom, the pmos and charger row above it, and the capacitors on top.
 
     li1 and met1 wire the devices, met2 carries the buses, met3 runs up and down and met4 along the
-    channels. CB and CA sit above the tracks, with met3 bottom and met4 top plates.
+    channels. M0's RF and BB spread over its fingers on sheets of met3 and met4. CB and CA sit above the
+    tracks, with met3 bottom and met4 top plates.
     """
 
     def __init__(self, canvas, cell):
@@ -237,9 +241,11 @@ class Floorplan:
         canvas.via("via2", box(left.left, self.g_strap.bottom, left.right, self.g_strap.top))
         canvas.via("via2", drain)
         canvas.rect("met3", box(drain.left, self.g_strap.bottom, drain.right, drain.top))
-        foot = strap_stack(canvas, right, right.bottom, m0.bus["d"].bottom - 0.3, "met3")
-        canvas.rect("met3", box(foot.left, foot.bottom, foot.right, self.g_strap.top))
-        for start, stop in merged_spans([(left.left, left.right), (drain.left, drain.right), (foot.left, foot.right)]):
+        # the right strap rises on met2 alone, so that RF leaves M0 on met3 and met4 over it
+        self.g_riser = canvas.rect("met2", box(right.left, right.bottom, right.right, self.g_strap.top))
+        canvas.cuts("via", right)
+        canvas.via("via2", box(right.left, self.g_strap.bottom, right.right, self.g_strap.top))
+        for start, stop in merged_spans([(left.left, left.right), (drain.left, drain.right), (right.left, right.right)]):
             canvas.via("via3", box(start, self.g_strap.bottom, stop, self.g_strap.top))
 
     def route_charger(self):
@@ -373,11 +379,54 @@ class Floorplan:
         canvas.via("via3", box(stub.left, self.cka_track_y, stub.right, self.cka_track_y + WIDE_TRACK))
         canvas.rect("met3", stub)
 
+        # the cell's right side, where RF and VBBS come out
+        self.right = max(self.right_edge, bottom_plate.right)
+
+    def route_switch(self):
+        """RF and BB of M0 on met3 and met4 sheets over its fingers, RF over the upper part and BB over the lower.
+
+        On their met2 buses alone, RF and BB ran 70 um along M0 and added more resistance than its channel.
+        RF leaves M0 over G's riser into a pad at the right edge, where it comes down to met2 for its pin.
+        """
+        canvas, m0 = self.canvas, self.m0
+        space = tech.WIDE_SPACE["met3"]
+        size, enclosure = tech.CUTS["via2"][2], tech.CUTS["via2"][5]
+        reach = size / 2 + enclosure
+        strips = m0.strips["s"] + m0.strips["d"]
+        left, right = min(strips) - reach, max(strips) + reach
+        split = m0.diff.bottom + SPLIT
+        self.rf_pad = box(self.g_riser.right + space, self.vss_rail.bottom, self.right, self.g_strap.top)
+        self.rf_sheet = box(left, split + space / 2, self.rf_pad.right, m0.bus["d"].top)
+        self.bb_sheet = box(left, self.vss_rail.bottom, right, split - space / 2)
+
+        # via2 columns: each strip all along its own sheet, and the other terminal's strips under its bus
+        bus = m0.bus["s"]
+        bb_metal = box(bus.left, self.vss_rail.bottom, bus.right, bus.top)
+        side = size / 2 + tech.VIA2_M2_SIDE
+        columns = ([(centre, self.rf_sheet) for centre in m0.strips["d"]]
+                   + [(centre, m0.bus["d"]) for centre in m0.strips["s"]]
+                   + [(centre, self.bb_sheet) for centre in m0.strips["s"]]
+                   + [(centre, bb_metal) for centre in m0.strips["d"]])
+        for centre, area in columns:
+            if area.left <= centre - side and centre + side <= area.right:
+                canvas.cuts("via2", box(centre - reach, area.bottom, centre + reach, area.top))
+
+        # Magic's resistance extraction takes a via3 array as one contact with the sheet resistance of a single
+        # metal, so via3 all over a sheet hid half of its metal. Narrow bands leave met3 and met4 side by side.
+        for sheet in (self.bb_sheet, self.rf_sheet):
+            canvas.rect("met3", sheet)
+            canvas.rect("met4", sheet)
+            for band in range(int((right - left - VIA3_BAND) // VIA3_PITCH) + 1):
+                start = left + band * VIA3_PITCH
+                canvas.cuts("via3", box(start, sheet.bottom, start + VIA3_BAND, sheet.top))
+
+        # RF pad
+        canvas.via("via2", self.rf_pad)
+        canvas.via("via3", self.rf_pad)
+
     def ports(self):
         """Each port's metal towards its edge, and the inner nets that testbenches probe; returns the ports."""
-        canvas, m0 = self.canvas, self.m0
-        right = max(self.right_edge, self.ca.bottom.right)
-        rf = canvas.rect("met2", box(m0.bus["d"].left, m0.bus["d"].bottom, right, m0.bus["d"].top))
+        canvas, m0, right = self.canvas, self.m0, self.right
         bb = canvas.rect("met2", box(m0.bus["s"].left, self.vss_rail.bottom, m0.bus["s"].right, m0.bus["s"].top))
         vbbs = canvas.rect("met2", box(self.vbbs.left, self.vbbs.bottom, right, self.vbbs.top))
         vdd = canvas.rect("met1", box(0, self.vdd_tap.bottom, self.vdd_tap.right, self.vdd_tap.top))
@@ -389,7 +438,7 @@ class Floorplan:
         canvas.rect("met2", lead)
         canvas.via("via", box(self.clk.left, lead.bottom, self.clk.right, lead.top))
         ports = {
-            "RF": ("met2", box(right - 1.0, rf.bottom, right, rf.top)),
+            "RF": ("met2", box(right - 1.0, self.rf_pad.bottom, right, self.rf_pad.top)),
             "BB": ("met2", box(bb.left, self.vss_rail.bottom, bb.right, self.vss_rail.top)),
             "VBBS": ("met2", box(right - 1.0, vbbs.bottom, right, vbbs.top)),
             "CLK": ("met2", box(lead.left, lead.bottom, lead.left + 1.0, lead.top)),
@@ -439,6 +488,7 @@ def draw(canvas, cell):
     plan.route_ck()
     plan.route_boost()
     plan.route_ca()
+    plan.route_switch()
     return plan, plan.ports()
 
 
