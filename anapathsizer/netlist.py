@@ -6,7 +6,16 @@ import jinja2
 
 from . import kits
 
-TITLES = {"bootsw": "one bootstrapped path of the four-path mixer"}
+def latches(*names):
+    return [f"M{name}{device}" for name in names for device in ("TN", "TP", "NX", "NR", "PR", "PX", "IN", "IP", "FN", "FP")]
+
+
+def gates(*names):
+    return [f"{name}{device}" for name in names for device in ("NA", "NB", "PA", "PB")]
+
+
+TITLES = {"bootsw": "one bootstrapped path of the four-path mixer",
+          "divider4": "four 25 % phases at f_LO from CK2X, held low while RSTN is low"}
 
 GROUPS = {
     "bootsw": [
@@ -15,6 +24,16 @@ GROUPS = {
         ("gate reset and boost", ["M1", "M2"]),
         ("bootstrap capacitor and its charger", ["CB", "M3"]),
         ("charger gate pump, driven by NOR(CLK, CK) so that CKA rises only after CK has fallen", ["MA1N", "MA2N", "MA1P", "MA2P", "CA", "M4"]),
+    ],
+    "divider4": [
+        ("reset input", ["MRN", "MRP"]),
+        ("clock splitter, CKB through a pass gate to match CK's two inverters", ["MC1N", "MC1P", "MC2N", "MC2P", "MC3N", "MC3P", "MC4N", "MC4P"]),
+        ("two-flop synchroniser of RSTN on the rising edge of CK2X", latches("S1", "S2", "S3", "S4")),
+        ("run enables, RE for P0 and P2 after a falling edge and RO for P1 and P3 after the next rising edge", latches("RE", "RO")),
+        ("divide-by-2, DA open while CK is high and DB while it is low, held until RE rises", latches("DA", "DB")),
+        ("phase clocks, GE = CKB and GO = CK while running, both high in reset", gates("MGE", "MGO")),
+        ("phase selects, P0 = NOR(GE, Q), P1 = NOR(GO, not I), P2 = NOR(GE, not Q), P3 = NOR(GO, I)", gates("MN0", "MN1", "MN2", "MN3")),
+        ("output stages, the LO driver of the bootsw testbenches", [f"MO{phase}{kind}{stage}" for phase in "0123" for stage in "12" for kind in "NP"]),
     ],
 }
 

@@ -357,6 +357,137 @@ def devices(design, kit, mim):
     ]
 
 
+# divider4
+
+# Only SG13G2 has a divider so far. SKY130's waits for an output stage of its own (benches/sky130/clock.spice).
+DIVIDER_KITS = ("ihp-sg13g2",)
+DIVIDER_PORTS = ["CK2X", "RSTN", "P0", "P1", "P2", "P3", "VDD", "VSS"]
+
+# logic sizes, as nmos widths in um
+UNIT = 1.0              # the divider's and synchroniser's latches
+P_RATIO = 2.5           # pmos over nmos, the LO driver's own ratio
+PASS = 0.5              # transmission gates and keepers of the synchroniser, small because they load CK and CKB
+GATE = 2.0              # the phase NORs and the clock NANDs that feed them
+DIVIDE = 2.0            # the divider's latches, whose two outputs each drive a phase NOR
+SPLIT = 3.0             # CK, CKB and RST, which carry six or eight latches each
+
+# The phase NORs' series pull-ups are not widened for their stack, so every phase rises a little later than the one
+# before it falls. With them doubled, the phases came out 25 to 28 % wide and adjacent ones overlapped by 44 ps at tt.
+NOR_STACK = 1
+
+# The output stage of each phase is the LO driver of the bootsw testbenches (benches/sg13g2/clock.spice), finger for
+# finger, because bootsw's stress margin at ff_cold was measured with CLK's edge from that driver.
+LO_DRIVER = {"N1": (4.0, 1), "P1": (10.0, 2), "N2": (24.0, 6), "P2": (60.0, 12)}
+
+# latches in the synchroniser's order: name, D, transparent while CK is high, reset
+SYNC_LATCHES = [
+    ("S1", "VSS", False, "RST"),
+    ("S2", "S1W", True, "RST"),
+    ("S3", "S2W", False, "RST"),
+    ("S4", "S3W", True, "RST"),
+    ("RE", "S4W", False, "RST"),
+    ("RO", "REW", True, "RST"),
+]
+DIVIDER_LATCHES = [
+    ("DA", "DBY", True, "REW"),
+    ("DB", "DAW", False, "REW"),
+]
+
+# phase: the NAND that times it, and the divider output that selects it
+PHASES = [("P0", "GE", "DBY"), ("P1", "GO", "DAW"), ("P2", "GE", "DBW"), ("P3", "GO", "DAY")]
+
+
+def inverter(name, source, drain, width, kit):
+    return [transistor(f"{name}N", "nmos", {"d": drain, "g": source, "s": "VSS", "b": "VSS"}, width, kit),
+            transistor(f"{name}P", "pmos", {"d": drain, "g": source, "s": "VDD", "b": "VDD"}, width * P_RATIO, kit)]
+
+
+def latch(name, data, high, reset, kit, passes=PASS, forward=UNIT, keeper=PASS):
+    """A latch whose node X follows D while open, with Y = NOR(X, reset) and W = not Y fed back to X while closed.
+    Reset forces Y low and W high, which is the state that it then holds, so releasing it changes nothing."""
+    on, off = ("CK", "CKB") if high else ("CKB", "CK")
+    x, y, w, mid = (f"{name}{suffix}" for suffix in "XYWM")
+    name = f"M{name}"
+    return [
+        transistor(f"{name}TN", "nmos", {"d": x, "g": on, "s": data, "b": "VSS"}, passes, kit),
+        transistor(f"{name}TP", "pmos", {"d": x, "g": off, "s": data, "b": "VDD"}, passes * P_RATIO, kit),
+        transistor(f"{name}NX", "nmos", {"d": y, "g": x, "s": "VSS", "b": "VSS"}, forward, kit),
+        transistor(f"{name}NR", "nmos", {"d": y, "g": reset, "s": "VSS", "b": "VSS"}, forward, kit),
+        transistor(f"{name}PR", "pmos", {"d": mid, "g": reset, "s": "VDD", "b": "VDD"}, 2 * forward * P_RATIO, kit),
+        transistor(f"{name}PX", "pmos", {"d": y, "g": x, "s": mid, "b": "VDD"}, 2 * forward * P_RATIO, kit),
+        *inverter(f"{name}I", y, w, keeper, kit),
+        transistor(f"{name}FN", "nmos", {"d": x, "g": off, "s": w, "b": "VSS"}, passes, kit),
+        transistor(f"{name}FP", "pmos", {"d": x, "g": on, "s": w, "b": "VDD"}, passes * P_RATIO, kit),
+    ]
+
+
+def nand(name, first, second, drain, width, kit):
+    mid = f"{drain}M"
+    return [
+        transistor(f"{name}NA", "nmos", {"d": drain, "g": first, "s": mid, "b": "VSS"}, 2 * width, kit),
+        transistor(f"{name}NB", "nmos", {"d": mid, "g": second, "s": "VSS", "b": "VSS"}, 2 * width, kit),
+        transistor(f"{name}PA", "pmos", {"d": drain, "g": first, "s": "VDD", "b": "VDD"}, width * P_RATIO, kit),
+        transistor(f"{name}PB", "pmos", {"d": drain, "g": second, "s": "VDD", "b": "VDD"}, width * P_RATIO, kit),
+    ]
+
+
+def nor(name, first, second, drain, width, kit, stack=2):
+    mid = f"{drain}M"
+    return [
+        transistor(f"{name}NA", "nmos", {"d": drain, "g": first, "s": "VSS", "b": "VSS"}, width, kit),
+        transistor(f"{name}NB", "nmos", {"d": drain, "g": second, "s": "VSS", "b": "VSS"}, width, kit),
+        transistor(f"{name}PA", "pmos", {"d": mid, "g": first, "s": "VDD", "b": "VDD"}, stack * width * P_RATIO, kit),
+        transistor(f"{name}PB", "pmos", {"d": drain, "g": second, "s": mid, "b": "VDD"}, stack * width * P_RATIO, kit),
+    ]
+
+
+def drawn(name, kind, pins, width, fingers, kit):
+    return {"name": name, "type": kind, "pins": pins, "w": width, "l": kit.min_length_um, "ng": fingers}
+
+
+def lo_driver(phase, source, kit):
+    middle = f"{phase}B"
+    rails = {"nmos": "VSS", "pmos": "VDD"}
+    stages = [("1", source, middle), ("2", middle, phase)]
+    entries = []
+    for stage, gate, drain in stages:
+        for kind in ("nmos", "pmos"):
+            width, fingers = LO_DRIVER[f"{kind[0].upper()}{stage}"]
+            pins = {"d": drain, "g": gate, "s": rails[kind], "b": rails[kind]}
+            entries.append(drawn(f"MO{phase[1]}{kind[0].upper()}{stage}", kind, pins, width, fingers, kit))
+    return entries
+
+
+def divider_devices(kit):
+    """divider4's devices: a two-latch divide-by-2 on CK2X whose phases are picked out by NANDs of CK and CKB with
+    the run enables, and a reset that passes two flops and two enable latches."""
+    devices = [*inverter("MR", "RSTN", "RST", SPLIT, kit)]
+
+    # clock splitter
+    # CKB's path passes an always-on transmission gate in place of CK's first inverter, so that CK and CKB cross
+    # close together and the even and odd phases start a quarter period apart.
+    devices += inverter("MC1", "CK2X", "CKI", UNIT, kit)
+    devices += inverter("MC2", "CKI", "CK", SPLIT, kit)
+    devices += [transistor("MC3N", "nmos", {"d": "CKT", "g": "VDD", "s": "CK2X", "b": "VSS"}, UNIT, kit),
+                transistor("MC3P", "pmos", {"d": "CKT", "g": "VSS", "s": "CK2X", "b": "VDD"}, UNIT * P_RATIO, kit)]
+    devices += inverter("MC4", "CKT", "CKB", SPLIT, kit)
+
+    # synchroniser, run enables and divide-by-2
+    for name, data, high, reset in SYNC_LATCHES:
+        # RE's W holds the divider's latches in reset, so its keeper is sized as theirs
+        devices += latch(name, data, high, reset, kit, keeper=DIVIDE if name == "RE" else PASS)
+    for name, data, high, reset in DIVIDER_LATCHES:
+        devices += latch(name, data, high, reset, kit, passes=DIVIDE, forward=DIVIDE, keeper=DIVIDE)
+
+    # phase gates
+    devices += nand("MGE", "CK", "REY", "GE", GATE, kit)
+    devices += nand("MGO", "CKB", "ROY", "GO", GATE, kit)
+    for phase, gate, select in PHASES:
+        devices += nor(f"MN{phase[1]}", gate, select, f"{phase}A", GATE, kit, stack=NOR_STACK)
+        devices += lo_driver(phase, f"{phase}A", kit)
+    return devices
+
+
 def droop(prediction, chip, vbb):
     """Share by which the single-path benches lift the RF source's DC level so that BB sits at VBB: every cycle
     C_B refills from BB the charge that it gave to the gate node, through R_S + Ron in the conduction window."""
@@ -367,6 +498,9 @@ def droop(prediction, chip, vbb):
 def record(chip, kit, design, predictions, vbb, mim, tables_named):
     """The sizing record; mim is the MIM capacitance per area at tt (fF/um2)."""
     tone = 10 * math.log10(TONE_PEAK ** 2 / (8 * chip.source_impedance) / 1e-3)
+    cells = {"bootsw": {"ports": ["RF", "BB", "VBBS", "CLK", "VDD", "VSS"], "devices": devices(design, kit, mim)}}
+    if chip.kit in DIVIDER_KITS:
+        cells["divider4"] = {"ports": DIVIDER_PORTS, "devices": divider_devices(kit)}
     return {
         "comment": f"Generated by `anapathsizer size specs/{chip.name}.toml` from the spec and the characterisation "
                    f"tables ({tables_named}) with anapathsizer/sizing.py and anapathsizer/equations.py. Do not edit.",
@@ -383,7 +517,7 @@ def record(chip, kit, design, predictions, vbb, mim, tables_named):
             "tone_dbm": round(tone, 1),
             "clock_edge": CLOCK_EDGE[chip.kit],
         },
-        "cells": {"bootsw": {"ports": ["RF", "BB", "VBBS", "CLK", "VDD", "VSS"], "devices": devices(design, kit, mim)}},
+        "cells": cells,
     }
 
 

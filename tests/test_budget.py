@@ -157,4 +157,17 @@ def test_lo_driver_counts_on_top_of_the_cell(chip):
     planned = budget.plan(chip)
     sized = budget.record.read(ROOT / "sizing" / f"{chip}.json")
     for bench in planned.benches:
+        if bench.cell == "divider4":
+            continue
         assert bench.devices == budget.cell_devices(sized.cell(bench.cell)) + 4, bench.name
+
+
+def test_divider_counts_its_loads_and_eight_releases():
+    planned = {bench.name: bench for bench in budget.plan("sg13g2").benches}
+    sized = budget.record.read(ROOT / "sizing" / "sg13g2.json")
+    divider = planned["divider"]
+
+    # four loading inverters of two devices each, and eight runs of 28.5 ns at 10 ps in one deck
+    assert divider.devices == budget.cell_devices(sized.cell("divider4")) + 8
+    assert divider.points == 8 * round(28.5e-9 / 10e-12 * budget.POINTS_PER_STEP)
+    assert divider.runs == 3

@@ -1,5 +1,6 @@
 """The sizing on fresh tables of both kits: its bandwidth ratio (R1), its snapping, and the limits it reads from the spec."""
 
+import json
 import math
 import sys
 import tomllib
@@ -107,3 +108,40 @@ def test_split_gives_the_least_total_width():
     # any other split with the same resistance is wider
     other = 1.2
     assert other + 4.0 / (3.0 - 1.0 / other) > sum(widths)
+
+
+# divider4
+
+def test_divider_output_stage_is_the_lo_driver():
+    kit = kits.KITS["ihp-sg13g2"]
+    driver = {}
+    for line in (ROOT / "benches" / "sg13g2" / "clock.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("xn1", "xp1", "xn2", "xp2"):
+            values = dict(word.split("=") for word in words if "=" in word)
+            driver[words[0][1:].upper()] = (float(values["w"].rstrip("u")), int(values["ng"]))
+    assert len(driver) == 4
+    devices = {device["name"]: device for device in sizing.divider_devices(kit)}
+    for phase in "0123":
+        for name, (width, fingers) in driver.items():
+            device = devices[f"MO{phase}{name}"]
+            assert (device["w"], device["ng"]) == (width, fingers), device["name"]
+
+
+def test_only_sg13g2_has_divider4():
+    assert "divider4" not in json.loads((ROOT / "sizing" / "sky130.json").read_text())["cells"]
+    committed = json.loads((ROOT / "sizing" / "sg13g2.json").read_text())["cells"]["divider4"]
+    assert committed["ports"] == ["CK2X", "RSTN", "P0", "P1", "P2", "P3", "VDD", "VSS"]
+    assert committed["devices"] == sizing.divider_devices(kits.KITS["ihp-sg13g2"])
+
+
+def test_every_divider_net_is_driven_and_used():
+    devices = sizing.divider_devices(kits.KITS["ihp-sg13g2"])
+    driven = {device["pins"][terminal] for device in devices for terminal in ("d", "s")}
+    used = {device["pins"]["g"] for device in devices} | {device["pins"]["s"] for device in devices}
+    for net in driven | used:
+        if net in ("VDD", "VSS", "CK2X", "RSTN"):
+            continue
+        assert net in driven and (net in used or net in ("P0", "P1", "P2", "P3")), net
+    assert {"P0", "P1", "P2", "P3"} <= driven
+    assert len({device["name"] for device in devices}) == len(devices)
