@@ -189,13 +189,19 @@ shortest simulation that shows each where the part exists.
        A rises, overstressing M3. The stress bench clocks bootsw
        continuously and never applies this state.
      - medium
-     - divider4 must hold P0 to P3 low throughout reset (not built yet; the
-       rule stands in pending row layout:sg13g2:divider4). The stress bench
-       now starts from a long CLK-low hold, with A and BOOST leaked down to
-       VBB - 200 mV, and its max_v includes the first edges.
-     - The stress testbench at three corners after R/C extraction, from the
-       hold; the startup testbench will check that the phases stay low in
-       reset.
+     - divider4 holds P0 to P3 low throughout reset: RSTN clears the
+       synchroniser and the run-enable latches at once, and the phase clocks
+       force every phase low until the enables rise. The stress bench starts
+       from a long CLK-low hold, with A and BOOST leaked down to VBB - 200 mV,
+       and its max_v includes the first edges. On the schematic the phases
+       follow the supply to 0.32 to 0.33 V while VDD ramps through about
+       0.5 V, and stay below 10 % of VDD from 0.65 to 0.70 V of VDD on
+       (pending row divider:sg13g2:reset_ramp).
+     - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
+       and phase_errors over 8 releases) at three corners, so far on the
+       schematic (``signoff sim`` of the divider bench at commit 2c45dbf);
+       the layout is pending (layout:sg13g2:divider4). The stress testbench
+       at three corners after R/C extraction, from the hold.
 
 For S2 the review deck phase_high holds CLK high for four LO periods from a
 state in which BOOST, G and A have leaked to VBB (0.6 V), and then clocks the
