@@ -624,8 +624,12 @@ on the record of commit 57cb03c after R/C extraction.
        the schematic, so the straps of the 810 um switch add most of its
        resistance, and the bandwidth sizing does not see them.
      - high
-     - Not fixed. The SKY130 layout's drain and source straps must be widened
-       or paralleled on more metals before the front end is built on it.
+     - M0's RF and BB straps now run on met3 and met4 sheets over the
+       fingers, with a via2 column on every strip, and the RF pin is taller.
+       vgs_on reads 2.84 ohm at tt after extraction (4.03 at ss_hot, 1.98 at
+       ff_cold) in ``signoff run signoff/sky130.toml`` of commit 5374c5e, and
+       every bootsw row still passes. About 0.42 ohm of the rest is the
+       single licon column of each 5 um finger.
      - Pending row layout:sky130:m0_straps, and ron_extracted in
        doc/check/sky130.md.
    * - K4
