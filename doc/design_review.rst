@@ -196,7 +196,7 @@ shortest simulation that shows each where the part exists.
        and its max_v includes the first edges. On the schematic the phases
        follow the supply to 0.32 to 0.33 V while VDD ramps through about
        0.5 V, and stay below 10 % of VDD from 0.65 to 0.70 V of VDD on
-       (pending row divider:sg13g2:reset_ramp).
+       (pending row layout:sg13g2:divider4_reset_ramp).
      - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
        and phase_errors over 8 releases) at three corners, so far on the
        schematic (``signoff sim`` of the divider bench at commit 2c45dbf);
