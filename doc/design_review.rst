@@ -199,8 +199,9 @@ shortest simulation that shows each where the part exists.
        (pending row layout:sg13g2:divider4_reset_ramp).
      - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
        and phase_errors over 8 releases) at three corners, so far on the
-       schematic (``signoff sim`` of the divider bench at commit 2c45dbf);
-       the layout is pending (layout:sg13g2:divider4). The stress testbench
+       schematic (``signoff sim`` of the divider bench at commit 2c45dbf)
+       and after C-only extraction at tt and ff_cold; ss_hot fails after
+       extraction (pending row layout:sg13g2:divider4). The stress testbench
        at three corners after R/C extraction, from the hold.
 
 For S2 the review deck phase_high holds CLK high for four LO periods from a

@@ -169,3 +169,14 @@ def test_each_generator_run_has_a_temporary_folder_of_its_own(monkeypatch, tmp_p
             run.build(sized, RECORD, lambda text: None)
     assert len(set(folders)) == 2
     assert not any(folder.exists() for folder in folders)
+
+
+@pytest.mark.parametrize("chip", ["sg13g2", "sky130"])
+def test_a_generator_without_its_arguments_fails(chip, tmp_path):
+    script = ROOT / "anapathsizer" / "layout" / chip / "bootsw.py"
+    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"record=sizing/{chip}.json",
+                             "-rd", f"gds={tmp_path / 'bootsw.gds'}"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode != 0
+    assert "give -rd lef=PATH" in result.stderr
+    assert not (tmp_path / "bootsw.gds").exists()

@@ -436,7 +436,9 @@ def draw(canvas, cell):
 def main(options):
     for key, value in options.items():
         if not value:
-            raise SystemExit(f"bootsw.py: give -rd {key}=PATH")
+            # KLayout drops the text of a SystemExit and exits 0, so the message goes to stderr with a code
+            print(f"bootsw.py: give -rd {key}=PATH", file=sys.stderr)
+            raise SystemExit(1)
     record = sizing.read(ROOT / options["record"])
     layout = db.Layout()
     layout.dbu = 0.001

@@ -495,7 +495,9 @@ def draw(canvas, cell):
 def main(options):
     for key, value in options.items():
         if not value:
-            raise SystemExit(f"bootsw.py: give -rd {key}=PATH")
+            # KLayout drops the text of a SystemExit and exits 0, so the message goes to stderr with a code
+            print(f"bootsw.py: give -rd {key}=PATH", file=sys.stderr)
+            raise SystemExit(1)
     record = sizing.read(ROOT / options["record"])
     if record.kit != tech.TECHNOLOGY:
         raise DrawError(f"{options['record']} is a record of kit {record.kit}, and this generator draws {tech.TECHNOLOGY}")
