@@ -64,12 +64,12 @@ to R9). No deck of the project repeats them.
        tables' ss_hot on-resistances over CK's load and the gate node with its
        wiring, scaled by factors fitted to the extracted cell at 899f187 (1.72
        rise, 2.39 fall), and sizes the second inverter, M1 and M2 for 85 ps.
-       The sized cell (M0 of 200 um) gives 87.7 ps rise and 86.7 ps fall at
+       The sized cell (M0 of 200 um) gives 88.5 ps rise and 86.6 ps fall at
        ss_hot after R/C extraction (``signoff run signoff/sg13g2.toml`` on the
-       record of commit de4cf06).
-     - ``anapathsizer check specs/sg13g2.toml`` at commit 2170c30
-       (doc/check/sg13g2.md): predicted 83.4 and 85.8 ps against 87.7 and
-       86.7 ps at ss_hot, within 5 %, and the edges testbench in every
+       record of commit 57cb03c).
+     - ``anapathsizer check specs/sg13g2.toml`` at commit 319e5dc
+       (doc/check/sg13g2.md): predicted 84.2 and 86.1 ps against 88.5 and
+       86.6 ps at ss_hot, within 5 %, and the edges testbench in every
        ``signoff run``.
    * - R3
      - IIP3 tones at f_LO + 20 and + 30 MHz put second-order products on both
@@ -140,8 +140,8 @@ to R9). No deck of the project repeats them.
        tau, not the residual.
      - tests/test_measure.py and tests/test_equations.py on synthetic decays
        of known k and tau, which must come back within 1 %. The check at
-       commit 2170c30 (doc/check/sg13g2.md) gives 84 ps from M3's linear
-       on-resistance against 328 ps from cbstep at ss_hot, a miss that stands
+       commit 319e5dc (doc/check/sg13g2.md) gives 82 ps from M3's linear
+       on-resistance against 304 ps from cbstep at ss_hot, a miss that stands
        as pending row sizing:sg13g2:m3_tau. cbstep does not resolve tau at tt
        and ff_cold.
    * - R9
