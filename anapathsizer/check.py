@@ -2,7 +2,6 @@
 
 import dataclasses
 import datetime
-import os
 import re
 import shutil
 import subprocess
@@ -104,25 +103,9 @@ def update_pending(path, chip, rows):
     temporary.replace(path)
 
 
-def ngspice(deck, folder, timeout_points=None):
-    """Runs a deck in its own folder with one thread; returns its standard output."""
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise CheckError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
-    path.write_text(deck)
-    result = subprocess.run([binary, "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "run.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
-        raise CheckError(f"{path}: ngspice failed; see {folder / 'run.out'}")
-    return result.stdout
-
-
 # the check of one chip
 
-def ron_deck(kit, corner, model_lines, device_line, vgs, vbb):
+def ron_deck(corner, model_lines, device_line, vgs, vbb):
     """M0 alone at VGS_on above BB, with BB at VBB and 10 mV across it; prints its resistance."""
     lines = [f"ron check: M0 of the sizing record at {corner.name}, VGS {vgs:.4f} V, VSB {vbb:.4f} V",
              *model_lines, f".temp {corner.temp:g}", ".option klu",
@@ -176,7 +159,7 @@ def clean_commit(root, paths):
     return commit
 
 
-def ron_checks(spec_path, chip, kit, design, predictions, vbb, out):
+def ron_checks(chip, kit, design, predictions, vbb, out):
     """M0 alone in a DC run at each corner, at the VGS_on that the equations give there."""
     found = []
     for corner in characterise.corners(chip):
@@ -185,7 +168,7 @@ def ron_checks(spec_path, chip, kit, design, predictions, vbb, out):
         prediction = predictions[corner.name]
         fingers = max(1, round(design.m0 / sizing.FINGER))
         line = characterise.device(kit, "nmos", "xm0", "d g s b", design.m0, kit.min_length_um, fingers)
-        deck = ron_deck(kit, corner, characterise.model_lines(kit, corner), line, prediction.vgs_on, vbb)
+        deck = ron_deck(corner, characterise.model_lines(kit, corner), line, prediction.vgs_on, vbb)
         log, status, _ = characterise.ngspice(out / "ron" / corner.name, deck, kit)
         if status != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
             raise CheckError(f"ron at {corner.name}: ngspice failed; see {out / 'ron' / corner.name / 'run.log'}")
@@ -246,7 +229,7 @@ def run(spec_path, root, jobs, say):
     out = root / "build" / "check" / chip.name
 
     say(f"{chip.name}: M0 alone in a DC run at each corner")
-    comparisons = ron_checks(spec_path, chip, kit, design, predictions, vbb, out)
+    comparisons = ron_checks(chip, kit, design, predictions, vbb, out)
     notes = []
     waiting = {"c_bb": "the bw testbench and the frontend are not built yet",
                "por_divider": "the por cell and its testbench are not built yet"}

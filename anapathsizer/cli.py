@@ -147,6 +147,6 @@ def main(argv=None):
     try:
         return arguments.action(arguments)
     except (StepError, spec.SpecError, record.RecordError, layout.LayoutError, sheet.DatasheetError,
-            characterise.CharacteriseError, eq.TableError, sizing.SizingError, check.CheckError) as error:
+            characterise.CharacteriseError, eq.TableError, check.CheckError) as error:
         print(f"anapathsizer: {error}", file=sys.stderr)
         return 2

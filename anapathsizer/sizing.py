@@ -63,10 +63,6 @@ TONE_PEAK = 0.1
 CLOCK_EDGE = {"ihp-sg13g2": 15e-12, "sky130A": 30e-12}
 
 
-class SizingError(ValueError):
-    pass
-
-
 @dataclasses.dataclass
 class Limits:
     """The bootsw rows of the specification, as the architecture derives them from the spec file."""

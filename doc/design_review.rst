@@ -54,7 +54,7 @@ to R9). No deck of the project repeats them.
        (pending row sizing:sky130:bw_ratio).
      - tests/test_sizing.py (the predicted ratio at most 1.30 on fresh tables
        of each kit; SKY130 runs as a listed miss), tests/test_equations.py
-       (C_BB centring by hand). To come: the bw testbench at ss_hot and
+       (C_BB centring against a hand calculation). To come: the bw testbench at ss_hot and
        ff_cold (pending row sg13g2:spec:bb_bandwidth and
        sizing:sg13g2:c_bb).
    * - R2
@@ -200,7 +200,8 @@ shortest simulation that shows each where the part exists.
      - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
        and phase_errors over 8 releases) at three corners, so far on the
        schematic (``signoff sim`` of the divider bench at commit 2c45dbf)
-       and after C-only extraction at tt and ff_cold; ss_hot fails after
+       and after C-only extraction at tt and ff_cold (the same bench at
+       commit 1293a75); ss_hot fails after
        extraction (pending row layout:sg13g2:divider4). The stress testbench
        at three corners after R/C extraction, from the hold.
 

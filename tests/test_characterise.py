@@ -237,7 +237,7 @@ def test_cap_and_mim_readers_refuse_garbled_output(tmp_path, reader, damage, say
     ("Circuit: x\ncharacterise: sweep ron\ncharacterise: sweep gmid\nError: singular matrix\n", 0, "gmid: ngspice: Error"),
     ("Error: unknown subckt: xmim mim 0 cap_nosuch w=20u l=20u\n    in line no. 61\n", 1, "mim: ngspice: Error"),
     ("Error on line 49 :\n  xcap_pon 0 cap_pon 0 0 sg13_lv_pmosx\n", 1, "cap: ngspice: Error on line 49"),
-    ("Error: could not open /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib\n", 1, "models: ngspice"),
+    ("Error: could not open models/cornerMOSlv.lib\n", 1, "models: ngspice"),
     ("characterise: sweep ron\ncharacterise: sweep gmid\n", 0, "gmid: ngspice stopped before the end"),
     ("characterise: sweep ron\ncharacterise: end\n", 139, "ron: ngspice stopped with status 139"),
 ])
@@ -347,7 +347,7 @@ def simulate(folder, kit, corner, body):
 
 
 def instance(kit, role, name, nodes, width, length):
-    """Written out by hand, 5 um fingers as in the tables."""
+    """Written out in full, 5 um fingers as in the tables."""
     model = kit.model(kit.nmos if role == "nmos" else kit.pmos)
     fingers = round(width / 5)
     if kit.family == "ihp":

@@ -43,12 +43,12 @@ def test_missing_or_garbled_output_is_refused(text, message):
 def test_pending_keeps_other_rows_and_replaces_its_own(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# head\nsg13g2:spec:bw   not built yet\n"
-                    "sizing:sg13g2:tau   old miss (anapathsizer check)\nsizing:sg13g2:m3_tau   kept by hand\n")
+                    "sizing:sg13g2:tau   old miss (anapathsizer check)\nsizing:sg13g2:m3_tau   the project's own row\n")
     items = [check.compare("tau", "ss_hot", 68.0, 333.0, "ps", "cbstep"),
              check.compare("ron", "tt", 4.3, 4.4, "ohm", "a DC run")]
     check.update_pending(path, "sg13g2", check.pending_rows("sg13g2", items, {"c_bb": "the bw testbench is not built"}))
     lines = path.read_text().splitlines()
-    assert lines[:4] == ["# head", "sg13g2:spec:bw   not built yet", "sizing:sg13g2:m3_tau   kept by hand",
+    assert lines[:4] == ["# head", "sg13g2:spec:bw   not built yet", "sizing:sg13g2:m3_tau   the project's own row",
                          lines[3]]
     assert lines[3].startswith("sizing:sg13g2:c_bb") and "not checked" in lines[3]
     assert lines[4].startswith("sizing:sg13g2:tau") and "68 ps" in lines[4] and "333 ps" in lines[4]

@@ -1,4 +1,4 @@
-"""The divider testbench's measurement on made-up runs whose figures are known by hand."""
+"""The divider testbench's measurement on made-up runs whose figures follow from a hand calculation."""
 
 import math
 import sys
