@@ -15,19 +15,29 @@ from .measure.waveforms import Clock, MeasureError, read_table
 CORNER_ORDER = ("tt", "ss_hot", "ff_cold")
 PLOT_LIMIT = 100_000      # bytes of one PNG
 
-# figures that no row judges: bench, figure, parameter, unit
+# figures that no row judges: cell, bench, figure, parameter, unit
 CHARACTERISED = (
-    ("vgs_on", "vgs_mid_v", "VGS_on of M0 at VBB", "V"),
-    ("vgs_on", "ron_mid_ohm", "on-resistance of M0 at VBB", "ohm"),
-    ("vgs_on", "ron_dev_pct", "on-resistance deviation over VBB +-200 mV", "%"),
-    ("vgs_on", "bb_dc_v", "BB DC level at VBB", "V"),
-    ("vgs_on", "a_pump_v", "least height of A above VBBS in the off phase", "V"),
-    ("vgs_on", "cb_short_mv", "largest shortfall of C_B below VBBS where M3 turns off", "mV"),
-    ("edges", "g_high_v", "M0 gate high level", "V"),
-    ("edges", "g_low_v", "M0 gate low level", "V"),
-    ("edges", "idd_ua", "supply current from VDD at f_LO", "uA"),
-    ("cbstep", "err_settled_pct", "C_B error 12 cycles after a 100 mV VBB step", "%"),
-    ("cbstep", "tau_ps", "charger time constant from the first two cycles after the step", "ps"),
+    ("bootsw", "vgs_on", "vgs_mid_v", "VGS_on of M0 at VBB", "V"),
+    ("bootsw", "vgs_on", "ron_mid_ohm", "on-resistance of M0 at VBB", "ohm"),
+    ("bootsw", "vgs_on", "ron_dev_pct", "on-resistance deviation over VBB +-200 mV", "%"),
+    ("bootsw", "vgs_on", "bb_dc_v", "BB DC level at VBB", "V"),
+    ("bootsw", "vgs_on", "a_pump_v", "least height of A above VBBS in the off phase", "V"),
+    ("bootsw", "vgs_on", "cb_short_mv", "largest shortfall of C_B below VBBS where M3 turns off", "mV"),
+    ("bootsw", "edges", "g_high_v", "M0 gate high level", "V"),
+    ("bootsw", "edges", "g_low_v", "M0 gate low level", "V"),
+    ("bootsw", "edges", "idd_ua", "supply current from VDD at f_LO", "uA"),
+    ("bootsw", "cbstep", "err_settled_pct", "C_B error 12 cycles after a 100 mV VBB step", "%"),
+    ("bootsw", "cbstep", "tau_ps", "charger time constant from the first two cycles after the step", "ps"),
+    ("divider4", "divider", "duty_min_pct", "narrowest phase, high time over the LO period", "%"),
+    ("divider4", "divider", "duty_max_pct", "widest phase, high time over the LO period", "%"),
+    ("divider4", "divider", "overlap_ps", "longest time two adjacent phases are both above VDD/2", "ps"),
+    ("divider4", "divider", "skew_ps", "spread of the rising edges about their quarter-period spacing", "ps"),
+    ("divider4", "divider", "edge_ps", "10-90 % edge of the phases", "ps"),
+    ("divider4", "divider", "reset_high_v", "highest phase level while RSTN is low, VDD ramp included", "V"),
+    ("divider4", "divider", "reset_hold_vdd_v", "VDD from which every phase stays below 10 % of VDD in reset", "V"),
+    ("divider4", "divider", "first_phase", "phase of the first pulse after release", ""),
+    ("divider4", "divider", "phase_errors", "missing or misordered pulses in 8 LO cycles, over 8 releases", ""),
+    ("divider4", "divider", "idd_ua", "supply current of the divider at f_LO", "uA"),
 )
 
 # report figures of each cell: figure, parameter, unit
@@ -211,10 +221,12 @@ def spec_rows(run, cells):
     return rows
 
 
-def characterised(run):
-    """{(bench, figure): ([value or None per corner], {corner: reason})}"""
+def characterised(run, cells):
+    """{(bench, figure): ([value or None per corner], {corner: reason})} of the figures of the given cells"""
     found = {}
-    for bench, figure, _, _ in CHARACTERISED:
+    for cell, bench, figure, _, _ in CHARACTERISED:
+        if cell not in cells:
+            continue
         values, reasons = [], {}
         for corner in CORNER_ORDER:
             figures, why = run.log(bench, corner)
@@ -355,7 +367,7 @@ def render(root, chip, cells, plots=None):
     run = Run(root, chip)
     texts = load_cells(root)
     rows = spec_rows(run, cells)
-    figures = characterised(run)
+    figures = characterised(run, cells)
     parameters, dut = run.parameters("edges")
 
     lines = [f"# {', '.join(cells)} on {chip}", "",
@@ -398,6 +410,11 @@ def render(root, chip, cells, plots=None):
               "| corner | process | VDD (V) | temperature (C) | R/C corner | CLK rise (ps) | CLK fall (ps) |",
               "|---|---|---|---|---|---|---|"]
     lines += corner_lines(run)
+    if "divider4" in cells:
+        lines += ["", f"The divider testbench drives divider4 from a CK2X of {2 * parameters['flo'] / 1e9:g} GHz with "
+                  f"{parameters['tedge'] * 1e12:g} ps ideal edges and loads each phase with bootsw's first LO-buffer "
+                  "stage. VDD ramps from 0 in 10 ns with RSTN low, and RSTN is released at eight points spread over "
+                  "one CK2X period, one run each."]
 
     # characteristics
     lines += ["", "## Characteristics", "",
@@ -409,7 +426,9 @@ def render(root, chip, cells, plots=None):
         bench = row["figure"].split(".")[0]
         lines.append(f"| {row['about']} ({row['name']}) | {bench} | {low} | {typ} | {high} | {unit} | {limit_text(row)} |")
     notes = []
-    for bench, figure, parameter, unit in CHARACTERISED:
+    for cell, bench, figure, parameter, unit in CHARACTERISED:
+        if cell not in cells:
+            continue
         values, reasons = figures[bench, figure]
         low, typ, high = spread(values)
         lines.append(f"| {parameter} | {bench} | {low} | {typ} | {high} | {unit} | |")

@@ -7,7 +7,8 @@ import jinja2
 from . import kits
 
 def latches(*names):
-    return [f"M{name}{device}" for name in names for device in ("TN", "TP", "NX", "NR", "PR", "PX", "IN", "IP", "FN", "FP")]
+    return [f"M{name}{device}" for name in names
+            for device in ("TN", "TP", "NX", "NR", "PR", "PX", "KN", "FN", "KP", "FP", "IN", "IP", "JN", "JP")]
 
 
 def gates(*names):
@@ -26,13 +27,15 @@ GROUPS = {
         ("charger gate pump, driven by NOR(CLK, CK) so that CKA rises only after CK has fallen", ["MA1N", "MA2N", "MA1P", "MA2P", "CA", "M4"]),
     ],
     "divider4": [
-        ("reset input", ["MRN", "MRP"]),
+        ("reset input, RST and RSB", ["MRN", "MRP", "MSN", "MSP"]),
         ("clock splitter, CKB through a pass gate to match CK's two inverters", ["MC1N", "MC1P", "MC2N", "MC2P", "MC3N", "MC3P", "MC4N", "MC4P"]),
-        ("two-flop synchroniser of RSTN on the rising edge of CK2X", latches("S1", "S2", "S3", "S4")),
+        ("two-flop synchroniser of RSTN on the rising edge of CK2X, S1 and S3 reset by RST, S2 and S4 by RSB",
+         latches("S1", "S2", "S3", "S4")),
         ("run enables, RE for P0 and P2 after a falling edge and RO for P1 and P3 after the next rising edge", latches("RE", "RO")),
-        ("divide-by-2, DA open while CK is high and DB while it is low, held until RE rises", latches("DA", "DB")),
+        ("divide-by-2, DA open while CK is high and DB while it is low, DB's D held high by DG until RO rises",
+         latches("DA", "DB") + gates("MDG")),
         ("phase clocks, GE = CKB and GO = CK while running, both high in reset", gates("MGE", "MGO")),
-        ("phase selects, P0 = NOR(GE, Q), P1 = NOR(GO, not I), P2 = NOR(GE, not Q), P3 = NOR(GO, I)", gates("MN0", "MN1", "MN2", "MN3")),
+        ("phase selects, P0 = NOR(GE, DBV), P1 = NOR(GO, DAW), P2 = NOR(GE, DBW), P3 = NOR(GO, DAV)", gates("MN0", "MN1", "MN2", "MN3")),
         ("output stages, the LO driver of the bootsw testbenches", [f"MO{phase}{kind}{stage}" for phase in "0123" for stage in "12" for kind in "NP"]),
     ],
 }

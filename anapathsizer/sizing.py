@@ -360,37 +360,52 @@ DIVIDER_KITS = ("ihp-sg13g2",)
 DIVIDER_PORTS = ["CK2X", "RSTN", "P0", "P1", "P2", "P3", "VDD", "VSS"]
 
 # logic sizes, as nmos widths in um
-UNIT = 1.0              # the divider's and synchroniser's latches
+UNIT = 2.0              # the synchroniser's latches
+CLOCK_IN = 2.0          # the clock splitter's first stages, on CK2X
 P_RATIO = 2.5           # pmos over nmos, the LO driver's own ratio
-PASS = 0.5              # transmission gates and keepers of the synchroniser, small because they load CK and CKB
+PASS = 1.0              # the synchroniser's transmission gates
+KEEP = 0.5              # every latch's clocked keeper, small because it loads CK, CKB and X
 GATE = 2.0              # the phase NORs and the clock NANDs that feed them
-DIVIDE = 2.0            # the divider's latches, whose two outputs each drive a phase NOR
-SPLIT = 3.0             # CK, CKB and RST, which carry six or eight latches each
+DIVIDE = 3.0            # the divide-by-2's latches, whose outputs each drive a phase NOR
+SPLIT = 6.0             # CK, CKB, RST and RSB, which carry eight latches each
 
-# The phase NORs' series pull-ups are not widened for their stack, so every phase rises a little later than the one
-# before it falls. With them doubled, the phases came out 25 to 28 % wide and adjacent ones overlapped by 44 ps at tt.
-NOR_STACK = 1
+# The phase NORs' series pull-ups are widened by 1.25 rather than by 2 for their stack, so that each phase falls a
+# little before the next one rises at every corner. On the R/C-extracted layout the phases came out 19.9 to 24.0 %
+# wide with 1.25 and 17.8 to 23.3 % with 1.1, without overlap at any corner (`signoff sim` of the divider testbench
+# on each). Doubled, an earlier divider's phases were 25 to 28 % wide and overlapped by 44 ps at tt (schematic).
+NOR_STACK = 1.25
 
 # The output stage of each phase is the LO driver of the bootsw testbenches (benches/sg13g2/clock.spice), finger for
 # finger, because bootsw's stress margin at ff_cold was measured with CLK's edge from that driver.
 LO_DRIVER = {"N1": (4.0, 1), "P1": (10.0, 2), "N2": (24.0, 6), "P2": (60.0, 12)}
 
-# latches in the synchroniser's order: name, D, transparent while CK is high, reset
+# Each latch passes D to the next through two gates, its pass gate and the inverter, NOR or NAND that makes
+# Y = not X, and its keeper is a clocked inverter from Y, so that Y alone has to settle before the latch closes.
+# The synchroniser alternates latches reset to Y low (NOR with RST) and to Y high (NAND with RSB), so that the
+# release passes down it as a change at every stage.
+# latches in the synchroniser's order: name, D, transparent while CK is high, reset kind, sizes
 SYNC_LATCHES = [
-    ("S1", "VSS", False, "RST"),
-    ("S2", "S1W", True, "RST"),
-    ("S3", "S2W", False, "RST"),
-    ("S4", "S3W", True, "RST"),
-    ("RE", "S4W", False, "RST"),
-    ("RO", "REW", True, "RST"),
+    ("S1", "VSS", False, "nor", {}),
+    ("S2", "S1Y", True, "nand", {}),
+    ("S3", "S2Y", False, "nor", {}),
+    ("S4", "S3Y", True, "nand", {}),
+    # REY drives GE's NAND, so RE's NOR is the largest of the chain
+    ("RE", "S4Y", False, "nor", {"passes": 1.5, "forward": 3.0, "out": UNIT}),
+    ("RO", "REW", True, "nor", {"passes": 1.5}),
 ]
+# The divide-by-2 has no reset of its own, so that its loop of five gates (DA's pass gate and inverter, the NAND
+# DG, DB's pass gate and inverter) fits in a CK period at ss_hot. While ROY is low, DG holds DB's D high and so
+# DBY low, and DA follows DB within a CK period: P0 is then the only phase that GE can let through, and GO is
+# still held. DG lets DAY through from the CK high in which RO rises, after P0's first pulse.
+# latches of the divide-by-2: name, D, transparent while CK is high, sizes
 DIVIDER_LATCHES = [
-    ("DA", "DBY", True, "REW"),
-    ("DB", "DAW", False, "REW"),
+    ("DA", "DBY", True, {"passes": 1.5, "forward": DIVIDE, "out": UNIT, "again": UNIT}),
+    ("DB", "DBD", False, {"passes": 1.5, "forward": DIVIDE, "out": UNIT, "again": UNIT}),
 ]
 
 # phase: the NAND that times it, and the divider output that selects it
-PHASES = [("P0", "GE", "DBY"), ("P1", "GO", "DAW"), ("P2", "GE", "DBW"), ("P3", "GO", "DAY")]
+# The selects come from the latches' output inverters, W and V = not W, which drive the wires to the far NORs.
+PHASES = [("P0", "GE", "DBV"), ("P1", "GO", "DAW"), ("P2", "GE", "DBW"), ("P3", "GO", "DAV")]
 
 
 def inverter(name, source, drain, width, kit):
@@ -398,23 +413,50 @@ def inverter(name, source, drain, width, kit):
             transistor(f"{name}P", "pmos", {"d": drain, "g": source, "s": "VDD", "b": "VDD"}, width * P_RATIO, kit)]
 
 
-def latch(name, data, high, reset, kit, passes=PASS, forward=UNIT, keeper=PASS):
-    """A latch whose node X follows D while open, with Y = NOR(X, reset) and W = not Y fed back to X while closed.
-    Reset forces Y low and W high, which is the state that it then holds, so releasing it changes nothing."""
+def latch(name, data, high, reset, kit, kind="nor", passes=PASS, forward=UNIT, out=None, again=None):
+    """A latch whose node X follows D while open, with Y = not X and a clocked inverter from Y holding X while
+    closed. Y is NOR(X, reset) or NAND(X, reset): the reset forces Y low (NOR, reset = RST) or high (NAND,
+    reset = RSB) whatever X is, and never fights the pass gate or the keeper. With no kind, Y is an inverter and
+    the latch has no reset. With out, an inverter gives W = not Y for outside loads, and with again, a second
+    one V = not W, so that far loads of either sense leave Y and the keeper's loop alone."""
     on, off = ("CK", "CKB") if high else ("CKB", "CK")
-    x, y, w, mid = (f"{name}{suffix}" for suffix in "XYWM")
+    x, y, w, mid, keep_n, keep_p = (f"{name}{suffix}" for suffix in ("X", "Y", "W", "M", "KN", "KP"))
     name = f"M{name}"
-    return [
+    devices = [
         transistor(f"{name}TN", "nmos", {"d": x, "g": on, "s": data, "b": "VSS"}, passes, kit),
         transistor(f"{name}TP", "pmos", {"d": x, "g": off, "s": data, "b": "VDD"}, passes * P_RATIO, kit),
-        transistor(f"{name}NX", "nmos", {"d": y, "g": x, "s": "VSS", "b": "VSS"}, forward, kit),
-        transistor(f"{name}NR", "nmos", {"d": y, "g": reset, "s": "VSS", "b": "VSS"}, forward, kit),
-        transistor(f"{name}PR", "pmos", {"d": mid, "g": reset, "s": "VDD", "b": "VDD"}, 2 * forward * P_RATIO, kit),
-        transistor(f"{name}PX", "pmos", {"d": y, "g": x, "s": mid, "b": "VDD"}, 2 * forward * P_RATIO, kit),
-        *inverter(f"{name}I", y, w, keeper, kit),
-        transistor(f"{name}FN", "nmos", {"d": x, "g": off, "s": w, "b": "VSS"}, passes, kit),
-        transistor(f"{name}FP", "pmos", {"d": x, "g": on, "s": w, "b": "VDD"}, passes * P_RATIO, kit),
     ]
+    if kind == "nor":
+        devices += [
+            transistor(f"{name}NX", "nmos", {"d": y, "g": x, "s": "VSS", "b": "VSS"}, forward, kit),
+            transistor(f"{name}NR", "nmos", {"d": y, "g": reset, "s": "VSS", "b": "VSS"}, forward, kit),
+            transistor(f"{name}PR", "pmos", {"d": mid, "g": reset, "s": "VDD", "b": "VDD"}, 2 * forward * P_RATIO, kit),
+            transistor(f"{name}PX", "pmos", {"d": y, "g": x, "s": mid, "b": "VDD"}, 2 * forward * P_RATIO, kit),
+        ]
+    elif kind is None:
+        devices += [
+            transistor(f"{name}NX", "nmos", {"d": y, "g": x, "s": "VSS", "b": "VSS"}, forward, kit),
+            transistor(f"{name}PX", "pmos", {"d": y, "g": x, "s": "VDD", "b": "VDD"}, forward * P_RATIO, kit),
+        ]
+    else:
+        devices += [
+            transistor(f"{name}NX", "nmos", {"d": y, "g": x, "s": mid, "b": "VSS"}, 2 * forward, kit),
+            transistor(f"{name}NR", "nmos", {"d": mid, "g": reset, "s": "VSS", "b": "VSS"}, 2 * forward, kit),
+            transistor(f"{name}PR", "pmos", {"d": y, "g": reset, "s": "VDD", "b": "VDD"}, forward * P_RATIO, kit),
+            transistor(f"{name}PX", "pmos", {"d": y, "g": x, "s": "VDD", "b": "VDD"}, forward * P_RATIO, kit),
+        ]
+    # keeper: on while the latch is closed
+    devices += [
+        transistor(f"{name}KN", "nmos", {"d": keep_n, "g": y, "s": "VSS", "b": "VSS"}, KEEP, kit),
+        transistor(f"{name}FN", "nmos", {"d": x, "g": off, "s": keep_n, "b": "VSS"}, KEEP, kit),
+        transistor(f"{name}KP", "pmos", {"d": keep_p, "g": y, "s": "VDD", "b": "VDD"}, KEEP * P_RATIO, kit),
+        transistor(f"{name}FP", "pmos", {"d": x, "g": on, "s": keep_p, "b": "VDD"}, KEEP * P_RATIO, kit),
+    ]
+    if out:
+        devices += inverter(f"{name}I", y, w, out, kit)
+    if again:
+        devices += inverter(f"{name}J", w, f"{name[1:]}V", again, kit)
+    return devices
 
 
 def nand(name, first, second, drain, width, kit):
@@ -457,23 +499,23 @@ def lo_driver(phase, source, kit):
 def divider_devices(kit):
     """divider4's devices: a two-latch divide-by-2 on CK2X whose phases are picked out by NANDs of CK and CKB with
     the run enables, and a reset that passes two flops and two enable latches."""
-    devices = [*inverter("MR", "RSTN", "RST", SPLIT, kit)]
+    devices = [*inverter("MR", "RSTN", "RST", SPLIT, kit), *inverter("MS", "RST", "RSB", SPLIT, kit)]
 
     # clock splitter
     # CKB's path passes an always-on transmission gate in place of CK's first inverter, so that CK and CKB cross
     # close together and the even and odd phases start a quarter period apart.
-    devices += inverter("MC1", "CK2X", "CKI", UNIT, kit)
+    devices += inverter("MC1", "CK2X", "CKI", CLOCK_IN, kit)
     devices += inverter("MC2", "CKI", "CK", SPLIT, kit)
-    devices += [transistor("MC3N", "nmos", {"d": "CKT", "g": "VDD", "s": "CK2X", "b": "VSS"}, UNIT, kit),
-                transistor("MC3P", "pmos", {"d": "CKT", "g": "VSS", "s": "CK2X", "b": "VDD"}, UNIT * P_RATIO, kit)]
+    devices += [transistor("MC3N", "nmos", {"d": "CKT", "g": "VDD", "s": "CK2X", "b": "VSS"}, CLOCK_IN, kit),
+                transistor("MC3P", "pmos", {"d": "CKT", "g": "VSS", "s": "CK2X", "b": "VDD"}, CLOCK_IN * P_RATIO, kit)]
     devices += inverter("MC4", "CKT", "CKB", SPLIT, kit)
 
     # synchroniser, run enables and divide-by-2
-    for name, data, high, reset in SYNC_LATCHES:
-        # RE's W holds the divider's latches in reset, so its keeper is sized as theirs
-        devices += latch(name, data, high, reset, kit, keeper=DIVIDE if name == "RE" else PASS)
-    for name, data, high, reset in DIVIDER_LATCHES:
-        devices += latch(name, data, high, reset, kit, passes=DIVIDE, forward=DIVIDE, keeper=DIVIDE)
+    for name, data, high, kind, sizes in SYNC_LATCHES:
+        devices += latch(name, data, high, "RST" if kind == "nor" else "RSB", kit, kind=kind, **sizes)
+    for name, data, high, sizes in DIVIDER_LATCHES:
+        devices += latch(name, data, high, None, kit, kind=None, **sizes)
+    devices += nand("MDG", "DAY", "ROY", "DBD", GATE, kit)
 
     # phase gates
     devices += nand("MGE", "CK", "REY", "GE", GATE, kit)

@@ -288,3 +288,43 @@ def test_a_gate_plot_needs_three_clock_rises(tmp_path):
     path.write_text("\n".join(lines[:220]) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="three are needed"):
         datasheet.write(folder, "sg13g2", ["bootsw"])
+
+
+# divider4
+
+DIVIDER_LOG = ("duty_min_pct = {low}\nduty_max_pct = 24.0\noverlap_ps = 9.96\nskew_ps = 23.7\nedge_ps = 56.3\n"
+               "reset_high_v = 0.346\nreset_hold_vdd_v = 0.678\nfirst_phase = 0\nphase_errors = 0\nidd_ua = 3214\n")
+
+
+def with_divider(folder, lows=(22.6, 21.1, 23.1)):
+    shutil.copy(ROOT / "views" / "sg13g2" / "divider4.lef", folder / "views" / "sg13g2" / "divider4.lef")
+    run = folder / "build" / "signoff" / "sg13g2"
+    for corner, low in zip(CORNERS, lows):
+        (run / "spec" / "divider" / corner).mkdir(parents=True)
+        (run / "spec" / "divider" / corner / "post.log").write_text(DIVIDER_LOG.replace("{low}", str(low)))
+    report = json.loads((run / "report.json").read_text())
+    report["figures"].update({"divider4.area_um2": 3980.2, "divider4.wiring_fF": 1200.5})
+    (run / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+def test_divider_figures_come_with_divider4(tmp_path):
+    text = datasheet.render(with_divider(project(tmp_path)), "sg13g2", ["bootsw", "divider4"])
+    # the least duty is at ss_hot, after tt in the corner order
+    assert row(text, "| narrowest phase")[1:6] == ["divider", "21.1", "22.6", "23.1", "%"]
+    assert row(text, "| RSTN | input |")[2].startswith("reset, low holds every phase low")
+    assert "CK2X of 2 GHz" in text
+    assert [line for line in text.splitlines() if line.startswith("| cell area")][1].split("|")[4].strip() == "3980"
+
+
+def test_bootsw_alone_needs_no_divider_run(tmp_path):
+    text = render(project(tmp_path))
+    assert "narrowest phase" not in text and "CK2X" not in text
+
+
+def test_a_divider_log_without_a_figure_is_refused(tmp_path):
+    folder = with_divider(project(tmp_path))
+    log = folder / "build" / "signoff" / "sg13g2" / "spec" / "divider" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("overlap_ps = 9.96\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="has no figure overlap_ps"):
+        datasheet.render(folder, "sg13g2", ["bootsw", "divider4"])

@@ -145,3 +145,54 @@ def test_every_divider_net_is_driven_and_used():
         assert net in driven and (net in used or net in ("P0", "P1", "P2", "P3")), net
     assert {"P0", "P1", "P2", "P3"} <= driven
     assert len({device["name"] for device in devices}) == len(devices)
+
+
+def test_the_release_changes_every_synchroniser_stage():
+    # Y is low in reset for a NOR latch and high for a NAND one, and not D once released; D is VSS or a Y or W
+    reset = {}
+    final = {"VSS": 0}
+    for name, data, _, kind, sizes in sizing.SYNC_LATCHES:
+        reset[name] = 0 if kind == "nor" else 1
+        final[f"{name}Y"] = 1 - final[data]
+        if sizes.get("out"):
+            final[f"{name}W"] = final[data]
+        assert final[f"{name}Y"] != reset[name], name
+    # the run enables end high, so that GE and GO follow CK and CKB
+    assert final["REY"] == final["ROY"] == 1
+
+
+def test_synchroniser_latches_alternate_their_clock():
+    opens = [high for _, _, high, _, _ in sizing.SYNC_LATCHES]
+    assert all(first != second for first, second in zip(opens, opens[1:]))
+
+
+def phases_after_release(start):
+    """Phase high in each half period of CK, in a logic model of the tables: RE rises in the third CK low and
+    RO in the next CK high, each latch takes D while open and gives Y = not D, W = not Y and V = not W."""
+    latches = {name: (data, high) for name, data, high, _ in sizing.DIVIDER_LATCHES}
+    nets = dict(start)
+    seen = []
+    for half in range(16):
+        high = half % 2 == 0
+        rey = half >= 6          # RE opened in CK low 5
+        roy = half >= 7          # RO opened in CK high 6
+        nets["ROY"] = int(roy)
+        nets["DBD"] = 1 - (nets["DAY"] & nets["ROY"])
+        # the phase gates act on the selects from before this half period
+        gate, enabled = ("GE", rey) if high else ("GO", roy)
+        on = [phase for phase, clock, select in sizing.PHASES if clock == gate and enabled and nets[select] == 0]
+        seen.append(on)
+        for name, (data, opens_high) in latches.items():
+            if opens_high == high:
+                y = 1 - nets[data]
+                nets.update({f"{name}Y": y, f"{name}W": 1 - y, f"{name}V": y})
+        nets["DBD"] = 1 - (nets["DAY"] & nets["ROY"])
+    return seen
+
+
+@pytest.mark.parametrize("day, dby", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_the_first_phase_is_p0_from_any_divider_state(day, dby):
+    start = {"DAY": day, "DAW": 1 - day, "DAV": day, "DBY": dby, "DBW": 1 - dby, "DBV": dby}
+    seen = phases_after_release(start)
+    assert seen[:6] == [[]] * 6
+    assert seen[6:14] == [["P0"], ["P1"], ["P2"], ["P3"], ["P0"], ["P1"], ["P2"], ["P3"]]

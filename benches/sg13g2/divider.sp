@@ -9,6 +9,11 @@
 .param trel={12n + 5p + slot*tck/8}
 .param tassert=27n
 
+* A 1 Gohm shunt on every node: the R/C extraction joins pieces of the rails through resistors of up to
+* 30 Gohm, and without it one release ran over 8 minutes. On the C-only extraction at tt the shunt moved every
+* figure by 0.02 % or less.
+.option rshunt=1e9
+
 * divider supply apart from the loads', so that i(vdd) is the divider's own
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vld vld 0 pwl(0 0 {tramp} {vdd})
@@ -35,6 +40,9 @@ set wr_vecnames
 save vdd rstn ck2x p0 p1 p2 p3 vdd#branch
 
 * releases 0 to 7, an eighth of a CK2X period apart
+* Maximum step 10 ps: at 5 ps the R/C-extracted divider at tt moved duty by 0.02 % or less, skew by 0.11 ps, edge
+* by 1.2 ps (1.7 %), reset_high_v by 0.01 % and reset_hold_vdd_v by 0.13 % (signoff sim of this bench at tt on the
+* divider of the commit that added this note, and its run deck again at 5 ps)
 tran 5p 28.5n 0 10p
 wrdata divider_0.dat v(vdd) v(rstn) v(ck2x) v(p0) v(p1) v(p2) v(p3) i(vdd)
 alterparam slot=1

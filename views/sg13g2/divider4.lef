@@ -6,14 +6,14 @@ MACRO divider4
   CLASS BLOCK ;
   FOREIGN divider4 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 75.940 BY 43.450 ;
+  SIZE 90.830 BY 44.550 ;
   SYMMETRY X Y ;
   PIN CK2X
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 62.890 0.000 63.170 0.700 ;
+        RECT 69.490 0.000 69.770 0.700 ;
     END
   END CK2X
   PIN RSTN
@@ -21,7 +21,7 @@ MACRO divider4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 59.590 0.000 59.870 0.700 ;
+        RECT 61.790 0.000 62.070 0.700 ;
     END
   END RSTN
   PIN P0
@@ -29,7 +29,7 @@ MACRO divider4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 15.590 42.750 15.870 43.450 ;
+        RECT 16.140 43.850 16.420 44.550 ;
     END
   END P0
   PIN P1
@@ -37,7 +37,7 @@ MACRO divider4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.740 42.750 34.020 43.450 ;
+        RECT 34.840 43.850 35.120 44.550 ;
     END
   END P1
   PIN P2
@@ -45,7 +45,7 @@ MACRO divider4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 51.890 42.750 52.170 43.450 ;
+        RECT 53.540 43.850 53.820 44.550 ;
     END
   END P2
   PIN P3
@@ -53,7 +53,7 @@ MACRO divider4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 70.040 42.750 70.320 43.450 ;
+        RECT 72.240 43.850 72.520 44.550 ;
     END
   END P3
   PIN VDD
@@ -61,7 +61,7 @@ MACRO divider4
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 41.330 75.910 42.330 ;
+        RECT 0.030 42.330 90.800 43.330 ;
     END
   END VDD
   PIN VSS
@@ -69,30 +69,30 @@ MACRO divider4
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 1.650 75.910 2.650 ;
+        RECT 0.030 1.650 90.800 2.650 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 75.940 1.650 ;
-      RECT 0.000 2.650 75.940 41.330 ;
-      RECT 0.000 42.330 75.940 43.450 ;
+      RECT 0.000 0.000 90.830 1.650 ;
+      RECT 0.000 2.650 90.830 42.330 ;
+      RECT 0.000 43.330 90.830 44.550 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 75.940 43.450 ;
+      RECT 0.000 0.000 90.830 44.550 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 59.590 0.700 ;
-      RECT 59.870 0.000 62.890 0.700 ;
-      RECT 63.170 0.000 70.320 42.750 ;
-      RECT 70.320 0.000 75.940 43.450 ;
-      RECT 0.000 0.700 63.170 42.750 ;
-      RECT 0.000 42.750 15.590 43.450 ;
-      RECT 15.870 42.750 33.740 43.450 ;
-      RECT 34.020 42.750 51.890 43.450 ;
-      RECT 52.170 42.750 70.040 43.450 ;
+      RECT 0.000 0.000 61.790 0.700 ;
+      RECT 62.070 0.000 69.490 0.700 ;
+      RECT 69.770 0.000 72.520 43.850 ;
+      RECT 72.520 0.000 90.830 44.550 ;
+      RECT 0.000 0.700 69.770 43.850 ;
+      RECT 0.000 43.850 16.140 44.550 ;
+      RECT 16.420 43.850 34.840 44.550 ;
+      RECT 35.120 43.850 53.540 44.550 ;
+      RECT 53.820 43.850 72.240 44.550 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 75.940 43.450 ;
+      RECT 0.000 0.000 90.830 44.550 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 75.940 43.450 ;
+      RECT 0.000 0.000 90.830 44.550 ;
   END
 END divider4
 

@@ -22,8 +22,10 @@ from anapathsizer.layout.sg13g2.draw import Canvas, DrawError, box
 CELL = "divider4"
 
 
-def latch(name):
-    return [f"M{name}{part}" for part in ("TN", "TP", "NX", "NR", "PR", "PX", "IN", "IP", "FN", "FP")]
+def latch(name, out=False, reset=True, again=False):
+    parts = ("TN", "TP", "NX") + (("NR", "PR") if reset else ()) + ("PX", "KN", "FN", "KP", "FP") + (("IN", "IP") if out else ())
+    parts += ("JN", "JP") if again else ()
+    return [f"M{name}{part}" for part in parts]
 
 
 def gate(name):
@@ -36,9 +38,10 @@ def driver(index):
 
 # rows from the bottom, each a list of groups placed left to right
 ROWS = [
-    [latch("S4"), latch("S3"), latch("S2"), latch("S1"), ["MRN", "MRP"], ["MC1N", "MC1P", "MC2N", "MC2P"],
+    [latch("S4"), latch("S3"), latch("S2"), latch("S1"), ["MRN", "MRP", "MSN", "MSP"], ["MC1N", "MC1P", "MC2N", "MC2P"],
      ["MC3N", "MC3P", "MC4N", "MC4P"]],
-    [gate("GE"), latch("RE"), latch("DA"), latch("DB"), latch("RO"), gate("GO")],
+    [gate("GE"), latch("RE", out=True), latch("DA", out=True, reset=False, again=True), gate("DG"),
+     latch("DB", out=True, reset=False, again=True), latch("RO"), gate("GO")],
     [gate("N0"), driver(0), gate("N1"), driver(1), gate("N2"), driver(2), gate("N3"), driver(3)],
 ]
 DEVICES = [name for row in ROWS for group in row for name in group]
@@ -46,7 +49,7 @@ DIRECTIONS = {"CK2X": "INPUT", "RSTN": "INPUT", "P0": "OUTPUT", "P1": "OUTPUT", 
 USES = {"CK2X": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}
 RAILS = ("VDD", "VSS")
 # Latch nodes that must settle within half a CK2X period are routed first, so that they get the shortest wires.
-FIRST = ["REY", "ROY", "REW", "ROW", "DAX", "DAY", "DAW", "DBX", "DBY", "DBW", "CK", "CKB", "CKI", "CKT", "GE", "GO"]
+FIRST = ["REY", "ROY", "REX", "ROX", "DAX", "DAY", "DBD", "DBX", "DBY", "S4Y", "S3Y", "S2Y", "S1Y", "CK", "CKB", "CKI", "CKT", "GE", "GO"]
 
 GAP = 0.5                 # between device blocks
 GROUP_GAP = 0.8           # between groups
