@@ -193,17 +193,18 @@ shortest simulation that shows each where the part exists.
        synchroniser and the run-enable latches at once, and the phase clocks
        force every phase low until the enables rise. The stress bench starts
        from a long CLK-low hold, with A and BOOST leaked down to VBB - 200 mV,
-       and its max_v includes the first edges. On the schematic the phases
-       follow the supply to 0.32 to 0.33 V while VDD ramps through about
-       0.5 V, and stay below 10 % of VDD from 0.65 to 0.70 V of VDD on
-       (pending row layout:sg13g2:divider4_reset_ramp).
+       and its max_v includes the first edges. After R/C extraction the
+       phases follow the supply to 0.348 to 0.359 V while VDD ramps through
+       about 0.5 V, where every gate of the divider is below threshold, and
+       stay below 10 % of VDD from 0.67 to 0.73 V of VDD on (pending row
+       layout:sg13g2:divider4_reset_ramp). By our estimate a bootstrapped
+       node can reach about twice VDD there, 1.0 V, under the 1.32 V stress
+       limit; no testbench applies this ramp to bootsw yet.
      - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
-       and phase_errors over 8 releases) at three corners, so far on the
-       schematic (``signoff sim`` of the divider bench at commit 2c45dbf)
-       and after C-only extraction at tt and ff_cold (the same bench at
-       commit 1293a75); ss_hot fails after
-       extraction (pending row layout:sg13g2:divider4). The stress testbench
-       at three corners after R/C extraction, from the hold.
+       and phase_errors over 8 releases) at three corners after R/C
+       extraction, in every ``signoff run`` through the stretch row
+       divider_errors (commit 7b96f7c). The stress testbench at three
+       corners after R/C extraction, from the hold.
 
 For S2 the review deck phase_high holds CLK high for four LO periods from a
 state in which BOOST, G and A have leaked to VBB (0.6 V), and then clocks the
@@ -381,8 +382,10 @@ named.
        corners. The stress row still covers every device of the cell and
        is 1.302 V at ff_cold.
      - edges prints clk_rise_ps and clk_fall_ps, and the datasheet gives
-       them. Pending row layout:sg13g2:divider4 holds divider4 to this
-       output stage.
+       them. divider4 drives each phase through this stage
+       (test_divider_output_stage_is_the_lo_driver in tests/test_sizing.py);
+       its extracted phases have slower edges, which pending row
+       layout:sg13g2:divider4_duty holds.
    * - F5
      - The four testbenches and the fault run cost about 73 M device-points
        by the reviewer's count, and the stress bench wrote every vector,
@@ -453,7 +456,8 @@ the ones we saw at the time. Figures named with a commit come from the
        VGS is 1.301 V, and the stress testbench's largest figure on the
        schematic is on M3, not on the driver's load (B1). divider4 must keep
        this stage or the testbenches must follow its own.
-     - The stress testbench at ff_cold; pending row layout:sg13g2:divider4.
+     - The stress testbench at ff_cold; divider4 keeps this stage
+       (test_divider_output_stage_is_the_lo_driver in tests/test_sizing.py).
    * - B8
      - With M3 at ten devices of 4 um, the R/C-extracted layout of that step
        only just met the 2 % limit of cb_settle at ss_hot. No commit holds
@@ -642,6 +646,95 @@ on the record of commit 57cb03c after R/C extraction.
      - The step is 10 ps. Halving it at tt moved err_pct from 0.0866 to
        0.0861 % (0.6 %), and the plan is 63 M.
      - tests/test_budget.py.
+
+Found while building divider4
+-----------------------------
+
+divider4 was drawn first with latches whose keeper fed W, an inverter after
+Y, back to X through a pass gate, and with a divide-by-2 reset through the
+NORs of its latches (commit 1293a75). The rows below are what the divider
+testbench found on that cell and on the two that followed it. No commit holds
+those two: their figures come from the divider testbench's deck, run with
+ngspice with the inner nets saved, on the extractions that
+``signoff run signoff/sg13g2.toml --only drc,lvs,pex`` made of them. The
+figures of the cell as committed come from ``signoff run signoff/sg13g2.toml``
+at commit 7b96f7c, on the R/C-extracted layout. There every phase is low in reset,
+the first pulse is on P0 and no pulse is missing or out of order after any of
+the eight releases at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - After C-only extraction at ss_hot the synchroniser lost a cycle and
+       the RE latch hung between 0.4 and 0.6 V (``signoff sim`` of the
+       divider testbench at commit 1293a75). A latch's loop ran through three
+       gates, X to Y to W, and W had not yet changed when the latch closed,
+       so the feedback gate pulled X back.
+     - high
+     - Every latch now holds X with a clocked inverter from Y, so only the
+       pass gate and one NOR, NAND or inverter lie between D and the loop's
+       settled state. The synchroniser passes Y to the next latch and
+       alternates latches reset to Y low (NOR with RST) and to Y high (NAND
+       with RSB), so that the release changes every stage.
+     - The divider testbench at three corners (phase_errors and first_phase,
+       printed by the stretch row divider_errors in every ``signoff run``);
+       test_the_release_changes_every_synchroniser_stage and
+       test_synchroniser_latches_alternate_their_clock in tests/test_sizing.py.
+   * - D2
+     - The drawn wiring about doubled each latch's delay: the synchroniser's
+       nets carry 10 to 20 fF of wire each and CK and CKB about 65 fF, where
+       the schematic has 2 to 4 fF of gates on a latch node (the C-only
+       extraction of the first clocked-keeper cell). At ss_hot its RE and RO
+       latches settled 230 to 260 ps after opening, against 250 ps.
+     - high
+     - The synchroniser's latches are 2 um, their pass gates 1 um, RE's and
+       RO's pass gates 1.5 um, and the CK, CKB, RST and RSB drivers 6 um
+       (nmos widths). On that C-only extraction every synchroniser latch then
+       settled 85 to 160 ps before it closed at ss_hot.
+     - The divider testbench at three corners after R/C extraction.
+   * - D3
+     - On the R/C extraction of that cell (with D4's shunt) the divide-by-2
+       missed toggles at ss_hot and P0 pulsed twice in some LO periods: its
+       loop of five gates, DA's pass gate, NOR and output inverter and DB's
+       pass gate and NOR, took about 530 ps of the 500 ps CK period, with 30
+       and 34 fF of wire on DAY and DBY, which also ran to the phase NORs.
+     - high
+     - The divide-by-2 has no reset of its own. DG = NAND(DAY, ROY) holds
+       DB's D high until RO rises, which sets DBY low within a CK period,
+       so P0 is the first phase that GE lets through wherever DA and DB
+       started. DAY and DBY stay inside the divider; each latch drives the
+       phase NORs from two output inverters, W = not Y and V = not W. On the
+       next R/C extraction the loop took about 400 ps at ss_hot.
+     - test_the_first_phase_is_p0_from_any_divider_state in
+       tests/test_sizing.py (a logic model of the sizing tables from each of
+       the four starting states); the divider testbench at three corners.
+   * - D4
+     - On the R/C extraction ngspice needed about 30 Newton iterations a
+       time step, and one release of the divider testbench ran over 8
+       minutes without ending. The extraction joins pieces of the rails
+       through resistors of up to 30 Gohm.
+     - medium
+     - The divider testbench sets ``.option rshunt=1e9``, a 1 Gohm shunt on
+       every node; one release then ran in 24 s. On the C-only extraction at
+       tt every figure moved by 0.02 % or less with the shunt.
+     - The divider testbench after R/C extraction; the comparison is in the
+       testbench's comment.
+   * - D5
+     - P0 came out the narrowest phase at every corner, 14.3 % at ss_hot on
+       the schematic of the first cell: DBY selected P0 while DA's pass
+       gate, open in the same half period, loaded it.
+     - medium
+     - P0's select is now DB's V, an inverter away from the latch. On the
+       schematic the phases are 21.1 to 21.9 % wide at ss_hot.
+     - The divider testbench's duty_min_pct and duty_max_pct; pending row
+       layout:sg13g2:divider4_duty holds what is still short of 25 %.
 
 Review decks
 ------------

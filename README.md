@@ -17,8 +17,10 @@ sizing/CHIP.json. `make gds` builds the netlists, layout and LEF from the record
 and `signoff run` checks them through DRC, LVS, extraction and the bootsw rows of
 the specification. `make check` holds each equation against ngspice and the
 testbenches and writes doc/check/CHIP.md. On both chips bootsw is sized, drawn from
-our own primitives and signed off (`make test` runs both). The front end, the divider
-and the POR are listed in signoff/pending.
+our own primitives and signed off (`make test` runs both). On SG13G2 the four-phase
+divider divider4 is drawn and extracted too, and its testbench runs in `signoff run`
+through a stretch row. The front end, the SKY130 divider and the POR are listed in
+signoff/pending.
 
 ## Use
 
