@@ -10,6 +10,7 @@ from pathlib import Path
 from . import characterise, check, kits, netlist, record, sizing, spec
 from . import datasheet as sheet
 from . import equations as eq
+from .layout import centroid
 from .layout import run as layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,8 +23,8 @@ STEPS = {
              "the layout build/gds/CHIP/*.gds and the LEF views/CHIP/*.lef (--view picks one)",
     "check": "hold each sizing equation, on the committed record and fresh tables, against ngspice and the "
              "testbenches on the extracted cell; writes doc/check/CHIP.md and the misses to signoff/pending",
-    "check-layout": "read the drawn layout and check the POR's guard ring and interdigitation "
-                    "(fails in this release: the POR is not drawn yet)",
+    "check-layout": "read the drawn layout and print each path's centroid offset in the frontend, then check "
+                    "the POR's guard ring and interdigitation (fails in this release: neither cell is drawn yet)",
     "datasheet": "read the last signoff run in build/signoff/CHIP and write doc/datasheets/CHIP.md "
                  "with its plots in doc/datasheets/CHIP/",
 }
@@ -96,6 +97,30 @@ def check_equations(arguments):
 def check_layout(arguments):
     chip = spec.read(arguments.spec)
     _, sized = sizing_record(chip, arguments.spec)
+
+    # common centroid of the frontend
+    failures = []
+    gds = ROOT / "build" / "gds" / chip.name / "frontend.gds"
+    if "frontend" not in sized.cells:
+        failures.append(f"there is no frontend layout yet (no frontend cell in sizing/{chip.name}.json), so its "
+                        "common centroid can't be checked")
+    elif not gds.is_file():
+        failures.append(f"there is no frontend layout at build/gds/{chip.name}/frontend.gds; run "
+                        f"`make gds KIT={chip.name}` first")
+    else:
+        try:
+            step = centroid.routing_pitch(chip.name)
+            rows = centroid.check(gds, "frontend", step)
+        except centroid.CentroidError as error:
+            failures.append(f"the frontend's common centroid can't be checked: {error}")
+        else:
+            print("\n".join(centroid.table(rows, step)), flush=True)
+            failures += [f"the {row.part} centroid of path {row.path} is {row.offset:.3f} um from its array's "
+                         f"centre, over the {step:g} um routing step" for row in rows if not row.passed]
+    for failure in failures:
+        print(f"anapathsizer: {chip.name}: check-layout failed: {failure}", file=sys.stderr)
+
+    # por
     if "por" not in sized.cells:
         print(f"anapathsizer: {chip.name}: check-layout failed: there is no por layout yet, so its guard ring and "
               "interdigitation can't be checked", file=sys.stderr)

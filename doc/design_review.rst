@@ -736,6 +736,117 @@ the eight releases at tt, ss_hot and ff_cold.
      - The divider testbench's duty_min_pct and duty_max_pct; pending row
        layout:sg13g2:divider4_duty holds what is still short of 25 %.
 
+Review of the frontend plan
+---------------------------
+
+Before drawing the frontend we gave its plan to one more reviewer, with the
+specification alone: the eight half paths A B C D over D C B A, each a whole
+half-size bootsw with its own bootstrap loop, a C_BB array with a dummy ring,
+and straps from our grid router. The reviewer worked each case at its worst
+corner on the schematic with the review decks fe_bandwidth (four bootsw on
+divider4's phases, eight tones on both sides of the LO, with strap elements
+set through ``--at crf, rbb, rck, cck``), fe_bandwidth_lodrive (the same on
+the bootsw testbenches' LO driver) and fe_bb_strap (the stress drive with a
+resistor between BB and C_BB), each run as
+``signoff sim signoff/review-sg13g2.toml DECK --schematic --corner C`` at
+commit 6395936's design. Figures without such a run are the reviewer's
+estimates and are marked so. None of these cases is covered yet: each names
+the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - With the record's 11.4 pF C_BB and no wiring, the front end's
+       baseband edges are 31.9 and 30.7 MHz at ss_hot, 41.1 and 39.8 MHz at
+       tt and 47.7 and 46.6 MHz at ff_cold (above and below the LO), so
+       bb_bandwidth fails at ss_hot and tt. The ff_cold to ss_hot ratio is
+       1.51 on divider4's phases and 1.39 on the testbench driver's, where
+       the row allows 1.353, so no single C_BB centres it. The sizing takes
+       a quarter-period window at every corner and overestimates the
+       ss_hot edge by about 37 %.
+     - high
+     - M0 and C_BB must be sized from a simulated front end, divider4's
+       phases must come to 25 % within about 0.5 % at every corner, and the
+       MIM's corner spread (1.358 to 1.658 fF/um2) must be taken up, for
+       example by a C_BB trim, before C_BB is drawn.
+     - Pending rows sizing:sg13g2:bw_window and sizing:sg13g2:bw_divider,
+       until the bw testbench measures the extracted front end.
+   * - E2
+     - Router tracks are single 0.2 um lines, 0.44 ohm/um with a 2 ohm via
+       at each turn. BB branches of 100 to 330 um to a separate C_BB array
+       give 22 to 73 ohm a path (estimate), against R_S + Ron of about
+       60 ohm. With rbb = 50 ohm, a 62 ohm, 90 fF phase branch and 0.5 pF on
+       RF the edges at ss_hot fall to 17.2 and 16.0 MHz, and with rbb =
+       50 ohm stress.max_v reaches 1.377 V at ff_cold, against 1.328 V
+       without it (fe_bb_strap), because C_B's refill current flows through
+       the strap.
+     - high
+     - RF and BB are drawn as sheets with via arrays by the generator, equal
+       for all eight branches and within about 0.5 ohm a path; the router
+       draws only the phases and the supplies.
+     - Pending row layout:sg13g2:frontend; a strap resistance per path
+       printed from the extraction and fe_bb_strap at ff_cold with it.
+   * - E3
+     - bootsw's CLK also drives the charge pump's NOR, so a phase carries
+       135 um of gate, where the divider testbench loads it with the
+       first LO-buffer stage's 62 um. A 62 ohm, 90 fF phase branch moves
+       P0's edges at ss_hot from 50.7 and 52.3 ps to 69.8 and 78.8 ps and
+       the gate's rise from 66.9 to 70.5 ps. Matched only within a path,
+       paths A and D lag B and C by about 6 ps (estimate).
+     - medium
+     - The divider testbench takes two half-path CLK loads behind the
+       extracted branch, the phase branches are kept to about 20 ohm, and
+       their delay is matched across all four phases.
+     - Pending row layout:sg13g2:divider4_duty; fe_bandwidth's
+       gate_rise_ps, clk0_rise_ps and image_10mhz_db on the extracted
+       frontend.
+   * - E4
+     - 0.5 pF on RF moves the passband centre by 1.5 to 4.5 MHz a pF
+       (from +0.59 to -0.17 MHz at ss_hot and from +0.57 to -1.30 MHz at
+       ff_cold), less than S1's estimate, because the source recharges RF
+       between the phases. The halves and their tree add about 0.4 to
+       0.6 pF (estimate).
+     - medium
+     - C_RF goes into the sizing as a simulated figure, traded against the
+       RF sheet's width.
+     - Pending row sizing:sg13g2:bw_below_lo.
+   * - E5
+     - 11.4 pF needs two MIM units a path, since the kit allows at most
+       5625 um2 a device. A centroid array with a dummy ring is about
+       380 x 250 um (estimate), three times the halves, and forces E2's
+       long BB straps, while its matching gain (0.012 % a path) is
+       negligible against the row's window.
+     - medium
+     - One C_BB unit is placed beside each half in the same point-symmetric
+       pattern, without the dummy ring.
+     - Pending row layout:sg13g2:frontend.
+   * - E6
+     - A B C D over D C B A puts paths A and D three columns apart and B
+       and C one, so their straps differ by about 95 um, about 40 ohm on
+       router tracks (estimate), and each differential pair pairs a long
+       strap with a short one. The centroid check compares boxes and sees
+       no strap.
+     - medium
+     - Equal RF and BB branches for all eight halves, and a strap
+       resistance per path printed beside the centroid table.
+     - Pending row layout:sg13g2:frontend.
+   * - E7
+     - bootsw's testbenches set .ic and probe xdut.a, xdut.boost, xdut.g
+       and xdut.ck, which two halves would each hold. An .ic with a
+       parameter value on a missing node stops ngspice with a syntax
+       error (a small ngspice deck run by the reviewer).
+     - medium
+     - The testbenches probe both halves and report the worse, and the
+       stress and edges drives also run on one extracted frontend path.
+     - Pending row layout:sg13g2:frontend.
+
 Review decks
 ------------
 

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,3 +47,28 @@ def test_stress_post_reads_the_decks_own_cell(tmp_path):
     status, figures, errors = review("stress_post.py", tmp_path)
     assert status == 0, errors
     assert figures["max_v"] == pytest.approx(1.30, abs=1e-3)
+
+
+# fe_bandwidth's fit of the baseband sidebands
+
+def fe_bandwidth():
+    sys.path.insert(0, str(REVIEW))
+    import fe_bandwidth as module
+    return module
+
+
+@pytest.mark.parametrize("centre, half", [(-1.5, 45.0), (2.0, 30.0)])
+def test_fitted_edges_of_a_shifted_pole(centre, half):
+    # a one-pole response about a centre below or above the LO, normalised to the 10 MHz tone
+    offsets = np.array([10, 30, 50, 70, -20, -40, -60, -80], dtype=float)
+    gains = 1 / np.sqrt(1 + ((offsets - centre) / half) ** 2)
+    found, above, below = fe_bandwidth().fitted_edges(offsets, gains / gains[0])
+    assert found == pytest.approx(centre, abs=1e-6)
+    assert above == pytest.approx(centre + half, rel=1e-6)
+    assert below == pytest.approx(half - centre, rel=1e-6)
+
+
+def test_a_response_that_rises_away_from_its_centre_fails():
+    offsets = np.array([10, 30, 50, -20, -40], dtype=float)
+    with pytest.raises(fe_bandwidth().MeasureError):
+        fe_bandwidth().fitted_edges(offsets, np.sqrt(1 + (offsets / 40) ** 2))

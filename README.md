@@ -40,7 +40,7 @@ default, or sky130):
 | `make netlist` | the netlists alone |
 | `make lef` | the LEF views alone (the layout is drawn again, and its GDS is not kept) |
 | `make check` | each equation on the committed record against a DC run of M0 and the vgs_on, edges and cbstep testbenches on the extracted cell; writes doc/check/CHIP.md and its misses to signoff/pending. It needs a clean working tree, because the table names its commit |
-| `make check-layout` | will check the POR's guard ring and interdigitation in the drawn layout. The POR is not drawn yet, so today it fails with one line saying so |
+| `make check-layout` | prints each path's centroid offset from its array's centre in the frontend, for its M0 halves and its C_BB units, and fails above one routing grid step; it will also check the POR's guard ring and interdigitation. Neither cell is drawn yet, so today it fails with a line for each |
 | `make signoff` | `signoff run signoff/CHIP.toml`, every check and testbench. It takes a few minutes |
 
 Characterisation loads the models once per corner and runs every sweep in one
