@@ -369,11 +369,11 @@ GATE = 2.0              # the phase NORs and the clock NANDs that feed them
 DIVIDE = 3.0            # the divide-by-2's latches, whose outputs each drive a phase NOR
 SPLIT = 6.0             # CK, CKB, RST and RSB, which carry eight latches each
 
-# The phase NORs' series pull-ups are widened by 1.25 rather than by 2 for their stack, so that each phase falls a
-# little before the next one rises at every corner. On the R/C-extracted layout the phases came out 19.9 to 24.0 %
-# wide with 1.25 and 17.8 to 23.3 % with 1.1, without overlap at any corner (`signoff sim` of the divider testbench
-# on each). Doubled, an earlier divider's phases were 25 to 28 % wide and overlapped by 44 ps at tt (schematic).
-NOR_STACK = 1.25
+# The phase NORs' series pull-ups are widened by 1.5 rather than by 2 for their stack. That evens the rising and
+# falling paths of NOR and first driver stage over the corners: on the R/C-extracted layout the phases came out
+# 23.2 to 25.5 % wide with 1.5, 21.9 to 24.7 % with 1.4 and 19.9 to 24.0 % with 1.25 (`signoff sim` of the divider
+# testbench on each), and with 2 the schematic's phases are 26 to 30 % wide.
+NOR_STACK = 1.5
 
 # The output stage of each phase is the LO driver of the bootsw testbenches (benches/sg13g2/clock.spice), finger for
 # finger, because bootsw's stress margin at ff_cold was measured with CLK's edge from that driver.
