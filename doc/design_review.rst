@@ -203,8 +203,8 @@ shortest simulation that shows each where the part exists.
      - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
        and phase_errors over 8 releases) at three corners after R/C
        extraction, in every ``signoff run`` through the stretch row
-       divider_errors (commit 7b96f7c). The stress testbench at three
-       corners after R/C extraction, from the hold.
+       divider_errors (commits 7b96f7c and e968934). The stress testbench
+       at three corners after R/C extraction, from the hold.
 
 For S2 the review deck phase_high holds CLK high for four LO periods from a
 state in which BOOST, G and A have leaked to VBB (0.6 V), and then clocks the
@@ -658,9 +658,10 @@ those two: their figures come from the divider testbench's deck, run with
 ngspice with the inner nets saved, on the extractions that
 ``signoff run signoff/sg13g2.toml --only drc,lvs,pex`` made of them. The
 figures of the cell as committed come from ``signoff run signoff/sg13g2.toml``
-at commit 7b96f7c, on the R/C-extracted layout. There every phase is low in reset,
-the first pulse is on P0 and no pulse is missing or out of order after any of
-the eight releases at tt, ss_hot and ff_cold.
+at commits 7b96f7c and e968934 (the second with the wider NOR pull-ups of
+D5), on the R/C-extracted layout. In both every phase is low in reset, the
+first pulse is on P0 and no pulse is missing or out of order after any of the
+eight releases at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +733,10 @@ the eight releases at tt, ss_hot and ff_cold.
        gate, open in the same half period, loaded it.
      - medium
      - P0's select is now DB's V, an inverter away from the latch. On the
-       schematic the phases are 21.1 to 21.9 % wide at ss_hot.
+       schematic the phases are 21.1 to 21.9 % wide at ss_hot. The phase
+       NORs' pull-ups, widened by 1.5 for their stack, then bring the
+       extracted phases to 23.2 to 25.5 % over the corners (signoff run of
+       commit e968934).
      - The divider testbench's duty_min_pct and duty_max_pct; pending row
        layout:sg13g2:divider4_duty holds what is still short of 25 %.
 
