@@ -399,8 +399,8 @@ SYNC_LATCHES = [
 # still held. DG lets DAY through from the CK high in which RO rises, after P0's first pulse.
 # latches of the divide-by-2: name, D, transparent while CK is high, sizes
 DIVIDER_LATCHES = [
-    ("DA", "DBY", True, {"passes": 1.5, "forward": DIVIDE, "out": UNIT, "again": UNIT}),
-    ("DB", "DBD", False, {"passes": 1.5, "forward": DIVIDE, "out": UNIT, "again": UNIT}),
+    ("DA", "DBY", True, {"passes": 1.5, "forward": DIVIDE, "out": UNIT, "again": 2 * UNIT}),
+    ("DB", "DBD", False, {"passes": 1.5, "forward": DIVIDE, "out": UNIT, "again": 2 * UNIT}),
 ]
 
 # phase: the NAND that times it, and the divider output that selects it
