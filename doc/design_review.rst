@@ -203,7 +203,7 @@ shortest simulation that shows each where the part exists.
      - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
        and phase_errors over 8 releases) at three corners after R/C
        extraction, in every ``signoff run`` through the stretch row
-       divider_errors (commits 7b96f7c and e968934). The stress testbench
+       divider_errors (commits 7b96f7c, e968934 and 76192ae). The stress testbench
        at three corners after R/C extraction, from the hold.
 
 For S2 the review deck phase_high holds CLK high for four LO periods from a
@@ -658,8 +658,8 @@ those two: their figures come from the divider testbench's deck, run with
 ngspice with the inner nets saved, on the extractions that
 ``signoff run signoff/sg13g2.toml --only drc,lvs,pex`` made of them. The
 figures of the cell as committed come from ``signoff run signoff/sg13g2.toml``
-at commits 7b96f7c and e968934 (the second with the wider NOR pull-ups of
-D5), on the R/C-extracted layout. In both every phase is low in reset, the
+at commits 7b96f7c, e968934 and 76192ae (the last two with D5's changes), on
+the R/C-extracted layout. In each every phase is low in reset, the
 first pulse is on P0 and no pulse is missing or out of order after any of the
 eight releases at tt, ss_hot and ff_cold.
 
@@ -736,7 +736,10 @@ eight releases at tt, ss_hot and ff_cold.
        schematic the phases are 21.1 to 21.9 % wide at ss_hot. The phase
        NORs' pull-ups, widened by 1.5 for their stack, then bring the
        extracted phases to 23.2 to 25.5 % over the corners (signoff run of
-       commit e968934).
+       commit e968934). P0 and P3, whose NORs sit at the ends of the row,
+       were the narrowest, and with DA's and DB's second output inverters
+       doubled the phases are 23.9 to 25.3 % (signoff run of commit
+       76192ae).
      - The divider testbench's duty_min_pct and duty_max_pct; pending row
        layout:sg13g2:divider4_duty holds what is still short of 25 %.
 
