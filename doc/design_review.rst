@@ -692,13 +692,15 @@ eight releases at tt, ss_hot and ff_cold.
      - The drawn wiring about doubled each latch's delay: the synchroniser's
        nets carry 10 to 20 fF of wire each and CK and CKB about 65 fF, where
        the schematic has 2 to 4 fF of gates on a latch node (the C-only
-       extraction of the first clocked-keeper cell). At ss_hot its RE and RO
-       latches settled 230 to 260 ps after opening, against 250 ps.
+       extraction of the first clocked-keeper cell). At ss_hot its
+       synchroniser latches settled 213 to 271 ps after opening, against the
+       250 ps half period, and S4 lost a cycle.
      - high
      - The synchroniser's latches are 2 um, their pass gates 1 um, RE's and
        RO's pass gates 1.5 um, and the CK, CKB, RST and RSB drivers 6 um
-       (nmos widths). On that C-only extraction every synchroniser latch then
-       settled 85 to 160 ps before it closed at ss_hot.
+       (nmos widths). On that cell's C-only extraction every synchroniser
+       latch after S1, which samples the asynchronous release, then settled
+       85 to 159 ps before it closed at ss_hot.
      - The divider testbench at three corners after R/C extraction.
    * - D3
      - On the R/C extraction of that cell (with D4's shunt) the divide-by-2
