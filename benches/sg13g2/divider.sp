@@ -10,8 +10,8 @@
 .param tassert=27n
 
 * A 1 Gohm shunt on every node: the R/C extraction joins pieces of the rails through resistors of up to
-* 30 Gohm, and without it one release ran over 8 minutes. On the C-only extraction at tt the shunt moved every
-* figure by 0.02 % or less.
+* 30 Gohm, and without it one release ran over 8 minutes. The shunt moved every figure by 0.02 % or less (signoff
+* sim of this bench at tt on the C-only extraction of an earlier divider4, with and without it).
 .option rshunt=1e9
 
 * divider supply apart from the loads', so that i(vdd) is the divider's own
