@@ -371,8 +371,9 @@ SPLIT = 6.0             # CK, CKB, RST and RSB, which carry eight latches each
 
 # The phase NORs' series pull-ups are widened by 1.5 rather than by 2 for their stack. That evens the rising and
 # falling paths of NOR and first driver stage over the corners: on the R/C-extracted layout the phases came out
-# 23.2 to 25.5 % wide with 1.5, 21.9 to 24.7 % with 1.4 and 19.9 to 24.0 % with 1.25 (`signoff sim` of the divider
-# testbench on each), and with 2 the schematic's phases are 26 to 30 % wide.
+# 23.2 to 25.5 % wide with 1.5 (commit e968934), 21.9 to 24.7 % with 1.4 and 19.9 to 24.0 % with 1.25 (commit
+# 7b96f7c), each from `signoff sim` of the divider testbench. With 2 the schematic's phases were 26 to 30 % wide, in
+# one release of the testbench's deck run by hand at each corner.
 NOR_STACK = 1.5
 
 # The output stage of each phase is the LO driver of the bootsw testbenches (benches/sg13g2/clock.spice), finger for
@@ -413,14 +414,21 @@ def inverter(name, source, drain, width, kit):
             transistor(f"{name}P", "pmos", {"d": drain, "g": source, "s": "VDD", "b": "VDD"}, width * P_RATIO, kit)]
 
 
-def latch(name, data, high, reset, kit, kind="nor", passes=PASS, forward=UNIT, out=None, again=None):
+# the net that resets each kind of latch
+RESETS = {"nor": "RST", "nand": "RSB", None: None}
+
+
+def latch(name, data, high, kit, kind="nor", passes=PASS, forward=UNIT, out=None, again=None):
     """A latch whose node X follows D while open, with Y = not X and a clocked inverter from Y holding X while
-    closed. Y is NOR(X, reset) or NAND(X, reset): the reset forces Y low (NOR, reset = RST) or high (NAND,
-    reset = RSB) whatever X is, and never fights the pass gate or the keeper. With no kind, Y is an inverter and
-    the latch has no reset. With out, an inverter gives W = not Y for outside loads, and with again, a second
+    closed. Y is NOR(X, RST) or NAND(X, RSB): the reset forces Y low (kind "nor") or high (kind "nand") whatever
+    X is, and never fights the pass gate or the keeper. With no kind, Y is an inverter and the latch has no
+    reset. With out, an inverter gives W = not Y for outside loads, and with again, a second
     one V = not W, so that far loads of either sense leave Y and the keeper's loop alone."""
+    if kind not in RESETS:
+        raise ValueError(f"latch {name}: no latch of kind {kind!r}")
+    reset = RESETS[kind]
     on, off = ("CK", "CKB") if high else ("CKB", "CK")
-    x, y, w, mid, keep_n, keep_p = (f"{name}{suffix}" for suffix in ("X", "Y", "W", "M", "KN", "KP"))
+    x, y, w, v, mid, keep_n, keep_p = (f"{name}{suffix}" for suffix in ("X", "Y", "W", "V", "M", "KN", "KP"))
     name = f"M{name}"
     devices = [
         transistor(f"{name}TN", "nmos", {"d": x, "g": on, "s": data, "b": "VSS"}, passes, kit),
@@ -438,7 +446,7 @@ def latch(name, data, high, reset, kit, kind="nor", passes=PASS, forward=UNIT, o
             transistor(f"{name}NX", "nmos", {"d": y, "g": x, "s": "VSS", "b": "VSS"}, forward, kit),
             transistor(f"{name}PX", "pmos", {"d": y, "g": x, "s": "VDD", "b": "VDD"}, forward * P_RATIO, kit),
         ]
-    else:
+    elif kind == "nand":
         devices += [
             transistor(f"{name}NX", "nmos", {"d": y, "g": x, "s": mid, "b": "VSS"}, 2 * forward, kit),
             transistor(f"{name}NR", "nmos", {"d": mid, "g": reset, "s": "VSS", "b": "VSS"}, 2 * forward, kit),
@@ -455,7 +463,7 @@ def latch(name, data, high, reset, kit, kind="nor", passes=PASS, forward=UNIT, o
     if out:
         devices += inverter(f"{name}I", y, w, out, kit)
     if again:
-        devices += inverter(f"{name}J", w, f"{name[1:]}V", again, kit)
+        devices += inverter(f"{name}J", w, v, again, kit)
     return devices
 
 
@@ -512,9 +520,9 @@ def divider_devices(kit):
 
     # synchroniser, run enables and divide-by-2
     for name, data, high, kind, sizes in SYNC_LATCHES:
-        devices += latch(name, data, high, "RST" if kind == "nor" else "RSB", kit, kind=kind, **sizes)
+        devices += latch(name, data, high, kit, kind=kind, **sizes)
     for name, data, high, sizes in DIVIDER_LATCHES:
-        devices += latch(name, data, high, None, kit, kind=None, **sizes)
+        devices += latch(name, data, high, kit, kind=None, **sizes)
     devices += nand("MDG", "DAY", "ROY", "DBD", GATE, kit)
 
     # phase gates

@@ -71,3 +71,16 @@ def test_record_without_a_device_fails_in_one_line(tmp_path):
     output = (done.stdout + done.stderr).strip().splitlines()
     assert output == ["divider4.py: the record's divider4 lacks MO2P2"]
     assert not gds.exists() and not lef.exists()
+
+
+def test_record_with_a_device_the_rows_do_not_place_fails(tmp_path):
+    data = json.loads(RECORD.read_text())
+    devices = data["cells"]["divider4"]["devices"]
+    extra = dict(next(device for device in devices if device["name"] == "MRN"), name="MXTRA")
+    data["cells"]["divider4"]["devices"] = devices + [extra]
+    path = tmp_path / "sg13g2.json"
+    path.write_text(json.dumps(data))
+    done, gds, lef = draw(path, tmp_path)
+    assert done.returncode != 0
+    assert (done.stdout + done.stderr).strip().splitlines() == ["divider4.py: the rows place no MXTRA of the record's divider4"]
+    assert not gds.exists() and not lef.exists()

@@ -196,3 +196,8 @@ def test_the_first_phase_is_p0_from_any_divider_state(day, dby):
     seen = phases_after_release(start)
     assert seen[:6] == [[]] * 6
     assert seen[6:14] == [["P0"], ["P1"], ["P2"], ["P3"], ["P0"], ["P1"], ["P2"], ["P3"]]
+
+
+def test_a_latch_of_an_unknown_kind_fails():
+    with pytest.raises(ValueError, match="no latch of kind 'nokind'"):
+        sizing.latch("S9", "VSS", True, kits.KITS["ihp-sg13g2"], kind="nokind")

@@ -22,10 +22,17 @@ from anapathsizer.layout.sg13g2.draw import Canvas, DrawError, box
 CELL = "divider4"
 
 
-def latch(name, out=False, reset=True, again=False):
-    parts = ("TN", "TP", "NX") + (("NR", "PR") if reset else ()) + ("PX", "KN", "FN", "KP", "FP") + (("IN", "IP") if out else ())
-    parts += ("JN", "JP") if again else ()
-    return [f"M{name}{part}" for part in parts]
+# A latch's reset pair and output inverters are there only for some latches, as the record gives them.
+LATCH_PARTS = ("TN", "TP", "NX", "NR", "PR", "PX", "KN", "FN", "KP", "FP", "IN", "IP", "JN", "JP")
+OPTIONAL_PARTS = ("NR", "PR", "IN", "IP", "JN", "JP")
+
+
+OPTIONAL = set()
+
+
+def latch(name):
+    OPTIONAL.update(f"M{name}{part}" for part in OPTIONAL_PARTS)
+    return [f"M{name}{part}" for part in LATCH_PARTS]
 
 
 def gate(name):
@@ -40,8 +47,7 @@ def driver(index):
 ROWS = [
     [latch("S4"), latch("S3"), latch("S2"), latch("S1"), ["MRN", "MRP", "MSN", "MSP"], ["MC1N", "MC1P", "MC2N", "MC2P"],
      ["MC3N", "MC3P", "MC4N", "MC4P"]],
-    [gate("GE"), latch("RE", out=True), latch("DA", out=True, reset=False, again=True), gate("DG"),
-     latch("DB", out=True, reset=False, again=True), latch("RO"), gate("GO")],
+    [gate("GE"), latch("RE"), latch("DA"), gate("DG"), latch("DB"), latch("RO"), gate("GO")],
     [gate("N0"), driver(0), gate("N1"), driver(1), gate("N2"), driver(2), gate("N3"), driver(3)],
 ]
 DEVICES = [name for row in ROWS for group in row for name in group]
@@ -287,9 +293,13 @@ class Floorplan:
         self.canvas = canvas
         self.cell = cell
         self.devices = {device.name: device for device in cell.devices}
-        missing = [name for name in DEVICES if name not in self.devices]
+        missing = [name for name in DEVICES if name not in self.devices and name not in OPTIONAL]
         if missing:
             raise DrawError(f"the record's {CELL} lacks {', '.join(missing)}")
+        unplaced = [name for name in self.devices if name not in DEVICES]
+        if unplaced:
+            raise DrawError(f"the rows place no {', '.join(unplaced)} of the record's {CELL}")
+        self.rows = [[[name for name in group if name in self.devices] for group in row] for row in ROWS]
 
     def block(self, name, rail):
         """A device's block, with the terminal on its row's rail next to that rail."""
@@ -309,7 +319,7 @@ class Floorplan:
         y = 0.0
         widths = []
         rows = []
-        for index, groups in enumerate(ROWS):
+        for index, groups in enumerate(self.rows):
             flipped = index % 2 == 1
             nmos_rail = "top" if flipped else "bottom"
             pmos_rail = "bottom" if flipped else "top"
