@@ -4,7 +4,10 @@ import dataclasses
 import math
 import re
 import shlex
+import shutil
+import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -35,14 +38,19 @@ class BudgetError(ValueError):
 class Bench:
     name: str
     cell: str
-    deck: Path
+    decks: tuple
     devices: int
     points: int
     runs: int
+    faulted: tuple = ()     # devices of each run on a faulted cell, among the runs
+
+    @property
+    def deck(self):
+        return self.decks[0]
 
     @property
     def device_points(self):
-        return self.devices * self.points * self.runs
+        return self.devices * self.points * (self.runs - len(self.faulted)) + self.points * sum(self.faulted)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -203,23 +211,71 @@ def cell_devices(cell):
     return sum(device.count if device.type == "mim" else device.ng * device.count for device in cell.devices)
 
 
-def bench_deck(bench, root):
+def bench_decks(bench, root):
+    """The deck of a bench, or the decks (.sp) that its command runs one after the other."""
     if "deck" in bench and "command" in bench:
         raise BudgetError(f"bench {bench['name']} has both a deck and a command")
     if "deck" in bench:
-        path = bench["deck"]
+        paths = [bench["deck"]]
     elif "command" in bench:
-        decks = [word for word in shlex.split(bench["command"]) if word.endswith(".sp")]
-        if len(decks) != 1:
-            raise BudgetError(f"bench {bench['name']}: the command names {len(decks)} decks (.sp), expected one")
-        path = decks[0]
+        paths = [word for word in shlex.split(bench["command"]) if word.endswith(".sp")]
+        if not paths:
+            raise BudgetError(f"bench {bench['name']}: the command names 0 decks (.sp), expected one or more")
     else:
         raise BudgetError(f"bench {bench['name']} has neither a deck nor a command")
 
-    deck = root / path
-    if not deck.is_file():
-        raise BudgetError(f"bench {bench['name']}: deck {path} not found")
-    return deck
+    decks = []
+    for path in paths:
+        deck = root / path
+        if not deck.is_file():
+            raise BudgetError(f"bench {bench['name']}: deck {path} not found")
+        decks.append(deck)
+    return tuple(decks)
+
+
+def record_part(text, target):
+    """The part of a unified diff that changes target, or None where it leaves it alone."""
+    lines = text.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if line.startswith("+++ ") and line[4:].split()[0] in (f"b/{target}", target):
+            start = index - 1 if index and lines[index - 1].startswith("--- ") else index
+            end = next((later for later in range(index + 1, len(lines)) if lines[later].startswith("--- ")
+                        and later + 1 < len(lines) and lines[later + 1].startswith("+++ ")), len(lines))
+            return "".join(lines[start:end])
+    return None
+
+
+def faulted_devices(fault, chip, cell, root):
+    """Devices of the cell in the sizing record as the fault's patch leaves it."""
+    name = fault.get("patch")
+    if not isinstance(name, str):
+        raise BudgetError(f"fault {fault['name']} gives no patch")
+    path = root / name
+    if not path.is_file():
+        raise BudgetError(f"fault {fault['name']}: patch {name} not found")
+    target = f"sizing/{chip}.json"
+    part = record_part(path.read_text(), target)
+    if part is None:
+        return cell_devices(record.read(root / target).cell(cell))
+    tool = shutil.which("patch")
+    if not tool:
+        raise BudgetError(f"fault {fault['name']}: the patch command is not installed")
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / target
+        copy.parent.mkdir(parents=True)
+        shutil.copy(root / target, copy)
+        done = subprocess.run([tool, "-p1", "--forward", "--silent"], input=part, text=True, cwd=folder,
+                              capture_output=True)
+        if done.returncode:
+            raise BudgetError(f"fault {fault['name']}: {name} does not apply to {target}: "
+                              f"{(done.stdout + done.stderr).strip()}")
+        try:
+            faulted = record.read(copy)
+        except record.RecordError as error:
+            raise BudgetError(f"fault {fault['name']}: {error}") from None
+        if cell not in faulted.cells:
+            raise BudgetError(f"fault {fault['name']}: the patched record has no cell {cell}")
+        return cell_devices(faulted.cell(cell))
 
 
 def conditions(row):
@@ -247,6 +303,12 @@ def row_corners(row, corners):
     return list(names)
 
 
+def fault_runs(bench, faults, corners):
+    """The faults that rerun a bench, each once a corner unless the bench runs once."""
+    once = bool(bench.get("no_corners"))
+    return [(fault, row) for fault, row in faults for _ in range(1 if once else len(row_corners(row, corners) or corners))]
+
+
 def bench_runs(bench, rows, faults, corners, typical):
     once = bool(bench.get("no_corners"))
     nominal = {}
@@ -267,11 +329,7 @@ def bench_runs(bench, rows, faults, corners, typical):
     if not rows:
         nominal = {name: 1 for name in (["once"] if once else corners)}
 
-    # fault runs
-    repeated = 0
-    for row in faults:
-        repeated += 1 if once else len(row_corners(row, corners) or corners)
-    return sum(nominal.values()) + sum(sampled.values()) + repeated
+    return sum(nominal.values()) + sum(sampled.values()) + len(fault_runs(bench, faults, corners))
 
 
 def read_budget(chip, root):
@@ -337,7 +395,7 @@ def plan(chip, root=ROOT):
             raise BudgetError(f"fault {fault['name']}: no row {fails[len('spec:'):]}")
         bench = row["figure"].split(".", 1)[0]
         if bench in faults:
-            faults[bench].append(row)
+            faults[bench].append((fault, row))
         else:
             unplanned.append(f"fault {fault['name']} (row {row['name']}): bench {bench} is not in signoff/{chip}.toml")
 
@@ -350,11 +408,13 @@ def plan(chip, root=ROOT):
         if cell not in sized.cells:
             raise BudgetError(f"bench {name}: sizing/{chip}.json has no cell {cell}")
 
-        deck = bench_deck(bench, root)
-        planned.append(Bench(name=name, cell=cell, deck=deck,
-                             devices=cell_devices(sized.cell(cell)) + deck_devices(deck, root),
-                             points=time_points(deck, root),
-                             runs=bench_runs(bench, rows[name], faults[name], corners, typical)))
+        decks = bench_decks(bench, root)
+        own = max(deck_devices(deck, root) for deck in decks)
+        faulted = tuple(faulted_devices(fault, chip, cell, root) + own
+                        for fault, _ in fault_runs(bench, faults[name], corners))
+        planned.append(Bench(name=name, cell=cell, decks=decks, devices=cell_devices(sized.cell(cell)) + own,
+                             points=sum(time_points(deck, root) for deck in decks),
+                             runs=bench_runs(bench, rows[name], faults[name], corners, typical), faulted=faulted))
     return Plan(chip=chip, budget=budget, benches=planned, unplanned=unplanned)
 
 

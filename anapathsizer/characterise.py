@@ -19,8 +19,7 @@ from . import kits, spec
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "char"
 
-UNIT_WIDTH_UM = 10.0
-FINGERS = 2
+FINGERS = 2                 # of the kit's drawn finger width, so that the tables hold the models' bin of M0
 RON_VDS = 0.01
 VGS_STEP = 0.025
 FINE_STEP = 0.005
@@ -156,7 +155,8 @@ def plan(chip, kit, found):
     top = math.ceil(top / VGS_STEP - 1e-6) * VGS_STEP
     vbs_step = chip.vdd / VBS_STEPS
     return Plan(vgs=grid(0, top, VGS_STEP), vbs=tuple(0.0 - value for value in grid(0, chip.vdd, vbs_step)),
-                lengths=tuple(round(factor * kit.min_length_um, 6) for factor in LENGTH_FACTORS), width=UNIT_WIDTH_UM)
+                lengths=tuple(round(factor * kit.min_length_um, 6) for factor in LENGTH_FACTORS),
+                width=FINGERS * kit.finger_um)
 
 
 def device(kit, role, name, nodes, width, length, fingers=FINGERS):
@@ -499,8 +499,8 @@ def describe(kit, corner):
                   + (f" with res_{corner.res} and cap_{corner.cap}" if corner.res != "typ" else ""))
     nmos, pmos = kit.model(kit.nmos), kit.model(kit.pmos)
     return (f"by anapathsizer.characterise from {models} ({kit.name}), as signoff loads them for this corner. "
-            f"Devices {nmos} and {pmos} of {UNIT_WIDTH_UM:g} um in {FINGERS} fingers, ron and cap at the smallest length. "
-            f"Capacitance per um is the difference between {2 * UNIT_WIDTH_UM:g} um in {2 * FINGERS} fingers and the unit device, "
+            f"Devices {nmos} and {pmos} of {FINGERS * kit.finger_um:g} um in {FINGERS} fingers, ron and cap at the smallest length. "
+            f"Capacitance per um is the difference between {2 * FINGERS * kit.finger_um:g} um in {2 * FINGERS} fingers and the unit device, "
             f"without the fixed fringe of each device. "
             f"pmos vgs and vbs are magnitudes in the nmos sense (vgs source above gate, vbs body above source). "
             f"Ron x W from the currents at VDS = +-{RON_VDS * 1e3:g} mV; cgg with VDS = VBS = 0; cj is the drain-body capacitance with gate and "

@@ -166,7 +166,7 @@ def ron_checks(chip, kit, design, predictions, vbb, out):
         if corner.name not in predictions:
             continue
         prediction = predictions[corner.name]
-        fingers = max(1, round(design.m0 / sizing.FINGER))
+        fingers = max(1, round(design.m0 / kit.finger_um))
         line = characterise.device(kit, "nmos", "xm0", "d g s b", design.m0, kit.min_length_um, fingers)
         deck = ron_deck(corner, characterise.model_lines(kit, corner), line, prediction.vgs_on, vbb)
         log, status, _ = characterise.ngspice(out / "ron" / corner.name, deck, kit)

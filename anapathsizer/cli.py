@@ -59,7 +59,7 @@ def size(arguments):
         raise StepError(f"{chip.name}: the characterisation wrote no table of {', '.join(missing)}")
     vbb = chip.vdd / 2
     limits = sizing.Limits.of(chip, kit)
-    design, predictions = sizing.choose_m0(tables, chip, limits, vbb, sizing.FINGER, lambda text: say(f"{chip.name}: {text}"))
+    design, predictions = sizing.choose_m0(tables, chip, limits, vbb, kit.finger_um, lambda text: say(f"{chip.name}: {text}"))
     for line in sizing.report(design, predictions, chip, limits):
         say(f"{chip.name}: {line}")
     named = ", ".join(f"build/char/{chip.name}/{name}.json" for name in sizing.CORNERS)

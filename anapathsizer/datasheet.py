@@ -23,6 +23,7 @@ CHARACTERISED = (
     ("bootsw", "vgs_on", "bb_dc_v", "BB DC level at VBB", "V"),
     ("bootsw", "vgs_on", "a_pump_v", "least height of A above VBBS in the off phase", "V"),
     ("bootsw", "vgs_on", "cb_short_mv", "largest shortfall of C_B below VBBS where M3 turns off", "mV"),
+    ("bootsw", "stress", "hold_max_v", "largest VGS, VGD or VDS after CLK was held high, as a stopped LO leaves it", "V"),
     ("bootsw", "edges", "g_high_v", "M0 gate high level", "V"),
     ("bootsw", "edges", "g_low_v", "M0 gate low level", "V"),
     ("bootsw", "edges", "idd_ua", "supply current from VDD at f_LO", "uA"),
@@ -43,7 +44,7 @@ CHARACTERISED = (
 # report figures of each cell: figure, parameter, unit
 LAYOUT = (("area_um2", "cell area", "um2"), ("wiring_fF", "wiring capacitance of the extracted cell", "fF"))
 
-PARAMETERS = ("flo", "vbb", "droop", "cbb", "tedge")
+PARAMETERS = ("flo", "vbb", "cbb", "tedge")
 
 
 class DatasheetError(ValueError):
@@ -393,6 +394,11 @@ def render(root, chip, cells, plots=None):
         lines.append("")
 
     # conditions
+    levels = [value for value in figures.get(("vgs_on", "bb_dc_v"), ([], {}))[0] if value is not None]
+    if len(levels) != len(CORNER_ORDER):
+        raise DatasheetError(f"the run gives BB's level at bias (vgs_on's bb_dc_v) at {len(levels)} of "
+                             f"{len(CORNER_ORDER)} corners")
+    bb_text = f"{min(levels):.4g} to {max(levels):.4g} V at bias over the corners"
     ports = next(item["ports"].split() for item in run.configuration.get("cell", []) if item.get("name") == cells[0])
     nets = dict(zip(ports, dut))
     tied = "tied to BB" if nets.get("VBBS") == nets.get("BB") else "driven apart from BB"
@@ -402,7 +408,8 @@ def render(root, chip, cells, plots=None):
               f"| LO frequency f_LO | {parameters['flo'] / 1e9:g} GHz, CLK high for a quarter of the period |",
               f"| baseband level VBB | {parameters['vbb']:g} V (vgs_on steps it by -200 and +200 mV) |",
               f"| baseband capacitor C_BB | {parameters['cbb'] * 1e12:g} pF from BB to ground |",
-              f"| RF source | {parameters['rsrc']:g} ohm, its DC level {parameters['droop'] * 100:g} % above VBB so that BB sits at VBB |",
+              f"| RF source | {parameters['rsrc']:g} ohm, its DC level lifted above VBB so that BB sits at VBB; "
+              f"vgs_on measured BB at {bb_text} |",
               f"| CLK | through the testbenches' LO driver (two kit inverters) from a {parameters['tedge'] * 1e12:g} ps ideal edge |",
               f"| VBBS | {tied} |", "",
               f"The corners are those of the specification, with the kit's R/C corner in the extraction. "

@@ -18,6 +18,7 @@ class Kit:
     nmos: str
     pmos: str
     max_finger_um: float = 10.0     # widest finger that the models take
+    finger_um: float = 5.0          # widest finger that the sizing draws
     mim_min_side_um: float = None
     mim_max_area_um2: float = None
     mim_unit_um: float = 25.0       # side of the square units that an array of MIM capacitors is drawn from
@@ -65,6 +66,9 @@ KITS = {
         mim_min_side_um=1.0,
         length_suffix="",
         fingers="nf",
+        # Fingers of 10 um halve the extracted devices of 5 um ones. Each is contacted at both ends, so its poly
+        # adds about 48 ohm/sq x (10 / 0.15) / 12 = 270 ohm over the finger's own gate.
+        finger_um=10.0,
     ),
 }
 

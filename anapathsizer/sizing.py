@@ -13,16 +13,25 @@ EDGE_TARGET = 0.85          # gate edges at ss_hot, the most the sizing aims at
 # VGS_on's deviation over VBB +- 200 mV is held to 35 % of its limit. That sets C_B, and a larger C_B also lifts
 # VGS_on, so M0 meets the bandwidth ratio at a smaller width.
 VGS_ON_TARGET = 0.35
-RATIO_TARGET = 1.29         # f_3dB(ff_cold) / f_3dB(ss_hot), inside the window's 57.5 / 42.5
+# M0 is sized by its own share of the bandwidth ratio f_3dB(ff_cold) / f_3dB(ss_hot), because C_BB's trim takes
+# up the MIM's spread. Ron's spread over the corners, (R_S + Ron(ss_hot)) / (R_S + Ron(ff_cold)), is held to 1.05.
+# With one trim step (1.04) that leaves 1.353 / (1.04 x 1.05) = 1.239 of the row's window for the conduction
+# window and the duty, the top of the non-MIM spread that the front-end review measured with one C_BB (1.14 to
+# 1.24, design review E1).
+RON_SHARE = 1.05
+RATIO_TARGET = 1.29         # f_3dB(ff_cold) / f_3dB(ss_hot) that the untrimmed prediction is printed against
 RON_LEAST = 1 / 25          # of R_S: M0 is never drawn wider than this on-resistance at tt needs
 VBB_SWING = 0.2             # V, either side of VBB in the vgs_on row
 
 # The gate edges are 2.2 times an Elmore time constant of the linear on-resistances from the tables: the driving
 # inverter over CK's own load and the load that C_B passes on, then M2 (rise) or M1 (fall) over the gate node. The
-# devices spend much of an edge in saturation, so the constants are scaled by these factors, fitted to the extracted
-# bootsw of the signoff run at 899f187 (rise 1.64 to 1.85 and fall 2.36 to 2.40 over the three corners).
-RISE_FACTOR = 1.72
-FALL_FACTOR = 2.39
+# devices spend much of an edge in saturation, so the constants are scaled by these factors, fitted at ss_hot to
+# each kit's extracted bootsw with the gate's levels read in the third quarter of each phase (design review H1):
+# `signoff sim` of the edges testbench on the records of M0 at 235 um (SG13G2) and 550 um (SKY130).
+RISE_FACTOR = {"ihp-sg13g2": 2.14, "sky130A": 1.69}
+FALL_FACTOR = {"ihp-sg13g2": 2.94, "sky130A": 2.14}
+# The NOR's pull-ups move CKA, whose timing design review B6 checked with the edge factor of the run at 899f187.
+CKA_FACTOR = 1.72
 
 # Charger rules at ss_hot, from the design review's B8 and E1. With ten M3 devices of 4 um (tau
 # about T_off / 5.5 by this equation) the extracted cell reached cb_settle 1.998 % against 2 %, and the first sized
@@ -41,10 +50,12 @@ PUMP_SHARE = 0.85
 STRESS_SHARE = 0.9
 M4_EDGE_SHARE = 0.3
 
-# The first inverter drives the second at a taper of 4.67. The NOR's two series pull-ups move CKA within a twentieth
-# of the off phase, and its pull-downs are a third of them, wide enough to hold CKA when CK's fall kicks it through
-# C_A (4 um let CKA dip to -0.15 V and put 1.359 V on MA2P, design review B6).
-TAPER = 4.67
+# The first inverter drives the second at the kit's taper. On SG13G2 CKB's edge, not M1, M2 or the second
+# inverter, set the extracted gate edges at ss_hot: 101.9 and 99.2 ps at a taper of 4.67, 95.5 and 92.4 ps at 3 and
+# 92.0 and 88.6 ps at 2 (design review H1). The NOR's two series pull-ups move CKA within a twentieth of the off
+# phase, and its pull-downs are a third of them, wide enough to hold CKA when CK's fall kicks it through C_A (4 um
+# let CKA dip to -0.15 V and put 1.359 V on MA2P, design review B6).
+TAPER = {"ihp-sg13g2": 2.0, "sky130A": 4.67}
 NOR_PULL_DOWN = 1 / 3
 CKA_SHARE = 0.05
 
@@ -52,11 +63,13 @@ CKA_SHARE = 0.05
 # 141 fF on BOOST, 246 fF on CK and 95 fF on BB). SKY130 takes the same figures until its layout is drawn.
 WIRING_FF_PER_UM = {"G": 0.54, "BOOST": 0.57, "CK": 0.98, "BB": 0.38}
 
-# The single-path benches lift the RF source's DC level so that BB sits at VBB. Counted as the charge that C_B
-# refills from BB each cycle, the drop across the source came out 1.31 and 1.23 times the extracted cell's at tt
-# (0.146 V in the signoff run at 899f187 and 0.172 V with the first sized record, design review E1), because M0's gate takes less
-# than its on-capacitance over the whole swing, so the estimate is scaled by 0.78.
-DROOP_FACTOR = 0.78
+# The single-path benches lift the RF source's DC level so that BB sits at each level of the staircase. Counted as
+# the charge that C_B refills from BB each cycle, the drop across the source comes out larger than the extracted
+# cell's at tt, because M0's gate takes less than its on-capacitance over the whole swing, so the estimate is scaled
+# per kit. The drop also grows with BB faster than the charge does, by a share per volt of BB that is the kit's own.
+# Both are fitted to BB's level in vgs_on at tt on the extracted cell (design review H3).
+LIFT_FACTOR = {"ihp-sg13g2": 0.92, "sky130A": 0.90}
+LIFT_SLOPE = {"ihp-sg13g2": 1.32, "sky130A": 0.57}          # per V
 
 # bench settings: two stress tones of 0.1 V peak each at the source, and the LO driver's ideal edge
 TONE_PEAK = 0.1
@@ -171,13 +184,13 @@ class Prediction:
     bandwidth: float = 0.0
 
 
-def edges(design, tables, node, on):
+def edges(design, tables, node, on, kit):
     """10-90 % rise and fall of M0's gate."""
     vdd = tables.vdd
     drive = node.ck + node.shared
-    rise = RISE_FACTOR * (eq.ron(tables, "pmos", design.mi2p, vdd, 0.0) * drive
+    rise = RISE_FACTOR[kit] * (eq.ron(tables, "pmos", design.mi2p, vdd, 0.0) * drive
                           + eq.ron(tables, "pmos", design.m2, on, 0.0) * node.c_g)
-    fall = FALL_FACTOR * (eq.ron(tables, "nmos", design.mi2n, vdd, 0.0) * drive
+    fall = FALL_FACTOR[kit] * (eq.ron(tables, "nmos", design.mi2n, vdd, 0.0) * drive
                           + eq.ron(tables, "nmos", design.m1, vdd, 0.0) * node.c_g)
     return eq.edge_time(rise, 1.0), eq.edge_time(fall, 1.0)
 
@@ -189,7 +202,7 @@ def predict(design, tables, typical, chip, vbb):
     k = eq.sharing_ratio(node.c_b, node.gate, node.g_side + node.boost)
     on = eq.vgs_on(k, vdd, vbb)
     r0 = eq.ron(tables, "nmos", design.m0, on, -vbb)
-    rise, fall = edges(design, tables, node, on)
+    rise, fall = edges(design, tables, node, on, chip.kit)
 
     # charger
     pump = node.c_a / (node.c_a + node.a) * vdd
@@ -220,9 +233,9 @@ def size_drivers(design, slow, typical, chip, limits, vbb, pump_share=PUMP_SHARE
     drive = node.ck + node.shared
     target = design.edge_share * limits.edge / math.log(9)
     design.mi2p, design.m2 = split([slow.ron_w("pmos", vdd, 0.0) * drive, slow.ron_w("pmos", on, 0.0) * node.c_g],
-                                   target / RISE_FACTOR)
+                                   target / RISE_FACTOR[chip.kit])
     design.mi2n, design.m1 = split([slow.ron_w("nmos", vdd, 0.0) * drive, slow.ron_w("nmos", vdd, 0.0) * node.c_g],
-                                   target / FALL_FACTOR)
+                                   target / FALL_FACTOR[chip.kit])
 
     # charger
     period = 1 / chip.f_lo
@@ -233,9 +246,9 @@ def size_drivers(design, slow, typical, chip, limits, vbb, pump_share=PUMP_SHARE
     design.m4 = slow.ron_w("nmos", on, -vbb) * (node.c_a + node.a) / (M4_EDGE_SHARE * limits.edge)
     # the two equal pull-ups in series move CKA, loaded by C_A in series with A
     cka = 1 / (1 / node.c_a + 1 / node.a) if node.c_a > 0 else node.a
-    design.nor_p = 2 * slow.ron_w("pmos", vdd, 0.0) * cka * RISE_FACTOR * math.log(9) / (CKA_SHARE * t_off)
+    design.nor_p = 2 * slow.ron_w("pmos", vdd, 0.0) * cka * CKA_FACTOR * math.log(9) / (CKA_SHARE * t_off)
     design.nor_n = design.nor_p * NOR_PULL_DOWN
-    design.mi1n, design.mi1p = design.mi2n / TAPER, design.mi2p / TAPER
+    design.mi1n, design.mi1p = design.mi2n / TAPER[chip.kit], design.mi2p / TAPER[chip.kit]
 
 
 def size_switch(m0, edge_share, tables, chip, limits, vbb, iterations=6):
@@ -288,25 +301,30 @@ def ratio(predictions):
     return predictions["ff_cold"].bandwidth / predictions["ss_hot"].bandwidth
 
 
+def ron_share(predictions, chip):
+    """Ron's own share of the bandwidth ratio: (R_S + Ron(ss_hot)) / (R_S + Ron(ff_cold))."""
+    return ((chip.source_impedance + predictions["ss_hot"].ron)
+            / (chip.source_impedance + predictions["ff_cold"].ron))
+
+
 def choose_m0(tables, chip, limits, vbb, finger, say):
-    """The narrowest M0, in whole fingers, whose predicted ratio is at most RATIO_TARGET. The search stops where
-    M0's on-resistance at tt falls to RON_LEAST of R_S, and says the miss."""
+    """The narrowest M0, in whole fingers, whose Ron share is at most RON_SHARE. The search stops where M0's
+    on-resistance at tt falls to RON_LEAST of R_S, and says the miss."""
     fingers = 2
     while True:
         design = size_switch(fingers * finger, EDGE_TARGET, tables, chip, limits, vbb)
         predictions = evaluate(design, tables, chip, limits, vbb)
-        if ratio(predictions) <= RATIO_TARGET:
+        if ron_share(predictions, chip) <= RON_SHARE:
             return design, predictions
         if predictions["tt"].ron <= RON_LEAST * chip.source_impedance:
-            say(f"no M0 up to {design.m0:g} um (Ron {predictions['tt'].ron:.2f} ohm at tt) brings the predicted "
-                f"ratio to {RATIO_TARGET}; it is {ratio(predictions):.3f} there")
+            say(f"no M0 up to {design.m0:g} um (Ron {predictions['tt'].ron:.2f} ohm at tt) brings Ron's share of the "
+                f"ratio to {RON_SHARE}; it is {ron_share(predictions, chip):.3f} there")
             return design, predictions
         fingers += 1
 
 
 # record
 
-FINGER = 5.0        # um, widest finger that the sizing draws
 STEP = 0.1          # um, finger widths and MIM sides are snapped to this
 
 
@@ -315,11 +333,11 @@ def snapped(value, step=STEP):
 
 
 def transistor(name, kind, pins, width, kit, count=1):
-    """A device entry in whole fingers of at most FINGER um, each snapped to STEP; one of several equal devices is
-    no narrower than ten times the kit's smallest width, so that the planted M3 cut still simulates."""
+    """A device entry in whole fingers of at most the kit's finger width, each snapped to STEP; one of several equal
+    devices is no narrower than ten times the kit's smallest width, so that the planted M3 cut still simulates."""
     each = width / count
     least = kit.min_width_um * (10 if count > 1 else 1)
-    fingers = max(1, math.ceil(each / FINGER - 1e-9))
+    fingers = max(1, math.ceil(each / kit.finger_um - 1e-9))
     finger = max(snapped(each / fingers), snapped(math.ceil(least / fingers / STEP) * STEP))
     entry = {"name": name, "type": kind, "pins": pins, "w": snapped(finger * fingers), "l": kit.min_length_um,
              "ng": fingers}
@@ -534,11 +552,12 @@ def divider_devices(kit):
     return devices
 
 
-def droop(prediction, chip, vbb):
-    """Share by which the single-path benches lift the RF source's DC level so that BB sits at VBB: every cycle
-    C_B refills from BB the charge that it gave to the gate node, through R_S + Ron in the conduction window."""
+def lift(prediction, chip, kit, vbb):
+    """Volts by which the single-path benches lift the RF source's DC level above VBB so that BB sits at VBB: every
+    cycle C_B refills from BB the charge k C_G (VBB + VDD) that it gave to the gate node, through R_S + Ron in the
+    conduction window."""
     current = chip.f_lo * prediction.c_par * prediction.k * (vbb + prediction.vdd)
-    return DROOP_FACTOR * current * (chip.source_impedance + prediction.ron) / chip.duty / vbb
+    return LIFT_FACTOR[kit.name] * current * (chip.source_impedance + prediction.ron) / chip.duty
 
 
 def record(chip, kit, design, predictions, vbb, mim, tables_named):
@@ -558,7 +577,8 @@ def record(chip, kit, design, predictions, vbb, mim, tables_named):
         "f_lo": chip.f_lo,
         "bias": {
             "vbb": round(vbb, 3),
-            "bb_droop": round(droop(predictions["tt"], chip, vbb), 2),
+            "bb_lift": round(lift(predictions["tt"], chip, kit, vbb), 4),
+            "bb_lift_slope": LIFT_SLOPE[kit.name],
             "c_bb": float(f"{design.c_bb:.3g}"),
             "tone_dbm": round(tone, 1),
             "clock_edge": CLOCK_EDGE[chip.kit],
@@ -577,8 +597,10 @@ def report(design, predictions, chip, limits):
                      f"rise {item.rise * 1e12:.1f} ps, fall {item.fall * 1e12:.1f} ps, tau {item.tau * 1e12:.0f} ps, "
                      f"A pump {item.pump:.3f} V, f_3dB {item.bandwidth / 1e6:.2f} MHz")
     slow, fast = predictions["ss_hot"], predictions["ff_cold"]
-    lines.append(f"predicted f_3dB(ff_cold) / f_3dB(ss_hot) = {ratio(predictions):.3f} against the row's "
-                 f"{high / low:.3f} (sized for {RATIO_TARGET}); centring error {centring * 100:+.2f} %")
+    lines.append(f"Ron's share of the ratio (R_S + Ron(ss_hot)) / (R_S + Ron(ff_cold)) = {ron_share(predictions, chip):.3f} "
+                 f"(M0 sized for {RON_SHARE})")
+    lines.append(f"predicted f_3dB(ff_cold) / f_3dB(ss_hot) = {ratio(predictions):.3f} before C_BB's trim, against the "
+                 f"row's {high / low:.3f} and {RATIO_TARGET}; centring error {centring * 100:+.2f} %")
     lines.append(f"the gate edges shorten the conduction window to {slow.window / chip.duty * 100:.1f} % at ss_hot and "
                  f"{fast.window / chip.duty * 100:.1f} % at ff_cold, which would take the ratio to "
                  f"{ratio(predictions) * fast.window / slow.window:.3f}; the bw testbench will measure it")

@@ -53,15 +53,16 @@ def test_hand_calculation():
     # (2n / 10p + 1u / 1n) x 1.15
     assert ramp.points == 1380
 
-    # three corners, twenty samples at tt, three reruns for slow_gate
+    # three corners, twenty samples at tt, three reruns for slow_gate on sw with one MN of three: 2 + 4 + 2 + 3
     assert ramp.runs == 26
-    assert ramp.device_points == 538200
+    assert ramp.faulted == (11, 11, 11)
+    assert ramp.device_points == 15 * 1380 * 23 + 11 * 1380 * 3
 
-    # command form, one corner and one rerun for leaky_hold
+    # command form, one corner and one rerun for leaky_hold, whose patch leaves the record alone
     hold = benches["hold"]
-    assert (hold.deck.name, hold.devices, hold.points, hold.runs) == ("hold.sp", 12, 230, 2)
+    assert (hold.deck.name, hold.devices, hold.points, hold.runs, hold.faulted) == ("hold.sp", 12, 230, 2, (12,))
 
-    assert planned.total == 543720
+    assert planned.total == 527160
     assert any("trim_open" in item for item in planned.unplanned)
     assert any("bench trim" in item for item in planned.unplanned)
 
@@ -76,11 +77,11 @@ def test_exit_status(case, capsys):
     assert budget.main(["tiny"], case) == 0
     assert "not planned: fault trim_open" in capsys.readouterr().out
 
-    edit(case / "benches" / "budget.toml", "600e3", "543719")
+    edit(case / "benches" / "budget.toml", "600e3", "527159")
     assert budget.main(["tiny"], case) == 1
     assert "over budget" in capsys.readouterr().out
 
-    edit(case / "benches" / "budget.toml", "543719", "543721")
+    edit(case / "benches" / "budget.toml", "527159", "527161")
     assert budget.main(["tiny"], case) == 0
 
 
@@ -117,6 +118,27 @@ def test_missing_include_next_to_the_deck(case):
 def test_command_without_deck(case):
     edit(case / "signoff" / "tiny.toml", "benches/tiny/hold.sp", "benches/tiny/hold.cir")
     with pytest.raises(budget.BudgetError, match="bench hold: the command names 0 decks"):
+        budget.plan("tiny", case)
+
+
+def test_command_with_two_decks_adds_their_points(case):
+    edit(case / "signoff" / "tiny.toml", "benches/tiny/hold.sp", "benches/tiny/hold.sp benches/tiny/ramp.sp")
+    hold = {bench.name: bench for bench in budget.plan("tiny", case).benches}["hold"]
+    assert [deck.name for deck in hold.decks] == ["hold.sp", "ramp.sp"]
+    assert hold.points == 230 + 1380
+    # the larger of the two decks' own devices: ramp's three
+    assert hold.devices == 12 + 3
+
+
+def test_fault_patch_that_does_not_apply(case):
+    edit(case / "slow_gate.patch", '"count": 3}', '"count": 4}')
+    with pytest.raises(budget.BudgetError, match="fault slow_gate: slow_gate.patch does not apply to sizing/tiny.json"):
+        budget.plan("tiny", case)
+
+
+def test_missing_fault_patch(case):
+    (case / "slow_gate.patch").unlink()
+    with pytest.raises(budget.BudgetError, match="fault slow_gate: patch slow_gate.patch not found"):
         budget.plan("tiny", case)
 
 

@@ -347,14 +347,16 @@ def simulate(folder, kit, corner, body):
 
 
 def instance(kit, role, name, nodes, width, length):
-    """Written out in full, 5 um fingers as in the tables."""
+    """Written out in full, in fingers of the kit's drawn width as in the tables."""
     model = kit.model(kit.nmos if role == "nmos" else kit.pmos)
-    fingers = round(width / 5)
+    finger = kit.finger_um
+    fingers = round(width / finger)
     if kit.family == "ihp":
         return f"{name} {nodes} {model} w={width}u l={length}u ng={fingers}"
     drains, sources = fingers // 2, fingers // 2 + 1
-    return (f"{name} {nodes} {model} w={width} l={length} nf={fingers} ad={drains * 5 * 0.29:.6g} "
-            f"as={sources * 5 * 0.29:.6g} pd={2 * drains * 5.29:.6g} ps={2 * sources * 5.29:.6g}")
+    return (f"{name} {nodes} {model} w={width} l={length} nf={fingers} ad={drains * finger * 0.29:.6g} "
+            f"as={sources * finger * 0.29:.6g} pd={2 * drains * (finger + 0.29):.6g} "
+            f"ps={2 * sources * (finger + 0.29):.6g}")
 
 
 def test_tables_have_the_agreed_shape(tables):
@@ -453,15 +455,17 @@ def test_gm_and_gds_match_a_small_signal_run(tables, tmp_path, chip):
     vdd, length = corner.vdd, table["l_um"][1]
     column = min(range(len(table["vgs"])), key=lambda index: abs(table["vgs"][index] - 0.6 * vdd))
     vgs = table["vgs"][column]
+    width = characterise.FINGERS * kit.finger_um
     lines = [f"vg g 0 dc {vgs} ac 1", f"vgq gq 0 {vgs}", f"vd d 0 {vdd / 2}", f"vdq dq 0 dc {vdd / 2} ac 1",
-             instance(kit, "nmos", "xgm", "d g 0 0", 10, length), instance(kit, "nmos", "xgds", "dq gq 0 0", 10, length),
+             instance(kit, "nmos", "xgm", "d g 0 0", width, length),
+             instance(kit, "nmos", "xgds", "dq gq 0 0", width, length),
              ".control", "op", "let id = -i(vd)", "print id", f"ac lin 1 {characterise.FREQUENCY} {characterise.FREQUENCY}",
              "let gm = -real(i(vd))", "let gds = -real(i(vdq))", "print gm gds", ".endc"]
     printed = simulate(tmp_path, kit, corner, "\n".join(lines))
     current = printed["id"]
-    assert current / 10 == pytest.approx(table["id_w"][1][column], rel=0.01)
+    assert current / width == pytest.approx(table["id_w"][1][column], rel=0.01)
     assert printed["gm"] / current == pytest.approx(table["gm_id"][1][column], rel=0.03)
-    assert printed["gds"] / 10 == pytest.approx(table["gds_w"][1][column], rel=0.03)
+    assert printed["gds"] / width == pytest.approx(table["gds_w"][1][column], rel=0.03)
 
 
 @pytest.mark.parametrize("chip", SPECS)

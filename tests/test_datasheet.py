@@ -27,23 +27,24 @@ VALUES = {
 
 LOGS = {
     "vgs_on": "vgs_lo_v = 0.89\nvgs_mid_v = {v}\nvgs_hi_v = 0.85\nron_lo_ohm = 5.9\nron_mid_ohm = 6.4\nron_hi_ohm = 7.1\n"
-              "bb_lo_v = 0.41\nbb_dc_v = 0.60\nbb_hi_v = 0.80\ndev_pct = 2.7\nron_dev_pct = 10.5\na_pump_v = 0.96\n"
+              "bb_lo_v = 0.41\nbb_dc_v = {bb}\nbb_hi_v = 0.80\ndev_pct = 2.7\nron_dev_pct = 10.5\na_pump_v = 0.96\n"
               "cb_short_mv = 0.5\n",
     "edges": "rise_ps = 68.5\nfall_ps = 68.8\ng_high_v = 1.52\ng_low_v = 0.026\nclk_rise_ps = 55.0\nclk_fall_ps = 54.4\n"
              "idd_ua = 2541\n",
     "cbstep": "err_pct = 0.29\nerr_settled_pct = 0.29\ntau_ps = 332.4\n",
+    "stress": "max_v = 1.302\nstress_max_v = 1.297\nhold_max_v = 1.302\n",
 }
 
 RUN_SP = """* run at tt, 1.2 V, 27 C
 .param vdd=1.2
 .param flo=1000000000.0
 .param vbb=0.6
-.param droop=0.25
+.param lift=0.13
 .param cbb=1.6e-11
 .param tedge=1.5e-11
 .param tper={1/flo}
 vdd vdd 0 {vdd}
-vrf src 0 {vbb*(1+droop)}
+vrf src 0 {vbb+lift}
 rsrc src rf 50
 xdut rf bb bb clk vdd 0 bootsw
 .end
@@ -83,7 +84,9 @@ def project(tmp_path, values=None, commit_inputs=True, logs=LOGS):
         for index, corner in enumerate(CORNERS):
             folder = run / "spec" / bench_name / corner
             folder.mkdir(parents=True)
-            (folder / "post.log").write_text(text.replace("{v}", str(0.87 - 0.05 * index)))
+            log = "command.log" if bench_name == "stress" else "post.log"
+            (folder / log).write_text(text.replace("{v}", str(0.87 - 0.05 * index))
+                                             .replace("{bb}", str(0.6 - 0.004 * index)))
             if bench_name == "edges":
                 (folder / "run.sp").write_text(RUN_SP)
                 edges_dat(folder / "edges.dat")
@@ -157,7 +160,8 @@ def test_characterised_figures_and_layout(tmp_path):
     assert row(text, "| cell area")[3] == "8214"
     assert row(text, "| ss_hot |")[1:] == ["ss", "1.14", "85", "res wcs, cap wcs", "55", "54.4"]
     assert "| VBBS | tied to BB |" in text
-    assert "| RF source | 50 ohm, its DC level 25 % above VBB" in text
+    assert ("| RF source | 50 ohm, its DC level lifted above VBB so that BB sits at VBB; vgs_on measured BB at "
+            "0.592 to 0.6 V at bias over the corners |") in text
     assert text.count("at commit ") == 1
 
 

@@ -83,15 +83,15 @@ def steps_of_levels(levels, steps_of, period, start=0.0):
 
 
 def staircase(folder, targets, period=1e-9, offsets=(-0.02, 0.03, -0.01), steps_of=20, on_phases=60,
-              rons=(4.0, 4.4, 4.9), pumps=(0.75, 0.73, 0.71), shorts=(0.008, 0.010, 0.012), resistor="50"):
-    """vgs_on.dat and run.sp: VBB of 0.4, 0.6 and 0.8 V, VGS settling to targets in each step.
+              rons=(4.0, 4.4, 4.9), pumps=(0.75, 0.73, 0.71), shorts=(0.008, 0.010, 0.012), resistor="50",
+              levels=(0.4, 0.6, 0.8), vbb="0.6", fall_lead=0.0):
+    """vgs_on.dat and run.sp: BB at levels (VBB of 0.4, 0.6 and 0.8 V), VGS settling to targets in each step.
 
     RF sits offsets above BB (the VDS of M0), the source a further offset / ron x 50 ohm above RF,
     A pumps pumps above BB in the off phases and C_B sits shorts below BB.
     """
     on_time = period / 4
     cycles = on_phases
-    levels = (0.4, 0.6, 0.8)
     bb = steps_of_levels(levels, steps_of, period)
     rf = steps_of_levels([level + offset for level, offset in zip(levels, offsets)], steps_of, period)
     src = steps_of_levels([level + offset + offset / ron * 50 for level, offset, ron in zip(levels, offsets, rons)],
@@ -114,8 +114,8 @@ def staircase(folder, targets, period=1e-9, offsets=(-0.02, 0.03, -0.01), steps_
         step = min(index // steps_of, 2)
         reference = levels[step] + min(0.0, offsets[step])
         target = targets[step] + (0.15 if index % steps_of < steps_of - 8 else 0.0)
-        fall = start + on_time + EDGE / 2
-        gate[0].extend([start, start + EDGE, start + EDGE + 0.4 * on_time, start + EDGE + 0.5 * on_time,
+        fall = start + on_time + EDGE / 2 - fall_lead
+        gate[0].extend([start, start + EDGE, start + EDGE + 0.2 * on_time, start + EDGE + 0.3 * on_time,
                         fall, fall + EDGE])
         gate[1].extend([0.0, reference + target + 0.3, reference + target + 0.3, reference + target,
                         reference + target, 0.0])
@@ -123,14 +123,16 @@ def staircase(folder, targets, period=1e-9, offsets=(-0.02, 0.03, -0.01), steps_
     write_table(folder / "vgs_on.dat",
                 ["time", "v(xdut.ck)", "v(xdut.g)", "v(src)", "v(rf)", "v(bb)", "v(xdut.a)", "v(xdut.boost)"],
                 [ck, gate, src, rf, bb, a, boost], end)
-    (folder / "run.sp").write_text(f"synthetic vgs_on deck\nvrf src 0 0.7\nrsrc src rf {resistor}\n.end\n")
+    parameter = f".param vbb={vbb}\n" if vbb is not None else ""
+    (folder / "run.sp").write_text(f"synthetic vgs_on deck\n{parameter}vrf src 0 0.7\nrsrc src rf {resistor}\n.end\n")
 
 
 def trapezoid(folder, rise, fall, period=1e-9, cycles=30, low=0.05, high=1.85, lead=0.0, clk_rise=30e-12,
-              clk_fall=40e-12, base=0.1e-3, peak=4e-3):
+              clk_fall=40e-12, base=0.1e-3, peak=4e-3, fall_lead=0.0, bb=0.6, vbb="0.6"):
     """edges.dat: the gate ramps linearly between low and high with the given 10-90 % times.
 
-    The ramp up starts lead seconds before CK's rising mid-level crossing, the ramp down at the falling one.
+    The ramp up starts lead seconds before CK's rising mid-level crossing, the ramp down fall_lead before the
+    falling one.
     CLK leads CK by 60 ps with its own 10-90 % times. The supply delivers base plus a 100 ps triangle of
     height peak at each CK rise, in ngspice's sense (negative), so its mean is base + peak x 50 ps / period.
     """
@@ -139,7 +141,7 @@ def trapezoid(folder, rise, fall, period=1e-9, cycles=30, low=0.05, high=1.85, l
     for start in rise_starts(period, cycles):
         up = start + EDGE / 2 - lead
         down = start + period / 4 + EDGE / 2
-        gate[0].extend([up, up + rise / 0.8, down, down + fall / 0.8])
+        gate[0].extend([up, up + rise / 0.8, down - fall_lead, down - fall_lead + fall / 0.8])
         gate[1].extend([low, high, high, low])
         clk[0].extend([start - 60e-12, start - 60e-12 + clk_rise / 0.8, down - 60e-12, down - 60e-12 + clk_fall / 0.8])
         clk[1].extend([0.0, HIGH, HIGH, 0.0])
@@ -147,8 +149,11 @@ def trapezoid(folder, rise, fall, period=1e-9, cycles=30, low=0.05, high=1.85, l
     for start in rise_starts(period, cycles):
         supply[0].extend([start, start + 50e-12, start + 100e-12])
         supply[1].extend([-base, -base - peak, -base])
-    write_table(folder / "edges.dat", ["time", "v(clk)", "v(xdut.ck)", "v(xdut.g)", "i(vdd)"],
-                [clk, clock_corners(period, cycles), gate, supply], DELAY + cycles * period)
+    end = DELAY + cycles * period
+    write_table(folder / "edges.dat", ["time", "v(clk)", "v(xdut.ck)", "v(xdut.g)", "i(vdd)", "v(bb)"],
+                [clk, clock_corners(period, cycles), gate, supply, ([0.0, end], [bb, bb])], end)
+    parameter = f".param vbb={vbb}\n" if vbb is not None else ""
+    (folder / "run.sp").write_text(f"synthetic edges deck\n{parameter}.end\n")
 
 
 def settling(folder, k_share, v_cb, step_cycle, period=1e-9, before=0.6, step=0.1):
@@ -256,6 +261,34 @@ def test_vgs_on_needs_exactly_60_on_phases(tmp_path, on_phases):
     assert "60" in refused("vgs_on", tmp_path)
 
 
+def test_vgs_on_reads_the_gate_before_it_falls(tmp_path):
+    # The gate falls from 40 ps before CK's mid level, inside the last quarter of the on phase.
+    staircase(tmp_path, (1.10, 1.07, 1.05), fall_lead=40e-12)
+    figures, _ = measured("vgs_on", tmp_path)
+    assert figures["vgs_mid_v"] == pytest.approx(1.07, abs=1e-5)
+    assert figures["dev_pct"] == pytest.approx(0.03 / 1.07 * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [0, 1, 2])
+@pytest.mark.parametrize("share, fails", [(1.021, True), (1.019, False), (0.979, True), (0.981, False)])
+def test_vgs_on_bb_level_near_limit(tmp_path, step, share, fails):
+    levels = [0.4, 0.6, 0.8]
+    levels[step] *= share
+    staircase(tmp_path, (1.10, 1.07, 1.05), levels=tuple(levels))
+    if fails:
+        assert "BB sits at" in refused("vgs_on", tmp_path)
+    else:
+        figures, _ = measured("vgs_on", tmp_path)
+        assert figures[("bb_lo_v", "bb_dc_v", "bb_hi_v")[step]] == pytest.approx(levels[step], abs=1e-5)
+
+
+@pytest.mark.parametrize("vbb, reason", [(None, "gives no .param vbb"), ("{0.6}", "not a plain number"),
+                                         ("0.61", "BB sits at")])
+def test_vgs_on_refuses_a_vbb_it_cannot_read_or_that_bb_misses(tmp_path, vbb, reason):
+    staircase(tmp_path, (1.10, 1.07, 1.05), vbb=vbb)
+    assert reason in refused("vgs_on", tmp_path)
+
+
 def test_vgs_on_refuses_a_switch_that_never_turns_on(tmp_path):
     staircase(tmp_path, (-0.5, -0.6, -0.7))
     refused("vgs_on", tmp_path)
@@ -319,6 +352,46 @@ def test_edges_clk_rise_and_fall_apart(tmp_path, clk_rise, clk_fall):
     assert figures["clk_rise_ps"] == pytest.approx(clk_rise * 1e12, rel=0.01)
     assert figures["clk_fall_ps"] == pytest.approx(clk_fall * 1e12, rel=0.01)
     assert figures["rise_ps"] == pytest.approx(80, rel=0.01)
+
+
+@pytest.mark.parametrize("period", [1e-9, 2e-9])
+def test_edges_gate_that_falls_inside_the_last_quarter(tmp_path, period):
+    # The gate starts down 40 ps before CK's mid level, so the last quarter of the on phase holds part of the fall.
+    trapezoid(tmp_path, rise=80e-12, fall=60e-12, period=period, fall_lead=40e-12)
+    figures, _ = measured("edges", tmp_path)
+    assert figures["rise_ps"] == pytest.approx(80, rel=0.01)
+    assert figures["fall_ps"] == pytest.approx(60, rel=0.01)
+    assert figures["g_high_v"] == pytest.approx(1.85, abs=1e-4)
+
+
+@pytest.mark.parametrize("rise, fails", [(115e-12, True), (108e-12, False)])
+def test_edges_gate_without_a_plateau(tmp_path, rise, fails):
+    # The ramp takes rise / 0.8 from CK's mid level, so on a 1 ns period a 10-90 % rise of 115 ps ends 18.75 ps
+    # into the third quarter of the on phase and moves the gate by 13.0 % of its swing there, and one of 108 ps
+    # by 7.4 %.
+    trapezoid(tmp_path, rise=rise, fall=60e-12)
+    if fails:
+        assert "no plateau in the on phases" in refused("edges", tmp_path)
+    else:
+        figures, _ = measured("edges", tmp_path)
+        assert figures["rise_ps"] == pytest.approx(108, rel=0.01)
+
+
+@pytest.mark.parametrize("bb, fails", [(0.6 * 1.021, True), (0.6 * 1.019, False), (0.6 * 0.979, True),
+                                      (0.6 * 0.981, False)])
+def test_edges_bb_level_near_limit(tmp_path, bb, fails):
+    trapezoid(tmp_path, rise=80e-12, fall=60e-12, bb=bb)
+    if fails:
+        assert "BB sits at" in refused("edges", tmp_path)
+    else:
+        figures, _ = measured("edges", tmp_path)
+        assert figures["bb_dc_v"] == pytest.approx(bb, abs=1e-6)
+
+
+@pytest.mark.parametrize("vbb, reason", [(None, "gives no .param vbb"), ("vdd/2", "not a plain number")])
+def test_edges_refuses_a_vbb_it_cannot_read(tmp_path, vbb, reason):
+    trapezoid(tmp_path, rise=80e-12, fall=60e-12, vbb=vbb)
+    assert reason in refused("edges", tmp_path)
 
 
 def test_edges_gate_leading_the_clock(tmp_path):

@@ -1,4 +1,4 @@
-"""The sizing on fresh tables of both kits: its bandwidth ratio (R1), its snapping, and the limits it reads from the spec."""
+"""The sizing on fresh tables of both kits: M0's share of the bandwidth ratio, the ratio (R1), its snapping, and the limits it reads from the spec."""
 
 import json
 import math
@@ -24,24 +24,31 @@ def sized(request, tmp_path_factory):
     tables = {path.stem: eq.Tables.read(path) for path in paths}
     limits = sizing.Limits.of(chip, kit)
     said = []
-    design, predictions = sizing.choose_m0(tables, chip, limits, chip.vdd / 2, sizing.FINGER, said.append)
+    design, predictions = sizing.choose_m0(tables, chip, limits, chip.vdd / 2, kit.finger_um, said.append)
     return name, chip, kit, tables, limits, design, predictions, said
 
 
 def test_the_predicted_ratio_is_inside_1_30(sized):
     name, *_, predictions, said = sized
     if name == "sky130":
-        pytest.xfail("listed miss miss:sky130:bw_ratio: the MIM's corner spread alone is 1.277, so the ratio "
-                     "stays above 1.30 up to the widest M0 that the sizing draws")
+        pytest.xfail("listed miss miss:sky130:bw_ratio: the MIM's corner spread alone is 1.277, and the sizing does "
+                     "not yet take C_BB's trim into its predicted ratio")
     assert sizing.ratio(predictions) <= 1.30, said
 
 
-def test_m0_is_the_narrowest_that_meets_the_ratio(sized):
-    name, chip, kit, tables, limits, design, predictions, said = sized
-    if said:
-        pytest.xfail(f"listed miss miss:{name}:bw_ratio: {said[0]}")
-    narrower = sizing.size_switch(design.m0 - sizing.FINGER, sizing.EDGE_TARGET, tables, chip, limits, chip.vdd / 2)
-    assert sizing.ratio(sizing.evaluate(narrower, tables, chip, limits, chip.vdd / 2)) > sizing.RATIO_TARGET
+def test_m0_is_the_narrowest_that_meets_its_ron_share(sized):
+    _, chip, kit, tables, limits, design, predictions, said = sized
+    assert not said
+    assert sizing.ron_share(predictions, chip) <= sizing.RON_SHARE
+    narrower = sizing.size_switch(design.m0 - kit.finger_um, sizing.EDGE_TARGET, tables, chip, limits, chip.vdd / 2)
+    assert sizing.ron_share(sizing.evaluate(narrower, tables, chip, limits, chip.vdd / 2), chip) > sizing.RON_SHARE
+
+
+@pytest.mark.parametrize("slow, fast, expected", [(7.0, 4.5, 57 / 54.5), (4.5, 7.0, 54.5 / 57)])
+def test_ron_share_takes_ss_hot_over_ff_cold(slow, fast, expected):
+    predictions = {"ss_hot": type("P", (), {"ron": slow}), "ff_cold": type("P", (), {"ron": fast})}
+    chip = type("Chip", (), {"source_impedance": 50.0})
+    assert sizing.ron_share(predictions, chip) == pytest.approx(expected)
 
 
 def test_c_bb_centres_the_band(sized):
@@ -83,8 +90,14 @@ KIT = kits.KITS["ihp-sg13g2"]
 
 
 @pytest.mark.parametrize("width, fingers, finger", [(5.0, 1, 5.0), (5.01, 2, 2.5), (10.0, 2, 5.0), (10.2, 3, 3.4)])
-def test_fingers_are_at_most_five_um(width, fingers, finger):
+def test_fingers_are_at_most_five_um_on_sg13g2(width, fingers, finger):
     entry = sizing.transistor("M", "nmos", {}, width, KIT)
+    assert (entry["ng"], entry["w"] / entry["ng"]) == (fingers, pytest.approx(finger))
+
+
+@pytest.mark.parametrize("width, fingers, finger", [(10.0, 1, 10.0), (10.2, 2, 5.1), (20.0, 2, 10.0), (20.4, 3, 6.8)])
+def test_fingers_are_at_most_ten_um_on_sky130(width, fingers, finger):
+    entry = sizing.transistor("M", "nmos", {}, width, kits.KITS["sky130A"])
     assert (entry["ng"], entry["w"] / entry["ng"]) == (fingers, pytest.approx(finger))
 
 

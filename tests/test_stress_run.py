@@ -71,14 +71,15 @@ def write_case(folder):
     return folder / "bench.sp", run
 
 
-def run_command(bench, run, path=None):
+def run_command(bench, run, path=None, more=()):
     """Runs the command as signoff would, returning its exit status and output."""
     environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "SPICE_USERINIT"))}
     environment |= {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(run / "header.spice"),
                     "SIGNOFF_NETLIST": str(run / "cells.spice"), "PDK": "ihp-sg13g2"}
     if path:
         environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
-    result = subprocess.run([sys.executable, "-m", "anapathsizer.measure.stress", "--bench", str(bench)],
+    benches = [word for deck in (bench, *more) for word in ("--bench", str(deck))]
+    result = subprocess.run([sys.executable, "-m", "anapathsizer.measure.stress", *benches],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     return result.returncode, result.stdout, result.stderr
 
@@ -166,7 +167,7 @@ def test_refuses_a_failed_ngspice_run(tmp_path, printed, status, reason):
     fake.write_text(f"#!/bin/sh\necho 'Circuit: stress'\necho '{printed}'\nexit {status}\n")
     fake.chmod(0o755)
     message = refused(bench, run, tools)
-    assert reason in message and "run.log" in message
+    assert reason in message and "bench.log" in message
 
 
 def test_refuses_a_stale_raw_file(tmp_path):
@@ -191,13 +192,54 @@ def test_on_an_ngspice_run_with_the_kit_models(tmp_path):
     (run / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
 
     status, output, errors = run_command(bench, run)
-    assert status == 0, errors + (run / "run.log").read_text()
-    figure, note, device = output.splitlines()
+    assert status == 0, errors + (run / "bench.log").read_text()
+    figure, note, device, own = output.splitlines()
     assert figure.startswith("max_v = ") and float(figure.split(" = ")[1]) == pytest.approx(1.30, abs=1e-3)
-    assert note == "worst pair: XM2 vds 1.300 V at 2.000 ns"
-    assert device == "worst device: XM2 d=xdut.inner g=gate s=0"
+    assert note == "bench: worst pair: XM2 vds 1.300 V at 2.000 ns"
+    assert device == "bench: worst device: XM2 d=xdut.inner g=gate s=0"
+    assert own == figure.replace("max_v", "bench_max_v")
 
-    raw = (run / "stress.raw").read_bytes()
+    raw = (run / "bench.raw").read_bytes()
     header = raw[:raw.index(b"Binary:\n")].decode()
     assert "No. Variables: 5" in header
     assert "#" not in header
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_the_worst_of_two_benches_in_either_order(tmp_path, order):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    bench, run = write_case(tmp_path)
+    spiceinit = (Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (run / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
+    # the same pair with DRIVE peaking at 1.05 V (XM2's VDS 1.30 V) and at 0.85 V (1.10 V)
+    decks = {"high": bench, "low": tmp_path / "low.sp"}
+    decks["low"].write_text(BENCH.replace("{vdd}", "0.85").replace("parts/drive.spice", "parts/low.spice"))
+    (tmp_path / "parts" / "low.spice").write_text(DRIVE.replace("{vdd}", "0.85"))
+    first, second = (decks[name] for name in order)
+
+    status, output, errors = run_command(first, run, more=(second,))
+    assert status == 0, errors
+    lines = output.splitlines()
+    assert lines[0] == "max_v = 1.300000"
+    assert lines[1].startswith("bench: worst pair: XM2 vds 1.300 V")
+    assert sorted(lines[3:]) == ["bench_max_v = 1.300000", "low_max_v = 1.100000"]
+
+
+def test_refuses_two_benches_of_one_name(tmp_path):
+    bench, run = write_case(tmp_path)
+    (tmp_path / "other").mkdir()
+    shutil.copy(bench, tmp_path / "other" / "bench.sp")
+    status, output, errors = run_command(bench, run, more=(tmp_path / "other" / "bench.sp",))
+    assert status != 0 and " = " not in output
+    assert "two benches share a name" in errors
+
+
+@pytest.mark.parametrize("arguments", [["--bench"], ["--bench", "a.sp", "--bench"], ["--bench", "a.sp", "x", "y"]])
+def test_refuses_a_garbled_command_line(arguments):
+    result = subprocess.run([sys.executable, "-m", "anapathsizer.measure.stress", *arguments], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and " = " not in result.stdout
+    assert "usage" in result.stderr

@@ -4,10 +4,12 @@ import sys
 
 import numpy as np
 
-from .waveforms import Clock, MeasureError, crossings, last_quarter_means, read_table, run, window_mean
+from .vgs_on import BB_OFF, parameter
+from .waveforms import Clock, MeasureError, crossings, read_table, run, third_quarters, window_mean
 
-COLUMNS = ("time", "clk", "ck", "g", "i_vdd")
+COLUMNS = ("time", "clk", "ck", "g", "i_vdd", "bb")
 AVERAGED = 8
+PLATEAU = 0.1       # largest spread of the gate over a level's window, as a share of its swing
 
 
 def first_after(times, start, stop):
@@ -50,6 +52,18 @@ def supply_current(t, i_vdd, rises, periods):
     return current
 
 
+def plateau(t, y, phases):
+    """Mean of y over the third quarter of each phase, and its largest spread inside one of those windows."""
+    windows = third_quarters(phases)
+    level = float(np.mean([window_mean(t, y, start, stop) for start, stop in windows]))
+    spread = 0.0
+    for start, stop in windows:
+        inside = y[(t > start) & (t < stop)]
+        values = np.concatenate(([np.interp(start, t, y), np.interp(stop, t, y)], inside))
+        spread = max(spread, float(values.max() - values.min()))
+    return level, spread
+
+
 def measure(folder):
     wave = read_table(folder / "edges.dat", COLUMNS)
     t, g = wave["time"], wave["g"]
@@ -58,12 +72,17 @@ def measure(folder):
     if len(on) < AVERAGED or len(off) < AVERAGED:
         raise MeasureError(f"found {len(on)} on and {len(off)} off phases, at least {AVERAGED} of each needed")
 
-    # own levels of the gate
-    high = float(last_quarter_means(t, g, on[-AVERAGED:]).mean())
-    low = float(last_quarter_means(t, g, off[-AVERAGED:]).mean())
+    # Own levels of the gate, from the third quarter of each phase: M1 starts to pull G down before CK's fall
+    # reaches its mid level, so a window that ends there takes in part of the falling edge.
+    high, high_spread = plateau(t, g, on[-AVERAGED:])
+    low, low_spread = plateau(t, g, off[-AVERAGED:])
     swing = high - low
     if swing <= 0:
         raise MeasureError(f"the gate's high level {high:.4f} V is not above its low level {low:.4f} V")
+    for name, spread in (("on", high_spread), ("off", low_spread)):
+        if spread > PLATEAU * swing:
+            raise MeasureError(f"the gate has no plateau in the {name} phases: it moves by {spread / swing * 100:.1f} % "
+                               f"of its swing over their third quarter, more than {PLATEAU * 100:g} %")
     level10, level90 = low + 0.1 * swing, low + 0.9 * swing
 
     # Each edge is searched from the previous opposite CK edge on, because G follows CK through M1
@@ -82,10 +101,17 @@ def measure(folder):
         raise MeasureError(f"found {len(clk_rises)} complete rising and {len(clk_falls)} falling CLK edges, at least {AVERAGED} of each needed")
 
     idd = supply_current(t, wave["i_vdd"], clock.rises, AVERAGED)
+
+    # BB's level over the cycles read, against VBB
+    bb = window_mean(t, wave["bb"], clock.rises[-AVERAGED - 1], clock.rises[-1])
+    vbb = parameter(folder / "run.sp", "vbb")
+    if abs(bb - vbb) > BB_OFF * vbb:
+        raise MeasureError(f"BB sits at {bb:.4f} V, {(bb / vbb - 1) * 100:+.2f} % off VBB of {vbb:.3f} V, more than "
+                           f"{BB_OFF * 100:g} %")
     return [("rise_ps", np.mean(rises[-AVERAGED:]) * 1e12), ("fall_ps", np.mean(falls[-AVERAGED:]) * 1e12),
             ("g_high_v", high), ("g_low_v", low),
             ("clk_rise_ps", np.mean(clk_rises[-AVERAGED:]) * 1e12), ("clk_fall_ps", np.mean(clk_falls[-AVERAGED:]) * 1e12),
-            ("idd_ua", idd * 1e6)]
+            ("idd_ua", idd * 1e6), ("bb_dc_v", bb)]
 
 
 def main(argv=None):

@@ -15,7 +15,7 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sky130_fd_pr__nfet_01v8", "sky130
 GROUND = {"0", "gnd"}
 PAIRS = (("vgs", 1, 2), ("vgd", 1, 0), ("vds", 0, 2))
 INSTANCE = "xdut"
-USAGE = "usage: python3 -m anapathsizer.measure.stress [FOLDER] or --bench DECK [FOLDER]"
+USAGE = "usage: python3 -m anapathsizer.measure.stress [FOLDER] or --bench DECK [--bench DECK ...] [FOLDER]"
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
 NGSPICE_ERROR = re.compile(r"(?i)^\s*(error|fatal)\b.*:|simulation\(s\) aborted|interrupted due to|timestep too small")
 SAVES_PER_LINE = 8
@@ -166,9 +166,9 @@ def read_raw(path):
     return plots
 
 
-def measure(folder, netlist=None):
-    devices = cell_under_test(folder / "run.sp", Path(netlist) if netlist else folder / "cells.spice")
-    plots = read_raw(folder / "stress.raw")
+def measure(folder, netlist=None, deck="run.sp", raw="stress.raw"):
+    devices = cell_under_test(folder / deck, Path(netlist) if netlist else folder / "cells.spice")
+    plots = read_raw(folder / raw)
 
     worst = (-1.0, "", "", 0.0, 0, [])
     for number, (time, voltages) in enumerate(plots, start=1):
@@ -244,8 +244,10 @@ def run_deck(bench, header, netlist, nets):
     return "\n".join([title, f'.include "{Path(header).absolute()}"', f'.include "{Path(netlist).absolute()}"', *lines, ".end"]) + "\n"
 
 
-def simulate(bench, folder):
-    """Runs the bench in folder, saving only the MOS terminal nets, and measures its raw file."""
+def simulate(benches, folder):
+    """Runs each bench in turn, saving only the MOS terminal nets, and measures its raw file, which is kept under
+    the bench's name. The worst pair over every bench is the figure, and each bench's own largest voltage is
+    printed beside it."""
     places = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("header", "netlist")}
     for name, place in places.items():
         if not place:
@@ -253,15 +255,29 @@ def simulate(bench, folder):
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise MeasureError("ngspice is not on the PATH")
+    stems = [Path(bench).stem for bench in benches]
+    if len(set(stems)) != len(stems):
+        raise MeasureError(f"two benches share a name: {' '.join(stems)}")
 
+    results = [simulate_one(Path(bench), stem, folder, places, ngspice) for bench, stem in zip(benches, stems)]
+    worst = max(range(len(results)), key=lambda index: results[index][0][1])
+    figures = [("max_v", results[worst][0][1])]
+    figures += [f"{stems[worst]}: {line}" for line in results[worst][1:]]
+    figures += [(f"{stem}_max_v", result[0][1]) for stem, result in zip(stems, results)]
+    return figures
+
+
+def simulate_one(bench, stem, folder, places, ngspice):
     nets = saved_nets(bench, places["netlist"])
-    (folder / "run.sp").write_text(run_deck(bench, places["header"], places["netlist"], nets))
-    raw, log = folder / "stress.raw", folder / "run.log"
+    deck, kept = folder / f"{stem}.sp", folder / f"{stem}.raw"
+    deck.write_text(run_deck(bench, places["header"], places["netlist"], nets))
+    raw, log = folder / "stress.raw", folder / f"{stem}.log"
     raw.unlink(missing_ok=True)
+    kept.unlink(missing_ok=True)
 
     # stdbuf keeps a message on stderr from landing inside a line of stdout.
     with open(log, "wb") as stream:
-        done = subprocess.run(["stdbuf", "-oL", ngspice, "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+        done = subprocess.run(["stdbuf", "-oL", ngspice, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
                               stdout=stream, stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
     marked = [line.strip() for line in log.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
     if marked:
@@ -270,15 +286,20 @@ def simulate(bench, folder):
         raise MeasureError(f"ngspice exited with status {done.returncode} (see {log})")
     if not raw.exists():
         raise MeasureError(f"ngspice wrote no {raw.name} (see {log})")
-    return measure(folder, places["netlist"])
+    raw.replace(kept)
+    return measure(folder, places["netlist"], deck.name, kept.name)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["--bench"]:
-        if len(argv) not in (2, 3):
+        benches = []
+        while argv[:1] == ["--bench"] and len(argv) > 1:
+            benches.append(Path(argv[1]))
+            argv = argv[2:]
+        if len(argv) > 1 or "--bench" in argv:
             return fail("stress", USAGE)
-        return run(lambda folder: simulate(Path(argv[1]), folder), "stress", argv[2:])
+        return run(lambda folder: simulate(benches, folder), "stress", argv)
     netlist = None if argv else os.environ.get("SIGNOFF_NETLIST")
     return run(lambda folder: measure(folder, netlist), "stress", argv)
 

@@ -4,9 +4,8 @@ import sys
 
 import numpy as np
 
-from .stress import spice_lines
-from .waveforms import (Clock, MeasureError, charger_stops, last_quarter_means, read_table, run, third_quarters,
-                        window_mean)
+from .stress import ASSIGNMENT, spice_lines
+from .waveforms import Clock, MeasureError, charger_stops, read_table, run, third_quarters, window_mean
 
 COLUMNS = ("time", "ck", "g", "src", "rf", "bb", "a", "boost")
 STEPS = 3
@@ -14,6 +13,8 @@ CYCLES_PER_STEP = 20
 AVERAGED = 8
 SOURCE = "rsrc"
 NAMES = ("lo", "mid", "hi")
+SWING = 0.2             # V, the staircase's step either side of VBB
+BB_OFF = 0.02           # largest error of BB's level in a step, as a share of the level meant
 
 
 def source_resistance(deck):
@@ -30,6 +31,18 @@ def source_resistance(deck):
     return value
 
 
+def parameter(deck, name):
+    """A plain number that the deck that ran gives to a .param, the last one where it is given twice."""
+    found = [value for tokens in spice_lines(deck) if tokens[0].lower() == ".param"
+             for key, value in ASSIGNMENT.findall(" ".join(tokens[1:])) if key.lower() == name]
+    if not found:
+        raise MeasureError(f"{deck.name} gives no .param {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{deck.name}: .param {name} is '{found[-1]}', not a plain number")
+
+
 def deviation(values):
     low, middle, high = values
     return max(abs(low - middle), abs(high - middle)) / middle * 100
@@ -44,14 +57,14 @@ def measure(folder):
         raise MeasureError(f"found {len(on)} complete on phases, expected {STEPS * CYCLES_PER_STEP}")
     steps = on.reshape(STEPS, CYCLES_PER_STEP, 2)[:, -AVERAGED:]
 
-    # VGS per step
+    # VGS per step, in the third quarter of the on phase like the on-resistance below, because the gate starts
+    # to fall inside the last one
     vgs = wave["g"] - np.minimum(wave["rf"], bb)
-    vgs_steps = [float(last_quarter_means(t, vgs, phases).mean()) for phases in steps]
+    vgs_steps = [float(np.mean([window_mean(t, vgs, *phase) for phase in phases])) for phases in third_quarters(steps)]
     if vgs_steps[1] <= 0:
         raise MeasureError(f"VGS at bias is {vgs_steps[1]:.4f} V, so the switch never turns on")
 
-    # On-resistance per step, from M0's current through the source resistor and its VDS. Both are read
-    # in the third quarter of the on phase, because the gate starts to fall inside the last one.
+    # on-resistance per step, from M0's current through the source resistor and its VDS
     resistor = source_resistance(folder / "run.sp")
     ron_steps = []
     for phases in third_quarters(steps):
@@ -73,9 +86,14 @@ def measure(folder):
         pump.append(float(heights.min()))
         short.append(float(np.max(np.interp(stops, t, bb - (wave["boost"] - wave["ck"])))))
 
-    # BB level at the end of each step
+    # BB level at the end of each step, against the staircase meant
     ends = [on[(step + 1) * CYCLES_PER_STEP - 1][1] for step in range(STEPS)]
     bb_steps = [window_mean(t, bb, end - AVERAGED * clock.period, end) for end in ends]
+    vbb = parameter(folder / "run.sp", "vbb")
+    for name, level, meant in zip(NAMES, bb_steps, (vbb - SWING, vbb, vbb + SWING)):
+        if abs(level - meant) > BB_OFF * meant:
+            raise MeasureError(f"BB sits at {level:.4f} V in the {name} step, {(level / meant - 1) * 100:+.2f} % off the "
+                               f"{meant:.3f} V meant, more than {BB_OFF * 100:g} %")
 
     figures = [(f"vgs_{name}_v", value) for name, value in zip(NAMES, vgs_steps)]
     figures += [(f"ron_{name}_ohm", value) for name, value in zip(NAMES, ron_steps)]

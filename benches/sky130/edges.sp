@@ -10,8 +10,12 @@ vdrv vdrv 0 {vdd}
 vclk clki 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
 xclk clki clk vdrv 0 lodrive
 
-* RF source behind 50 ohm, lifted by the DC droop so that BB sits at VBB
-vrf src 0 {vbb*(1+droop)}
+* RF source behind 50 ohm, lifted so that BB sits at VBB. A first pass measures how far BB ends from VBB, and the
+* second, which the post script reads, trims the lift by that much.
+.param trim=0
+.csparam tper={tper}
+.csparam vbb={vbb}
+vrf src 0 {lifted(vbb)+trim}
 rsrc src rf 50
 
 * one path, BB loaded with C_BB and feeding VBBS
@@ -19,13 +23,22 @@ xdut rf bb bb clk vdd 0 bootsw
 cbb bb 0 {cbb}
 .ic v(bb)={vbb} v(xdut.a)={vbb} v(xdut.boost)={vbb}
 
-* maximum step 10 ps, from halving at tt on the schematic: rise_ps 80.31 and 79.55, fall_ps 54.30 and 54.03 at 10 and 5 ps
 .control
 set wr_singlescale
 set wr_vecnames
-save clk xdut.ck xdut.g vdd#branch
+save clk xdut.ck xdut.g vdd#branch bb
+
+* first pass, at twice the maximum step: BB's error over the last 8 cycles
+tran 5p 32n 0 20p
+let late = 32n - 8*tper
+meas tran bb_first_v avg v(bb) from=$&late to=32n
+let error = vbb - bb_first_v
+alterparam trim = $&error
+reset
+
+* second pass, maximum step 10 ps, from halving at tt on the schematic: rise_ps 80.31 and 79.55, fall_ps 54.30 and 54.03 at 10 and 5 ps
 tran 5p 32n 0 10p
-wrdata edges.dat v(clk) v(xdut.ck) v(xdut.g) i(vdd)
+wrdata edges.dat v(clk) v(xdut.ck) v(xdut.g) i(vdd) v(bb)
 rusage trantime traniter
 .endc
 .end

@@ -20,8 +20,8 @@ vdd vdd 0 {vdd}
 vclk clki 0 pulse(0 {vdd} {thold+0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
 xclk clki clk vdd 0 lodrive
 
-* RF source behind 50 ohm, lifted by the DC droop so that BB sits at VBB: VBB staircase, then the iip3 tones at f_LO + 30 and + 40 MHz with VBB at bias
-vrf src t1 pwl(0 {(vbb-0.2)*(1+droop)} {thold+tstep} {(vbb-0.2)*(1+droop)} {thold+tstep+20p} {vbb*(1+droop)} {thold+2*tstep} {vbb*(1+droop)} {thold+2*tstep+20p} {(vbb+0.2)*(1+droop)} {ttone} {(vbb+0.2)*(1+droop)} {ttone+20p} {vbb*(1+droop)})
+* RF source behind 50 ohm, lifted so that BB sits at VBB: VBB staircase, then the iip3 tones at f_LO + 30 and + 40 MHz with VBB at bias
+vrf src t1 pwl(0 {lifted(vbb-0.2)} {thold+tstep} {lifted(vbb-0.2)} {thold+tstep+20p} {lifted(vbb)} {thold+2*tstep} {lifted(vbb)} {thold+2*tstep+20p} {lifted(vbb+0.2)} {ttone} {lifted(vbb+0.2)} {ttone+20p} {lifted(vbb)})
 vtone1 t1 t2 sin(0 {atone} {fone} {tdone})
 vtone2 t2 0 sin(0 {atone} {ftwo} {tdtwo})
 rsrc src rf 50

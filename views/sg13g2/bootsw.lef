@@ -6,14 +6,14 @@ MACRO bootsw
   CLASS BLOCK ;
   FOREIGN bootsw 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 94.290 BY 81.670 ;
+  SIZE 130.910 BY 81.470 ;
   SYMMETRY X Y ;
   PIN RF
     DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 93.290 6.810 94.290 8.010 ;
+        RECT 129.880 6.810 130.880 8.010 ;
     END
   END RF
   PIN BB
@@ -21,7 +21,7 @@ MACRO bootsw
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 55.480 0.030 76.160 0.630 ;
+        RECT 85.060 0.030 109.820 0.630 ;
     END
   END BB
   PIN VBBS
@@ -29,7 +29,7 @@ MACRO bootsw
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 93.290 11.310 94.290 11.910 ;
+        RECT 129.880 11.310 130.880 11.910 ;
     END
   END VBBS
   PIN CLK
@@ -37,7 +37,7 @@ MACRO bootsw
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0.030 10.210 1.030 10.810 ;
+        RECT 0.030 10.170 1.030 10.770 ;
     END
   END CLK
   PIN VDD
@@ -45,7 +45,7 @@ MACRO bootsw
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 17.790 45.170 18.790 ;
+        RECT 0.030 17.590 71.690 18.590 ;
     END
   END VDD
   PIN VSS
@@ -53,35 +53,34 @@ MACRO bootsw
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 0.030 92.630 0.630 ;
+        RECT 0.030 0.030 130.880 0.630 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 92.630 0.000 94.290 17.790 ;
-      RECT 0.000 0.630 92.630 17.790 ;
-      RECT 45.170 17.790 94.290 81.670 ;
-      RECT 0.000 18.790 45.170 81.670 ;
+      RECT 0.000 0.630 130.910 17.590 ;
+      RECT 71.690 17.590 130.910 81.470 ;
+      RECT 0.000 18.590 71.690 81.470 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 1.030 10.210 ;
-      RECT 1.030 0.000 55.480 10.810 ;
-      RECT 76.160 0.000 93.290 11.910 ;
-      RECT 93.290 0.000 94.290 6.810 ;
-      RECT 55.480 0.630 76.160 81.670 ;
-      RECT 93.290 8.010 94.290 11.310 ;
-      RECT 0.000 10.810 55.480 81.670 ;
-      RECT 76.160 11.910 94.290 81.670 ;
+      RECT 0.000 0.000 1.030 10.170 ;
+      RECT 1.030 0.000 85.060 10.770 ;
+      RECT 109.820 0.000 129.880 11.910 ;
+      RECT 129.880 0.000 130.910 6.810 ;
+      RECT 85.060 0.630 109.820 81.470 ;
+      RECT 129.880 8.010 130.910 11.310 ;
+      RECT 0.000 10.770 85.060 81.470 ;
+      RECT 109.820 11.910 130.910 81.470 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 94.290 81.670 ;
+      RECT 0.000 0.000 130.910 81.470 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 94.290 81.670 ;
+      RECT 0.000 0.000 130.910 81.470 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 94.290 81.670 ;
+      RECT 0.000 0.000 130.910 81.470 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 94.290 81.670 ;
+      RECT 0.000 0.000 130.910 81.470 ;
     LAYER TopMetal2 ;
-      RECT 47.480 0.730 78.220 11.630 ;
-      RECT 17.290 11.630 91.140 80.670 ;
+      RECT 74.000 0.730 111.880 11.630 ;
+      RECT 19.330 11.630 129.390 80.470 ;
   END
 END bootsw
 

@@ -6,14 +6,14 @@ MACRO bootsw
   CLASS BLOCK ;
   FOREIGN bootsw 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 191.300 BY 105.920 ;
+  SIZE 78.045 BY 115.620 ;
   SYMMETRY X Y ;
   PIN RF
     DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 190.175 0.125 191.300 10.830 ;
+        RECT 77.045 0.125 78.045 15.830 ;
     END
   END RF
   PIN BB
@@ -21,7 +21,7 @@ MACRO bootsw
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 109.560 0.000 181.120 1.125 ;
+        RECT 40.480 0.000 64.520 1.125 ;
     END
   END BB
   PIN VBBS
@@ -29,7 +29,7 @@ MACRO bootsw
     USE ANALOG ;
     PORT
       LAYER met2 ;
-        RECT 190.175 12.135 191.300 12.735 ;
+        RECT 77.045 17.135 78.045 17.735 ;
     END
   END VBBS
   PIN CLK
@@ -37,7 +37,7 @@ MACRO bootsw
     USE CLOCK ;
     PORT
       LAYER met2 ;
-        RECT 0.000 10.630 1.125 11.230 ;
+        RECT 0.000 15.630 1.125 16.230 ;
     END
   END CLK
   PIN VDD
@@ -45,7 +45,7 @@ MACRO bootsw
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 18.540 92.765 19.540 ;
+        RECT 0.000 28.240 32.045 29.240 ;
     END
   END VDD
   PIN VSS
@@ -53,32 +53,32 @@ MACRO bootsw
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 191.300 1.125 ;
+        RECT 0.000 0.000 78.045 1.125 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 191.300 105.920 ;
+      RECT 0.000 0.000 78.045 115.620 ;
     LAYER met1 ;
-      RECT 0.000 1.125 191.300 18.540 ;
-      RECT 92.765 18.540 191.300 105.920 ;
-      RECT 0.000 19.540 92.765 105.920 ;
+      RECT 0.000 1.125 78.045 28.240 ;
+      RECT 32.045 28.240 78.045 115.620 ;
+      RECT 0.000 29.240 32.045 115.620 ;
     LAYER met2 ;
-      RECT 0.000 0.000 1.125 10.630 ;
-      RECT 1.125 0.000 109.560 11.230 ;
-      RECT 181.120 0.000 190.175 12.735 ;
-      RECT 190.175 0.000 191.300 0.125 ;
-      RECT 109.560 1.125 181.120 105.920 ;
-      RECT 190.175 10.830 191.300 12.135 ;
-      RECT 0.000 11.230 109.560 105.920 ;
-      RECT 181.120 12.735 191.300 105.920 ;
+      RECT 0.000 0.000 40.480 1.125 ;
+      RECT 64.520 0.000 78.045 0.125 ;
+      RECT 64.520 0.125 77.045 17.735 ;
+      RECT 0.000 1.125 64.520 15.630 ;
+      RECT 1.125 15.630 64.520 115.620 ;
+      RECT 77.045 15.830 78.045 17.135 ;
+      RECT 0.000 16.230 1.125 115.620 ;
+      RECT 64.520 17.735 78.045 115.620 ;
     LAYER met3 ;
-      RECT 0.000 0.000 191.300 105.920 ;
+      RECT 0.000 0.000 78.045 115.620 ;
     LAYER met4 ;
-      RECT 0.000 0.000 191.300 105.920 ;
+      RECT 0.000 0.000 78.045 115.620 ;
     LAYER met5 ;
-      RECT 94.790 1.030 183.025 1.495 ;
-      RECT 0.125 1.495 189.285 105.920 ;
+      RECT 34.070 1.030 66.865 1.495 ;
+      RECT 0.125 1.495 66.965 115.620 ;
   END
 END bootsw
 

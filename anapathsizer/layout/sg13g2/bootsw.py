@@ -385,8 +385,15 @@ class Floorplan:
         vbbs = canvas.rect("Metal2", box(self.vbbs.left, self.vbbs.bottom, right, self.vbbs.top))
         vdd = canvas.rect("Metal1", box(0, self.vdd_tap.bottom, self.vdd_tap.right, self.vdd_tap.top))
 
-        # CLK out to the left edge on Metal2, 1 um above the stack that takes CK down to the NOR
-        lead = box(self.ck_pad.left, self.ck_pad.top + 1.0, self.clk.right, self.ck_pad.top + 1.0 + LEAD)
+        # CLK out to the left edge on Metal2, 1 um above the stack that takes CK down to the NOR, or lower where the
+        # buses of taller pmos above come nearer
+        space = tech.WIDE_SPACE["Metal2"]
+        buses = [bus for block in (self.ma2p, self.ma1p, self.mi1p) for bus in block.bus.values()
+                 if bus.left < self.clk.right and bus.right > self.ck_pad.left]
+        top = min([self.ck_pad.top + 1.0 + LEAD] + [tech.snap(bus.bottom - space) for bus in buses])
+        lead = box(self.ck_pad.left, top - LEAD, self.clk.right, top)
+        if lead.bottom < self.ck_pad.top + space:
+            raise DrawError(f"no room for CLK's lead between the CK stack at {self.ck_pad.top:g} um and the pmos buses")
         if lead.top > self.clk.top:
             raise DrawError(f"the CLK strap ends at {self.clk.top:g} um, under its lead to the edge")
         canvas.rect("Metal2", lead)

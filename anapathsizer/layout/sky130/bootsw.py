@@ -40,7 +40,7 @@ SHEET = 24.0              # widest met3 sheet of CK
 # Magic counts met3 of another net near a capm as a fault (capm.11), so the BOOST and A risers, the CKA stub
 # and the CB sheet keep this far from every capm that is not their own.
 CAP_CLEAR = snap(tech.CAPM_OTHER_M3 + 0.16)
-SPLIT = 1.0               # M0's BB sheets end and its RF sheets begin this far above its diffusion's bottom
+SPLIT = 0.2               # M0's BB sheets end and its RF sheets begin this share of a finger above its diffusion's bottom
 VIA3_BAND = 0.8           # via3 across M0's sheets
 VIA3_PITCH = 4.4
 
@@ -394,7 +394,7 @@ class Floorplan:
         reach = size / 2 + enclosure
         strips = m0.strips["s"] + m0.strips["d"]
         left, right = min(strips) - reach, max(strips) + reach
-        split = m0.diff.bottom + SPLIT
+        split = snap(m0.diff.bottom + SPLIT * m0.unit.finger_width)
         self.rf_pad = box(self.g_riser.right + space, self.vss_rail.bottom, self.right, self.g_strap.top)
         self.rf_sheet = box(left, split + space / 2, self.rf_pad.right, m0.bus["d"].top)
         self.bb_sheet = box(left, self.vss_rail.bottom, right, split - space / 2)

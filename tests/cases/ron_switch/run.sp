@@ -1,10 +1,11 @@
 ron case: one sg13_lv_nmos of 250 um switched like M0 in the vgs_on testbench, gate held 0.95 V above BB while CK is high
 .lib cornerMOSlv.lib mos_tt
 .param vgs=0.95
+.param vbb=0.6
 
-* ideal clock and the VBB staircase behind 50 ohm
+* ideal clock and the VBB staircase behind 50 ohm, its levels set so that BB sits at 0.4, 0.6 and 0.8 V
 vck ck 0 pulse(0 1.2 0.5n 15p 15p 235p 1n)
-vsrc src 0 pwl(0 0.484 20n 0.484 20.02n 0.726 40n 0.726 40.02n 0.968)
+vsrc src 0 pwl(0 0.694 20n 0.694 20.02n 1.045 40n 1.045 40.02n 1.401)
 rsrc src rf 50
 
 * the switch, its gate, the BB capacitor and a load that draws current through the switch
