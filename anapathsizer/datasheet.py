@@ -9,6 +9,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from .measure import edges as edge_bench
 from .measure.stress import spice_lines
 from .measure.waveforms import Clock, MeasureError, read_table
 
@@ -293,7 +294,7 @@ def plot_gate(run, target, caption):
     for corner in CORNER_ORDER:
         path = run.bench_folder("edges", corner) / "edges.dat"
         try:
-            waves[corner] = read_table(path, ("time", "clk", "ck", "g", "i_vdd"))
+            waves[corner] = read_table(path, edge_bench.COLUMNS)
             rises = Clock(waves[corner]["time"], waves[corner]["ck"]).rises
         except MeasureError as error:
             raise DatasheetError(f"{path}: {error}") from None

@@ -62,8 +62,8 @@ def edges_dat(path):
     """Two gate pulses a period apart, enough for the plot."""
     t = np.arange(0, 16e-9, 10e-12)
     g = np.where((t % 1e-9) < 0.25e-9, 1.5, 0.0)
-    np.savetxt(path, np.column_stack((t, g, g, g, -2.5e-3 * np.ones_like(t))), fmt="%.6e",
-               header="time v(clk) v(xdut.ck) v(xdut.g) i(vdd)", comments="")
+    np.savetxt(path, np.column_stack((t, g, g, g, -2.5e-3 * np.ones_like(t), 0.6 * np.ones_like(t))), fmt="%.6e",
+               header="time v(clk) v(xdut.ck) v(xdut.g) i(vdd) v(bb)", comments="")
 
 
 def project(tmp_path, values=None, commit_inputs=True, logs=LOGS):
