@@ -32,9 +32,10 @@ MAX_POINTS_PER_CYCLE = 250
 STOP_S = iip3.START_S + iip3.WINDOW_S
 
 # Trapezoidal steps under truncation-error control with a maximum of T/50. Against uniform steps of T/1600
-# at tt, (b) and (c) agreed within 0.4 dB on both kits and (a) within 1 dB over its sweep, where uniform
-# steps of T/250 missed by up to 5 dB. A tighter trtol or a shorter maximum step runs past 250 points a cycle.
-OPTIONS = ".option klu seed=1 reltol=1e-4 trtol=3"
+# at tt, on the records of commit fae966c, (a) at its best offset and (b) agreed within 0.2 dB on both kits, and
+# (c) came out 0.9 dB low on SKY130 and 2.3 dB low on SG13G2, where uniform steps of T/250 had missed by up to
+# 5 dB. At a trtol of 3 SKY130's (c) took 253 points a cycle, past the limit of 250.
+OPTIONS = ".option klu seed=1 reltol=1e-4 trtol=3.3"
 STEPS_PER_CYCLE = 50
 
 # The clocks are B sources with quintic smoothstep edges instead of pulses, because every pulse corner is a
@@ -410,8 +411,10 @@ def document(studies, commit, date):
               "at the worse bin.", "",
               "The clocks have quintic edges with the record's 10-90 % time instead of the corners of a pulse, and "
               "ngspice takes trapezoidal steps under truncation-error control with a maximum of T/50, within the "
-              "limit of 250 points a cycle. Held once against uniform steps of T/1600 at tt, these settings gave "
-              "(b) and (c) within 0.4 dB on both kits and (a) within 1 dB over its sweep. The study runs one tone "
+              "limit of 250 points a cycle. Held once against uniform steps of T/1600 at tt on the records of commit "
+              "fae966c, these settings gave (a) at its best offset and (b) within 0.2 dB on both kits, and (c) 0.9 dB "
+              "low on SKY130 and 2.3 dB low on SG13G2, so (c)'s lead in the ranking is if anything understated. The "
+              "study runs one tone "
               "power and does not check the IM3 slope, so each figure is extrapolated from that power.", ""]
     return "\n".join(lines)
 
