@@ -42,16 +42,19 @@ to R9). No deck of the project repeats them.
        bootstrapped path's load on BB and the shortened conduction window were
        left out.
      - high
-     - ``make size`` picks the narrowest M0 whose predicted ratio
+     - ``make size`` picked the narrowest M0 whose predicted ratio
        f_3dB(ff_cold)/f_3dB(ss_hot) is at most 1.29, with the MIM's corner
        spread from the characterisation tables (1.658 against 1.358 fF/um2 on
        SG13G2), and centres C_BB between ss_hot and ff_cold from the whole BB
-       load. For SG13G2 that is M0 of 200 um at a predicted 1.290 and C_BB of
-       11.5 pF. The sizing takes the conduction window as a quarter of the
-       period at every corner. Our estimate of the edges' shortening would take
-       the ratio to 1.394 (pending row sizing:sg13g2:bw_window). On SKY130 the
-       MIM spread alone is 1.277, and no M0 up to 805 um (2 ohm) reaches 1.29
-       (pending row sizing:sky130:bw_ratio).
+       load. For SG13G2 that was M0 of 200 um at a predicted 1.290 and C_BB of
+       11.5 pF. On SKY130 the MIM spread alone is 1.277, and no M0 up to
+       805 um (2 ohm) reached 1.29. Since the plan gave C_BB a trim for the
+       MIM's spread, M0 is sized by its own share of the ratio (J1), which
+       gives 240 um on SG13G2 and 550 um on SKY130 at predicted ratios before
+       the trim of 1.280 and 1.329 (pending row sizing:sky130:bw_ratio). The
+       sizing takes the conduction window as a quarter of the period at
+       every corner. Our estimate of the edges' shortening would take
+       SG13G2's ratio to 1.385 (pending row sizing:sg13g2:bw_window).
      - tests/test_sizing.py (the predicted ratio at most 1.30 on fresh tables
        of each kit; SKY130 runs as a listed miss), tests/test_equations.py
        (C_BB centring against a hand calculation). To come: the bw testbench at ss_hot and
@@ -218,8 +221,9 @@ first on phase
 (``signoff sim signoff/review-sg13g2.toml stress --schematic --corner tt,ff_cold``
 at 091c164), and the extracted cell 1.302 V at ff_cold, on MA2P
 (``signoff run signoff/sg13g2.toml`` at commit 8006a2d). With the present cell a
-phase held high is about as hard on the devices as the hold. The stress
-testbench does not start from it, so the divider rule stands.
+phase held high is about as hard on the devices as the hold. The divider rule
+stands, and since the repairs of both kits the stress testbench also starts a
+run from a CLK held high (H2 below).
 
 Found while sizing bootsw
 -------------------------
@@ -297,8 +301,9 @@ Found while sizing bootsw
        level in the single-path benches, so a staircase on the source alone
        would not reach VBB + 200 mV at BB.
      - medium
-     - The benches lift the source's DC level by bb_droop from the sizing
-       record, 0.25 since the charger grew (F2, B8). vgs_on prints bb_dc_v,
+     - The benches lifted the source's DC level by bb_droop from the sizing
+       record, 0.25 since the charger grew (F2, B8); since H3 the lift is
+       added per kit and trimmed by a first pass. vgs_on prints bb_dc_v,
        0.582 to 0.612 V against 0.6 V at the three corners after extraction,
        18 to 22 % below the 0.75 V source
        (``signoff run signoff/sg13g2.toml`` at commit 8006a2d).
@@ -636,8 +641,11 @@ on the record of commit 57cb03c after R/C extraction.
        ff_cold) in ``signoff run signoff/sky130.toml`` of commit 5374c5e, and
        every bootsw row still passes. About 0.42 ohm of the rest is the
        single licon column of each 5 um finger.
-     - Pending row layout:sky130:m0_straps, and ron_extracted in
-       doc/check/sky130.md.
+     - ron_extracted in doc/check/sky130.md. With the 10 um fingers of J1
+       the extracted Ron is 2.90 ohm at tt against 2.62 ohm from the tables
+       (``anapathsizer check specs/sky130.toml`` at commit 801805f), so the
+       pending row layout:sky130:m0_straps is gone, and only ff_cold's
+       1.79 against 1.41 ohm stays on the list.
    * - K4
      - cbstep at its first maximum step of 2.5 ps cost 69 M of SKY130's 125 M
        planned device-points, because err_pct of about 0.07 % moved 4 to 8 %
@@ -744,6 +752,157 @@ eight releases at tt, ss_hot and ff_cold.
        76192ae).
      - The divider testbench's duty_min_pct and duty_max_pct; pending row
        layout:sg13g2:divider4_duty holds what is still short of 25 %.
+
+Review of the landed cells on both kits
+---------------------------------------
+
+One reviewer read bootsw on both kits, divider4, their testbenches and post
+scripts, and reran edges and the phase_high review deck on the extracted cells
+(Design review of the plan, section "Review of the landed cells on both
+kits", with its figures). The figures of the repaired cells below come from
+``signoff run signoff/sg13g2.toml`` and ``signoff run signoff/sky130.toml`` at
+commit fae966c, on the R/C-extracted layout, where every bootsw row is met at
+the three corners and both planted bootsw faults are caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - The edges testbench read G's high level as the mean of the last
+       quarter of the on phase, which ends at CK's fall while M1 already
+       pulls G down. At ss_hot the table gave 1.42 V against a plateau near
+       1.56 V on SG13G2. Read against the third quarter, the cells of commit
+       32d045e give 105.1 and 103.4 ps at ss_hot on SG13G2 and a rise of
+       209.6 ps on SKY130, so both rows failed there.
+     - high
+     - edges.py reads G's high and low levels, and vgs_on.py reads VGS_on,
+       over the third quarter of each phase, and both fail with a line when
+       G moves by more than 10 % of its swing over that window. The edge
+       factors of the sizing were fitted again per kit at ss_hot (J2), and
+       SG13G2's first inverter now drives the second at a taper of 2. After
+       extraction gate_rise and gate_fall are 92.6 and 88.9 ps at ss_hot on
+       SG13G2 and 172.8 and 164.6 ps on SKY130.
+     - tests/test_measure.py (a gate that starts to fall 40 ps before CK's
+       mid level, a gate whose ramp reaches 13.0 and 7.4 % of its swing into
+       the third quarter), and edges at three corners in every
+       ``signoff run``.
+   * - H2
+     - A stopped LO holds one path's CLK high, a state that no testbench
+       applied. phase_high on the extracted SG13G2 cell at ff_cold gave
+       1.319 V on MA2P, and 1.323 V from a BOOST estimated 0.3 V lower.
+     - high
+     - The stress command runs a second deck, benches/CHIP/hold.sp, from the
+       DC operating point with CLK held high, where every floating node sits
+       where the devices' leakage leaves it, and then clocks twelve cycles.
+       max_v is the worse of the two decks, and hold_max_v is printed apart.
+       The hold gives 1.314 V at ff_cold on SG13G2 (MA2P's VDS in the first
+       fall of CLK, against 1.32 V) and 1.950 V on SKY130 (MA2P's VGS,
+       against 1.98 V). At tt and ss_hot it is 1.269 and 1.219 V on SG13G2
+       and 1.941 and 1.938 V on SKY130 (M4's VDS).
+     - The stress row at three corners in every ``signoff run``;
+       tests/test_stress_run.py (two decks in either order, two decks of one
+       name, a garbled command line).
+   * - H3
+     - The SKY130 testbenches put BB at 0.797 to 0.805 V against 0.9 V,
+       because the lift factor was fitted on SG13G2, and the proportional
+       lift made the staircase about +-236 mV.
+     - high
+     - The lift is added to each level and grows with it by a share per volt
+       (bias.bb_lift and bb_lift_slope of the record, each kit's factor and
+       slope fitted to BB's level in vgs_on at tt). That alone left SG13G2's
+       BB 2.7 to 4.4 % low at ss_hot (J3), so vgs_on and edges run a first
+       pass at twice the maximum step, measure BB's error over the last 8
+       cycles of each level and trim the lift by it. vgs_on fails when BB is
+       more than 2 % off any level of the staircase and edges when it is off
+       VBB by more. BB sits at 0.595 to 0.604 V at bias on SG13G2 and 0.899
+       to 0.901 V on SKY130, and the datasheets print the measured level.
+     - tests/test_measure.py (BB 2.1 % and 1.9 % off in each direction and
+       step, and a deck without a plain vbb), and vgs_on and edges in every
+       ``signoff run``.
+
+Found while repairing both kits
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - J1
+     - SKY130's M0 was the widest that the search draws (810 um), because the
+       MIM's corner spread alone (1.277) left no room under a ratio of 1.29.
+       bootsw then had 653 extracted devices and its testbenches a plan of
+       63 M device-points.
+     - high
+     - C_BB's trim takes up the MIM's spread, so M0 is sized by its own share
+       of the ratio: the narrowest width whose (R_S + Ron(ss_hot)) /
+       (R_S + Ron(ff_cold)) is at most 1.05. With one trim step (1.04) that
+       leaves 1.353 / (1.04 x 1.05) = 1.239 for the conduction window and
+       the duty, the top of the non-MIM spread that E1 measured. M0 comes
+       to 550 um on SKY130 and 240 um on SG13G2. SKY130 draws fingers of
+       10 um and is characterised at that width. Each finger is contacted at
+       both ends, so its poly adds about 48 ohm/sq x (10 / 0.15) / 12 =
+       270 ohm, 4.9 ohm over M0's 55 fingers and about 4 ps with its 0.83 pF
+       of gate, against 1.2 ohm and 1 ps at 5 um fingers (an estimate: neither
+       the models nor the extraction carry gate resistance). The cell has 202
+       extracted devices and the SKY130 plan is 23.9 M device-points.
+     - tests/test_sizing.py (M0 is the narrowest that meets its share, the
+       share taken ss_hot over ff_cold in both orders), tests/test_budget.py,
+       and every bootsw row in ``signoff run signoff/sky130.toml``.
+   * - J2
+     - With the third-quarter levels, sizing SG13G2's second inverter, M1
+       and M2 for 85 ps left the gate edges at 101.9 and 99.2 ps at ss_hot
+       after extraction. CKB's own edge was 133 to 151 ps, so the first
+       inverter, not the sized devices, set them.
+     - high
+     - The first inverter's taper is the kit's own, 2 on SG13G2 (4.67 on
+       SKY130). Tried at ss_hot after extraction: a taper of 3 gave 95.5
+       and 92.4 ps, 2 gave 92.0 and 88.6 ps, an LO driver 1.5 times wider
+       in the testbench gave 94.9 and 92.1 ps at a taper of 3, and factors
+       fitted again at a taper of 2 (larger drivers, 9 % more supply
+       current) 90.4 and 88.7 ps. The edge factors are those fitted at a
+       taper of 4.67 (2.14 and 2.94 on SG13G2, 1.69 and 2.14 on SKY130), so
+       the sizing predicts 85.3 ps at ss_hot where the cell reaches 92.6 and
+       88.9 ps.
+     - edges at ss_hot in every ``signoff run``; the gate edges in
+       ``anapathsizer check``.
+   * - J3
+     - With the lift fitted at tt, SG13G2's BB ended the staircase's steps
+       2.7, 3.7 and 4.4 % low at ss_hot and 1.1 to 1.6 % high at ff_cold,
+       because the drop across the source grows with the shorter conduction
+       window and the higher Ron at ss_hot. A servo that held BB while it
+       trimmed the source was tried first. Held stiffly, BB fell 50 mV in
+       the eight cycles after it was let go at tt, because the hold had
+       taken away BB's LO ripple, and held softly it wound the trim up while
+       BB followed each step.
+     - medium
+     - The first pass described under H3. Its trims, printed as
+       trim_lo_v, trim_mid_v and trim_hi_v, are the open-loop error that the
+       stress testbench keeps, since it runs the same lift without a first
+       pass: 10.5, 21.9 and 35.5 mV at ss_hot and -1.6 to -13.8 mV at
+       ff_cold on SG13G2, under 8 mV on SKY130.
+     - vgs_on in every ``signoff run``.
+   * - J4
+     - At a taper of 2 SG13G2's CLK lead to the cell's edge came within
+       0.2 um of the pmos buses above it (M2.b), and with 10 um fingers
+       SKY130's BB sheet over M0 held under a tenth of the switch.
+     - medium
+     - The CLK lead sits 1 um above the CK stack or lower, clear of the
+       buses by the wide-metal space, and the generator fails with a line
+       where no room is left. SKY130's BB sheet ends a fifth of a finger
+       above the diffusion, 1 um as before at 5 um fingers.
+     - drc and lvs of both chips in every ``signoff run``;
+       tests/test_layout_sky130.py.
 
 Review of the frontend plan
 ---------------------------
@@ -865,6 +1024,10 @@ tests/cases/review. A figure named above is repeated with the command it
 names, for example::
 
     signoff sim signoff/review-sg13g2.toml m4_8um --schematic --corner tt --out build/review/m4_8um
+
+The decks read benches/sg13g2/sizing.spice, and since commit fae966c its lift
+is no longer the droop factor that they use, so each runs at the commit that
+its figures name (check it out first), not at the present one.
 
 Give ``--out`` every time. The configuration takes the name sg13g2 from the file
 it includes, so without it ``signoff sim`` empties and fills build/signoff/sg13g2,

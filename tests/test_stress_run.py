@@ -182,14 +182,19 @@ def test_refuses_a_stale_raw_file(tmp_path):
 
 # ngspice run
 
-def test_on_an_ngspice_run_with_the_kit_models(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
+def kit_case(folder):
+    """The case with the kit's .spiceinit in its run folder, for runs of ngspice itself."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
-    bench, run = write_case(tmp_path)
+    bench, run = write_case(folder)
     spiceinit = (Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (run / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
+    return bench, run
+
+
+def test_on_an_ngspice_run_with_the_kit_models(tmp_path):
+    bench, run = kit_case(tmp_path)
 
     status, output, errors = run_command(bench, run)
     assert status == 0, errors + (run / "bench.log").read_text()
@@ -207,13 +212,7 @@ def test_on_an_ngspice_run_with_the_kit_models(tmp_path):
 
 @pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
 def test_the_worst_of_two_benches_in_either_order(tmp_path, order):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    bench, run = write_case(tmp_path)
-    spiceinit = (Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (run / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
+    bench, run = kit_case(tmp_path)
     # the same pair with DRIVE peaking at 1.05 V (XM2's VDS 1.30 V) and at 0.85 V (1.10 V)
     decks = {"high": bench, "low": tmp_path / "low.sp"}
     decks["low"].write_text(BENCH.replace("{vdd}", "0.85").replace("parts/drive.spice", "parts/low.spice"))

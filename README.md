@@ -13,7 +13,9 @@ Achieving Over 16 dBm In-Band IIP3" (IEEE JSSC, 2025).
 `make size` characterises the kit at the three corners of the specification (one
 ngspice run each, into build/char/CHIP) and sizes the bootstrapped path (bootsw)
 and C_BB from the equations in anapathsizer/equations.py, writing the sizing record
-sizing/CHIP.json. `make gds` builds the netlists, layout and LEF from the record,
+sizing/CHIP.json. M0 is the narrowest switch whose own share of the bandwidth ratio,
+(R_S + Ron(ss_hot)) / (R_S + Ron(ff_cold)), is at most 1.05, because C_BB's trim is
+to take up the MIM capacitor's spread over the corners. `make gds` builds the netlists, layout and LEF from the record,
 and `signoff run` checks them through DRC, LVS, extraction and the bootsw rows of
 the specification. `make check` holds each equation against ngspice and the
 testbenches and writes doc/check/CHIP.md. On both chips bootsw is sized, drawn from
