@@ -16,8 +16,8 @@ VGS_ON_TARGET = 0.35
 # M0 is sized by its own share of the bandwidth ratio f_3dB(ff_cold) / f_3dB(ss_hot), because C_BB's trim takes
 # up the MIM's spread. Ron's spread over the corners, (R_S + Ron(ss_hot)) / (R_S + Ron(ff_cold)), is held to 1.05.
 # With one trim step (1.04) that leaves 1.353 / (1.04 x 1.05) = 1.239 of the row's window for the conduction
-# window and the duty, the top of the non-MIM spread that the front-end review measured with one C_BB (1.14 to
-# 1.24, design review E1).
+# window and the duty, the top of the spread that the front-end review measured with one C_BB once the MIM's 1.221
+# is taken out (1.39 to 1.51, so 1.14 to 1.24, design review E1).
 RON_SHARE = 1.05
 RATIO_TARGET = 1.29         # f_3dB(ff_cold) / f_3dB(ss_hot) that the untrimmed prediction is printed against
 RON_LEAST = 1 / 25          # of R_S: M0 is never drawn wider than this on-resistance at tt needs
@@ -52,7 +52,7 @@ M4_EDGE_SHARE = 0.3
 
 # The first inverter drives the second at the kit's taper. On SG13G2 CKB's edge, not M1, M2 or the second
 # inverter, set the extracted gate edges at ss_hot: 101.9 and 99.2 ps at a taper of 4.67, 95.5 and 92.4 ps at 3 and
-# 92.0 and 88.6 ps at 2 (design review H1). The NOR's two series pull-ups move CKA within a twentieth of the off
+# 92.0 and 88.6 ps at 2 (design review J2). The NOR's two series pull-ups move CKA within a twentieth of the off
 # phase, and its pull-downs are a third of them, wide enough to hold CKA when CK's fall kicks it through C_A (4 um
 # let CKA dip to -0.15 V and put 1.359 V on MA2P, design review B6).
 TAPER = {"ihp-sg13g2": 2.0, "sky130A": 4.67}
@@ -189,9 +189,9 @@ def edges(design, tables, node, on, kit):
     vdd = tables.vdd
     drive = node.ck + node.shared
     rise = RISE_FACTOR[kit] * (eq.ron(tables, "pmos", design.mi2p, vdd, 0.0) * drive
-                          + eq.ron(tables, "pmos", design.m2, on, 0.0) * node.c_g)
+                               + eq.ron(tables, "pmos", design.m2, on, 0.0) * node.c_g)
     fall = FALL_FACTOR[kit] * (eq.ron(tables, "nmos", design.mi2n, vdd, 0.0) * drive
-                          + eq.ron(tables, "nmos", design.m1, vdd, 0.0) * node.c_g)
+                               + eq.ron(tables, "nmos", design.m1, vdd, 0.0) * node.c_g)
     return eq.edge_time(rise, 1.0), eq.edge_time(fall, 1.0)
 
 
@@ -391,7 +391,7 @@ SPLIT = 6.0             # CK, CKB, RST and RSB, which carry eight latches each
 # falling paths of NOR and first driver stage over the corners: on the R/C-extracted layout the phases came out
 # 23.2 to 25.5 % wide with 1.5 (commit e968934), 21.9 to 24.7 % with 1.4 and 19.9 to 24.0 % with 1.25 (commit
 # 7b96f7c), each from `signoff sim` of the divider testbench. With 2 the schematic's phases were 26 to 30 % wide, in
-# one release of the testbench's deck run by hand at each corner.
+# one release of the testbench's deck run with ngspice at each corner.
 NOR_STACK = 1.5
 
 # The output stage of each phase is the LO driver of the bootsw testbenches (benches/sg13g2/clock.spice), finger for

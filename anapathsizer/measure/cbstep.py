@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .waveforms import Clock, MeasureError, charger_stops, crossings, read_table, run, third_quarters, window_mean
+from .waveforms import Clock, MeasureError, charger_stops, crossings, read_table, run, third_quarter_means, window_mean
 
 COLUMNS = ("time", "ck", "boost", "vbbs", "a")
 COMPARED = 4
@@ -76,7 +76,7 @@ def measure(folder):
     on = clock.on_phases()
     if len(on) < LEVEL_CYCLES:
         raise MeasureError(f"found {len(on)} complete on phases, at least {LEVEL_CYCLES} needed")
-    boost_on = float(np.mean([window_mean(t, boost, *phase) for phase in third_quarters(on[-LEVEL_CYCLES:])]))
+    boost_on = float(third_quarter_means(t, boost, on[-LEVEL_CYCLES:]).mean())
     v_cb_end = float(later[-LEVEL_CYCLES:].mean())
     k_share = (boost_on - clock.low) / (v_cb_end + clock.high - clock.low)
     t_off = float(np.mean(off[:, 1] - off[:, 0]))

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from .vgs_on import BB_OFF, parameter
-from .waveforms import Clock, MeasureError, crossings, read_table, run, third_quarters, window_mean
+from .waveforms import (Clock, MeasureError, crossings, read_table, run, third_quarter_means, third_quarters,
+                        window_mean)
 
 COLUMNS = ("time", "clk", "ck", "g", "i_vdd", "bb")
 AVERAGED = 8
@@ -54,10 +55,9 @@ def supply_current(t, i_vdd, rises, periods):
 
 def plateau(t, y, phases):
     """Mean of y over the third quarter of each phase, and its largest spread inside one of those windows."""
-    windows = third_quarters(phases)
-    level = float(np.mean([window_mean(t, y, start, stop) for start, stop in windows]))
+    level = float(third_quarter_means(t, y, phases).mean())
     spread = 0.0
-    for start, stop in windows:
+    for start, stop in third_quarters(phases):
         inside = y[(t > start) & (t < stop)]
         values = np.concatenate(([np.interp(start, t, y), np.interp(stop, t, y)], inside))
         spread = max(spread, float(values.max() - values.min()))

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from .stress import ASSIGNMENT, spice_lines
-from .waveforms import Clock, MeasureError, charger_stops, read_table, run, third_quarters, window_mean
+from .waveforms import (Clock, MeasureError, charger_stops, read_table, run, third_quarter_means, third_quarters,
+                        window_mean)
 
 COLUMNS = ("time", "ck", "g", "src", "rf", "bb", "a", "boost")
 STEPS = 3
@@ -60,7 +61,7 @@ def measure(folder):
     # VGS per step, in the third quarter of the on phase like the on-resistance below, because the gate starts
     # to fall inside the last one
     vgs = wave["g"] - np.minimum(wave["rf"], bb)
-    vgs_steps = [float(np.mean([window_mean(t, vgs, *phase) for phase in phases])) for phases in third_quarters(steps)]
+    vgs_steps = [float(third_quarter_means(t, vgs, phases).mean()) for phases in steps]
     if vgs_steps[1] <= 0:
         raise MeasureError(f"VGS at bias is {vgs_steps[1]:.4f} V, so the switch never turns on")
 

@@ -110,6 +110,10 @@ def last_quarter_means(t, y, phases):
     return np.array([window_mean(t, y, stop - (stop - start) / 4, stop) for start, stop in phases])
 
 
+def third_quarter_means(t, y, phases):
+    return np.array([window_mean(t, y, start, stop) for start, stop in third_quarters(phases)])
+
+
 def third_quarters(phases):
     """(start, stop) of the third quarter of each phase, clear of both its edges."""
     phases = np.asarray(phases)
