@@ -1,13 +1,14 @@
-# anapathsizer: KIT= selects the chip (sg13g2 or sky130)
+# anapathsizer: KIT= selects a reference chip (sg13g2 or sky130), SPEC= any chip's spec file
 KIT ?= sg13g2
 PYTHON ?= python3
-SPEC = specs/$(KIT).toml
+SPEC ?= specs/$(KIT).toml
+CHIP = $(shell $(PYTHON) -c 'import sys, tomllib; print(tomllib.load(open(sys.argv[1], "rb"))["chip"]["name"])' $(SPEC) 2>/dev/null)
 
-.PHONY: all size gds netlist lef check check-layout signoff study test unit
+.PHONY: all size gds netlist lef check check-layout signoff signoff-sg13g2 signoff-sky130 study test unit
 
 all: size gds
 
-# characterisation and sizing, into sizing/$(KIT).json
+# characterisation and sizing, into sizing/CHIP.json; a chip with no limits file gets one derived from its spec
 size:
 	$(PYTHON) -m anapathsizer size $(SPEC) --jobs 3
 
@@ -23,7 +24,7 @@ netlist:
 lef:
 	$(PYTHON) -m anapathsizer build $(SPEC) --view lef
 
-# each sizing equation against ngspice and the testbenches; writes doc/check/$(KIT).md and signoff/pending
+# each sizing equation against ngspice and the testbenches; writes doc/check/CHIP.md and signoff/pending
 check:
 	$(PYTHON) -m anapathsizer check $(SPEC) --jobs 3
 
@@ -31,7 +32,12 @@ check-layout:
 	$(PYTHON) -m anapathsizer check-layout $(SPEC)
 
 signoff:
-	signoff run signoff/$(KIT).toml
+	@test -n "$(CHIP)" || { echo "make: $(SPEC) gives no chip.name"; exit 2; }
+	signoff run signoff/$(CHIP).toml
+
+# the reference chips' sign-offs, which `make test` runs side by side
+signoff-sg13g2 signoff-sky130:
+	signoff run signoff/$(@:signoff-%=%).toml
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -41,11 +47,10 @@ study:
 	$(PYTHON) studies/ideal_drivers.py --jobs 2
 
 # What CI runs. Each record is sized again into build/sizing, and signoff's rebuilt check holds the committed one
-# to it.
+# to it. The two sign-offs run side by side, each printed whole once it ends, and both must pass.
 test: unit study
 	$(PYTHON) -m anapathsizer size specs/sg13g2.toml --out build/sizing --jobs 2
 	$(PYTHON) -m anapathsizer size specs/sky130.toml --out build/sizing --jobs 2
 	$(MAKE) gds KIT=sg13g2
 	$(MAKE) gds KIT=sky130
-	signoff run signoff/sg13g2.toml
-	signoff run signoff/sky130.toml
+	$(MAKE) -j2 --output-sync=target signoff-sg13g2 signoff-sky130

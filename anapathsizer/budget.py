@@ -43,6 +43,7 @@ class Bench:
     points: int
     runs: int
     faulted: tuple = ()     # devices of each run on a faulted cell, among the runs
+    cost_us: float = 0.0    # measured CPU per device-point of the bench's cell
 
     @property
     def deck(self):
@@ -52,6 +53,10 @@ class Bench:
     def device_points(self):
         return self.devices * self.points * (self.runs - len(self.faulted)) + self.points * sum(self.faulted)
 
+    @property
+    def cpu_s(self):
+        return self.device_points * self.cost_us * 1e-6
+
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
@@ -59,14 +64,19 @@ class Plan:
     budget: float
     benches: list
     unplanned: list
+    cpu_budget: float = 0.0
 
     @property
     def total(self):
         return sum(bench.device_points for bench in self.benches)
 
     @property
+    def cpu_s(self):
+        return sum(bench.cpu_s for bench in self.benches)
+
+    @property
     def over(self):
-        return self.total > self.budget
+        return self.total > self.budget or self.cpu_s > self.cpu_budget
 
 
 def shown(path, root):
@@ -332,17 +342,27 @@ def bench_runs(bench, rows, faults, corners, typical):
     return sum(nominal.values()) + sum(sampled.values()) + len(fault_runs(bench, faults, corners))
 
 
-def read_budget(chip, root):
-    path = root / BUDGETS
-    table = load(path, root).get("device_points")
-    if not isinstance(table, dict):
-        raise BudgetError(f"{BUDGETS} has no [device_points] table")
-    value = table.get(chip)
-    if value is None:
-        raise BudgetError(f"{BUDGETS} holds no device_points budget for {chip}")
+def positive(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise BudgetError(f"{BUDGETS}: device_points.{chip} = {value!r} is not a positive number")
+        raise BudgetError(f"{BUDGETS}: {name} = {value!r} is not a positive number")
     return float(value)
+
+
+def read_budget(chip, root):
+    """The chip's budgets of device-points and CPU seconds, and the measured CPU per device-point of each cell."""
+    data = load(root / BUDGETS, root)
+    found = []
+    for table in ("device_points", "cpu_seconds"):
+        entries = data.get(table)
+        if not isinstance(entries, dict):
+            raise BudgetError(f"{BUDGETS} has no [{table}] table")
+        if entries.get(chip) is None:
+            raise BudgetError(f"{BUDGETS} holds no {table} budget for {chip}")
+        found.append(positive(entries[chip], f"{table}.{chip}"))
+    costs = data.get("cost_us", {}).get(chip)
+    if not isinstance(costs, dict):
+        raise BudgetError(f"{BUDGETS} has no [cost_us.{chip}] table of measured costs")
+    return found[0], found[1], {cell: positive(value, f"cost_us.{chip}.{cell}") for cell, value in costs.items()}
 
 
 def plan(chip, root=ROOT):
@@ -351,7 +371,7 @@ def plan(chip, root=ROOT):
     if not configuration.is_file():
         raise BudgetError(f"signoff/{chip}.toml not found")
     found = entries(configuration, root, (configuration.resolve(),))
-    budget = read_budget(chip, root)
+    budget, cpu_budget, costs = read_budget(chip, root)
     try:
         sized = record.read(root / "sizing" / f"{chip}.json")
     except record.RecordError as error:
@@ -408,29 +428,33 @@ def plan(chip, root=ROOT):
         if cell not in sized.cells:
             raise BudgetError(f"bench {name}: sizing/{chip}.json has no cell {cell}")
 
+        if cell not in costs:
+            raise BudgetError(f"bench {name}: {BUDGETS} has no measured cost of {cell} (cost_us.{chip}.{cell})")
         decks = bench_decks(bench, root)
         own = max(deck_devices(deck, root) for deck in decks)
         faulted = tuple(faulted_devices(fault, chip, cell, root) + own
                         for fault, _ in fault_runs(bench, faults[name], corners))
         planned.append(Bench(name=name, cell=cell, decks=decks, devices=cell_devices(sized.cell(cell)) + own,
                              points=sum(time_points(deck, root) for deck in decks),
-                             runs=bench_runs(bench, rows[name], faults[name], corners, typical), faulted=faulted))
-    return Plan(chip=chip, budget=budget, benches=planned, unplanned=unplanned)
+                             runs=bench_runs(bench, rows[name], faults[name], corners, typical), faulted=faulted,
+                             cost_us=costs[cell]))
+    return Plan(chip=chip, budget=budget, benches=planned, unplanned=unplanned, cpu_budget=cpu_budget)
 
 
 def table(plan):
-    heading = ("bench", "cell", "devices", "points/run", "runs", "device-points")
+    heading = ("bench", "cell", "devices", "points/run", "runs", "device-points", "us/point", "CPU s")
     lines = [heading] + [(bench.name, bench.cell, f"{bench.devices:,}", f"{bench.points:,}", f"{bench.runs:,}",
-                          f"{bench.device_points:,}") for bench in plan.benches]
+                          f"{bench.device_points:,}", f"{bench.cost_us:g}", f"{bench.cpu_s:,.0f}")
+                         for bench in plan.benches]
     widths = [max(len(line[column]) for line in lines) for column in range(len(heading))]
     text = []
     for line in lines:
         text.append("  ".join(field.ljust(width) if column < 2 else field.rjust(width)
                               for column, (field, width) in enumerate(zip(line, widths))).rstrip())
 
-    share = plan.total / plan.budget
     verdict = "over budget" if plan.over else "within budget"
-    text.append(f"{plan.chip}: {plan.total:,} device-points of {plan.budget:,.0f} ({share:.0%}), {verdict}")
+    text.append(f"{plan.chip}: {plan.total:,} device-points of {plan.budget:,.0f} ({plan.total / plan.budget:.0%}) and "
+                f"{plan.cpu_s:,.0f} CPU s of {plan.cpu_budget:,.0f} ({plan.cpu_s / plan.cpu_budget:.0%}), {verdict}")
     text.extend(f"not planned: {item}" for item in plan.unplanned)
     return "\n".join(text)
 

@@ -7,7 +7,7 @@ import tomllib
 from importlib import metadata
 from pathlib import Path
 
-from . import characterise, check, kits, netlist, record, sizing, spec
+from . import characterise, check, kits, limits, netlist, record, sizing, spec
 from . import datasheet as sheet
 from . import equations as eq
 from .layout import centroid
@@ -52,21 +52,35 @@ def sizing_record(chip, spec_path):
 def size(arguments):
     chip = spec.read(arguments.spec)
     kit = kits.KITS[chip.kit]
+    existed = (ROOT / "signoff" / f"{chip.name}.limits.toml").is_file()
+    path, derived = limits.ensure(chip, arguments.spec)
+    shown = path.relative_to(ROOT)
+    if not derived:
+        say(f"{chip.name}: sized against {shown}")
+    else:
+        say(f"{chip.name}: sized against {shown}, derived from {arguments.spec} and not locked"
+            + ("" if existed else " (written now)"))
     paths = characterise.run(arguments.spec, jobs=arguments.jobs)
     tables = {path.stem: eq.Tables.read(path) for path in paths}
     missing = [name for name in sizing.CORNERS if name not in tables]
     if missing:
         raise StepError(f"{chip.name}: the characterisation wrote no table of {', '.join(missing)}")
     vbb = chip.vdd / 2
-    limits = sizing.Limits.of(chip, kit)
-    design, predictions = sizing.choose_m0(tables, chip, limits, vbb, kit.finger_um, lambda text: say(f"{chip.name}: {text}"))
-    for line in sizing.report(design, predictions, chip, limits):
+    bounds = sizing.Limits.of(chip, kit)
+    design, predictions = sizing.choose_m0(tables, chip, bounds, vbb, kit.finger_um, lambda text: say(f"{chip.name}: {text}"))
+    for line in sizing.report(design, predictions, chip, bounds):
         say(f"{chip.name}: {line}")
     named = ", ".join(f"build/char/{chip.name}/{name}.json" for name in sizing.CORNERS)
     data = sizing.record(chip, kit, design, predictions, vbb, tables["tt"].mim(), named)
     target = Path(arguments.out or ROOT / "sizing") / f"{chip.name}.json"
     netlist.write_text(target, json.dumps(data, indent=2) + "\n")
     say(f"{chip.name}: wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
+    configuration = ROOT / "signoff" / f"{chip.name}.toml"
+    if not configuration.is_file():
+        cells = {name: cell["ports"] for name, cell in data["cells"].items()}
+        if limits.ensure_configuration(chip, cells):
+            say(f"{chip.name}: wrote {configuration.relative_to(ROOT)}, derived and not locked; it names no testbench, "
+                f"so the rows that need one stay unmeasured until benches/{chip.name}/ holds them")
     return 0
 
 
@@ -109,7 +123,7 @@ def check_layout(arguments):
                         f"`make gds KIT={chip.name}` first")
     else:
         try:
-            step = centroid.routing_pitch(chip.name)
+            step = centroid.routing_pitch(kits.KITS[chip.kit].layout)
             rows = centroid.check(gds, "frontend", step)
         except centroid.CentroidError as error:
             failures.append(f"the frontend's common centroid can't be checked: {error}")
@@ -171,7 +185,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.action(arguments)
-    except (StepError, spec.SpecError, record.RecordError, layout.LayoutError, sheet.DatasheetError,
-            characterise.CharacteriseError, eq.TableError, check.CheckError) as error:
+    except (StepError, spec.SpecError, record.RecordError, layout.LayoutError, sheet.DatasheetError, limits.LimitsError,
+            sizing.SizingError, characterise.CharacteriseError, eq.TableError, check.CheckError) as error:
         print(f"anapathsizer: {error}", file=sys.stderr)
         return 2

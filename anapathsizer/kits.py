@@ -6,6 +6,17 @@ from pathlib import Path
 
 
 @dataclasses.dataclass(frozen=True)
+class Corner:
+    """A corner of the kit's reference chips: the supply as a share of the chip's own."""
+    name: str
+    process: str
+    supply: float
+    temp: int
+    res: str = ""
+    cap: str = ""
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
     family: str
@@ -22,6 +33,9 @@ class Kit:
     mim_min_side_um: float = None
     mim_max_area_um2: float = None
     mim_unit_um: float = 25.0       # side of the square units that an array of MIM capacitors is drawn from
+    layout: str = ""                # package of anapathsizer/layout that holds the kit's generators
+    signoff: str = ""               # the kit's name in a limits file
+    corners: tuple = ()             # of the reference chips, from which a new chip's limits are derived
     length_suffix: str = "u"        # after w and l in a netlist; the SKY130 models take plain um
     fingers: str = "ng"             # the finger count's parameter
 
@@ -51,6 +65,10 @@ KITS = {
         mim_min_side_um=1.14,
         mim_max_area_um2=5625.0,
         mim_unit_um=26.0,                # the widest unit whose Metal5 plate the kit does not slit
+        layout="sg13g2",
+        signoff="ihp-sg13g2",
+        corners=(Corner("tt", "tt", 1.0, 27), Corner("ss_hot", "ss", 0.95, 85, "wcs", "wcs"),
+                 Corner("ff_cold", "ff", 1.05, -40, "bcs", "bcs")),
     ),
     "sky130A": Kit(
         name="sky130A",
@@ -64,6 +82,10 @@ KITS = {
         nmos="nfet_01v8",
         pmos="pfet_01v8",
         mim_min_side_um=1.0,
+        layout="sky130",
+        signoff="sky130",
+        corners=(Corner("tt", "tt", 1.0, 27), Corner("ss_hot", "ss", 0.95, 85, "high", "high"),
+                 Corner("ff_cold", "ff", 1.05, -40, "low", "low")),
         length_suffix="",
         fingers="nf",
         # Fingers of 10 um halve the extracted devices of 5 um ones. Each is contacted at both ends, so its poly

@@ -76,6 +76,10 @@ TONE_PEAK = 0.1
 CLOCK_EDGE = {"ihp-sg13g2": 15e-12, "sky130A": 30e-12}
 
 
+class SizingError(ValueError):
+    pass
+
+
 @dataclasses.dataclass
 class Limits:
     """The bootsw rows of the specification, as the architecture derives them from the spec file."""
@@ -312,8 +316,11 @@ def choose_m0(tables, chip, limits, vbb, finger, say):
     on-resistance at tt falls to RON_LEAST of R_S, and says the miss."""
     fingers = 2
     while True:
-        design = size_switch(fingers * finger, EDGE_TARGET, tables, chip, limits, vbb)
-        predictions = evaluate(design, tables, chip, limits, vbb)
+        try:
+            design = size_switch(fingers * finger, EDGE_TARGET, tables, chip, limits, vbb)
+            predictions = evaluate(design, tables, chip, limits, vbb)
+        except ValueError as error:
+            raise SizingError(f"{chip.name}: M0 of {fingers * finger:g} um: {error}") from None
         if ron_share(predictions, chip) <= RON_SHARE:
             return design, predictions
         if predictions["tt"].ron <= RON_LEAST * chip.source_impedance:

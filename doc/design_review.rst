@@ -206,7 +206,8 @@ shortest simulation that shows each where the part exists.
      - The divider testbench (reset_high_v, reset_hold_vdd_v, first_phase
        and phase_errors over 8 releases) at three corners after R/C
        extraction, in every ``signoff run`` through the stretch row
-       divider_errors (commits 7b96f7c, e968934 and 76192ae). The stress testbench
+       divider_errors (commits 7b96f7c, e968934 and 76192ae; 4 releases
+       since J5). The stress testbench
        at three corners after R/C extraction, from the hold.
 
 For S2 the review deck phase_high holds CLK high for four LO periods from a
@@ -753,6 +754,58 @@ eight releases at tt, ss_hot and ff_cold.
      - The divider testbench's duty_min_pct and duty_max_pct; pending row
        layout:sg13g2:divider4_duty holds what is still short of 25 %.
 
+Review of the C_BB trim and the budgets
+---------------------------------------
+
+The plan gained a C_BB trim, generators chosen by kit and a budget in CPU
+seconds, and one reviewer worked cases through the change by hand (Design review
+of the plan, section "Review of the C_BB trim and the budgets"). The trim's
+findings (G2, G3, G4 and G6) wait for the front end that carries it. These two
+are covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - The front end does not fit the budget: about 1,100 devices and 7,500
+       wire resistors, 13 M device-points a 120 ns run, 200 M or more for the
+       15 front-end runs of a chip, at 47 to 50 us a device-point.
+     - high
+     - benches/budget.toml records each cell's measured CPU per
+       device-point with the run that measured it, and the plan of each
+       chip is held in CPU seconds (at most 3250 s) as well as in
+       device-points. The front end's own runs are not planned yet, because
+       it is not built.
+     - tests/test_budget.py (a plan just past either limit, a cell with no
+       measured cost, a cost that is no positive number), and
+       ``python3 -m anapathsizer.budget CHIP``.
+   * - G5
+     - A new chip gets the reference chip's corners but not its own rows:
+       SG13G2 at a 2 GHz LO and 20 MHz would be judged against 100 ps edges
+       and 42.5 to 57.5 MHz.
+     - medium
+     - ``anapathsizer size`` writes signoff/CHIP.limits.toml for a chip that
+       has none: the kit's corners at the chip's supply +-5 %, and the rows
+       in the chip's own terms (edges at 10 % of its LO period, bandwidth
+       within +-15 % of its request, stress at the kit's rail plus 10 %, the
+       POR window of its spec). The file says that it is derived and not
+       locked, and the sizing's first line names the file that it used.
+       After the record, a sign-off configuration of the chip's cells is
+       written where there is none. No testbench is derived yet, so the
+       rows that need one fail for want of it (pending row
+       sizing:derived:benches).
+     - tests/test_limits.py (each reference spec derives its locked corners
+       and rows exactly; the cases newsg, SG13G2 at 1.5 GHz and 60 MHz, and
+       newsky, SKY130 at 400 MHz and 30 MHz, get rows that follow their
+       specs; a reference chip's limits are never rewritten; a kit with no
+       reference corners fails with one line).
+
 Review of the landed cells on both kits
 ---------------------------------------
 
@@ -903,6 +956,27 @@ Found while repairing both kits
        above the diffusion, 1 um as before at 5 um fingers.
      - drc and lvs of both chips in every ``signoff run``;
        tests/test_layout_sky130.py.
+   * - J5
+     - In the CI run of commit ea4b635 the divider testbench had not
+       finished its eight releases after 10 minutes at tt, with the other
+       testbenches sharing the machine, and the stretch row let its figures
+       go missing. Its loads were also still bootsw's first stage as sized
+       before J2 (16.8 and 45 um, against 61.1 and 165 um now).
+     - medium
+     - The testbench releases RSTN at four points a quarter of a CK2X period
+       apart (the chip's startup testbench is to cover the releases in
+       full), loads each phase with the present first stage, which a test
+       holds to the record, and may run 20 minutes. Each testbench's
+       ``minutes`` is at least three times its run in that CI run. With the
+       larger load divider4's phases are 21.6 to 23.5 % wide at ss_hot and
+       their edges up to 164 ps, against 23.9 to 25.2 % and 95 ps before,
+       still with no phase error (pending row layout:sg13g2:divider4_duty):
+       divider4's output stage, the LO driver of the bootsw testbenches, is
+       now small for the first stage that J2 asks of bootsw.
+     - The divider testbench at three corners in every
+       ``signoff run signoff/sg13g2.toml``;
+       test_the_testbench_loads_each_phase_with_bootsw_first_stage in
+       tests/test_divider.py.
 
 Review of the frontend plan
 ---------------------------

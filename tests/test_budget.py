@@ -63,6 +63,8 @@ def test_hand_calculation():
     assert (hold.deck.name, hold.devices, hold.points, hold.runs, hold.faulted) == ("hold.sp", 12, 230, 2, (12,))
 
     assert planned.total == 527160
+    # 25 us a device-point
+    assert planned.cpu_s == pytest.approx(527160 * 25e-6)
     assert any("trim_open" in item for item in planned.unplanned)
     assert any("bench trim" in item for item in planned.unplanned)
 
@@ -71,6 +73,30 @@ def test_just_past_the_budget_fails():
     planned = budget.plan("tiny", CASE)
     assert dataclasses.replace(planned, budget=planned.total - 1).over
     assert not dataclasses.replace(planned, budget=planned.total + 1).over
+
+
+def test_just_past_the_cpu_budget_fails():
+    planned = budget.plan("tiny", CASE)
+    assert dataclasses.replace(planned, cpu_budget=planned.cpu_s - 0.01).over
+    assert not dataclasses.replace(planned, cpu_budget=planned.cpu_s + 0.01).over
+
+
+def test_cpu_budget_of_the_committed_chips():
+    assert tomllib.loads((ROOT / "benches" / "budget.toml").read_text())["cpu_seconds"] == {"sg13g2": 3250,
+                                                                                              "sky130": 3250}
+
+
+def test_a_cell_with_no_measured_cost_fails(case):
+    edit(case / "benches" / "budget.toml", "sw = 25", "other = 25")
+    with pytest.raises(budget.BudgetError, match="bench ramp: benches/budget.toml has no measured cost of sw"):
+        budget.plan("tiny", case)
+
+
+@pytest.mark.parametrize("value", ["0", "-3", '"fast"'])
+def test_a_cost_that_is_no_positive_number_fails(case, value):
+    edit(case / "benches" / "budget.toml", "sw = 25", f"sw = {value}")
+    with pytest.raises(budget.BudgetError, match="cost_us.tiny.sw"):
+        budget.plan("tiny", case)
 
 
 def test_exit_status(case, capsys):
@@ -184,12 +210,12 @@ def test_lo_driver_counts_on_top_of_the_cell(chip):
         assert bench.devices == budget.cell_devices(sized.cell(bench.cell)) + 4, bench.name
 
 
-def test_divider_counts_its_loads_and_eight_releases():
+def test_divider_counts_its_loads_and_four_releases():
     planned = {bench.name: bench for bench in budget.plan("sg13g2").benches}
     sized = budget.record.read(ROOT / "sizing" / "sg13g2.json")
     divider = planned["divider"]
 
-    # four loading inverters of two devices each, and eight runs of 28.5 ns at 10 ps in one deck
+    # four loading inverters of two devices each, and four runs of 28.5 ns at 10 ps in one deck
     assert divider.devices == budget.cell_devices(sized.cell("divider4")) + 8
-    assert divider.points == 8 * round(28.5e-9 / 10e-12 * budget.POINTS_PER_STEP)
+    assert divider.points == 4 * round(28.5e-9 / 10e-12 * budget.POINTS_PER_STEP)
     assert divider.runs == 3

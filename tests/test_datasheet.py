@@ -157,12 +157,27 @@ def test_characterised_figures_and_layout(tmp_path):
     text = render(project(tmp_path))
     assert row(text, "| VGS_on of M0 at VBB")[2:6] == ["0.77", "0.87", "0.87", "V"]
     assert row(text, "| supply current from VDD")[3] == "2541"
-    assert row(text, "| cell area")[3] == "8214"
+    assert row(text, "| cell area of bootsw")[3] == "8214"
     assert row(text, "| ss_hot |")[1:] == ["ss", "1.14", "85", "res wcs, cap wcs", "55", "54.4"]
     assert "| VBBS | tied to BB |" in text
     assert ("| RF source | 50 ohm, its DC level lifted above VBB so that BB sits at VBB; vgs_on measured BB at "
             "0.592 to 0.6 V at bias over the corners |") in text
     assert text.count("at commit ") == 1
+
+
+def test_one_section_for_each_cell(tmp_path):
+    text = render(project(tmp_path))
+    headings = [line for line in text.splitlines() if line.startswith("#")]
+    assert headings == ["# sg13g2: bootsw", "## Operating conditions", "## bootsw", "### Description", "### Pins",
+                        "### Characteristics"]
+    assert row(text, "| wiring capacitance of the extracted cell of bootsw")[3] == "690.1"
+
+
+def test_a_cell_missing_from_the_run_stops_the_datasheet(tmp_path):
+    folder = project(tmp_path)
+    with pytest.raises(datasheet.DatasheetError) as caught:
+        datasheet.render(folder, "sg13g2", ["bootsw", "divider4"])
+    assert "divider" in str(caught.value) and "\n" not in str(caught.value)
 
 
 def test_a_figure_not_printed_at_one_corner_is_noted(tmp_path):
@@ -332,3 +347,15 @@ def test_a_divider_log_without_a_figure_is_refused(tmp_path):
     log.write_text(log.read_text().replace("overlap_ps = 9.96\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="has no figure overlap_ps"):
         datasheet.render(folder, "sg13g2", ["bootsw", "divider4"])
+
+
+def test_each_cell_has_its_own_section(tmp_path):
+    text = datasheet.render(with_divider(project(tmp_path)), "sg13g2", ["bootsw", "divider4"])
+    headings = [line for line in text.splitlines() if line.startswith("#")]
+    assert headings == ["# sg13g2: bootsw, divider4", "## Operating conditions",
+                        "## bootsw", "### Description", "### Pins", "### Characteristics",
+                        "## divider4", "### Description", "### Pins", "### Characteristics"]
+    divider = text[text.index("## divider4"):]
+    assert "| narrowest phase, high time over the LO period | divider |" in divider
+    assert row(text, "| cell area of divider4")[3] == "3980"
+    assert "| narrowest phase" not in text[:text.index("## divider4")]

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from anapathsizer import record  # noqa: E402
 from anapathsizer.measure import divider  # noqa: E402
 from anapathsizer.measure.waveforms import MeasureError  # noqa: E402
 
@@ -56,11 +57,11 @@ def write(path, release, pulses, stop=STOP, clock_phase=0.0):
 
 
 def release_time(index):
-    return 12.005e-9 + index * CLOCK / 8
+    return 12.005e-9 + index * CLOCK / divider.RELEASES
 
 
 def folder(tmp_path, change=None):
-    """Eight runs, released an eighth of a CK2X period apart; change(index, pulses) edits a run's pulse train."""
+    """One run for each release, spread evenly over a CK2X period; change(index, pulses) edits a run's pulse train."""
     for index in range(divider.RELEASES):
         pulses = train(release_time(index))
         if change:
@@ -109,7 +110,7 @@ def test_one_pulse_missing(tmp_path):
 
 def test_two_phases_swapped(tmp_path):
     def change(index, pulses):
-        if index == 5:
+        if index == 2:
             pulses[5][2], pulses[6][2] = pulses[6][2], pulses[5][2]
 
     assert figures(folder(tmp_path, change))["phase_errors"] == 2
@@ -127,7 +128,7 @@ def test_first_pulse_not_on_p0(tmp_path):
 
 def test_phase_high_in_reset(tmp_path):
     def change(index, pulses):
-        if index == 6:
+        if index == 3:
             pulses.insert(0, [11e-9, 11.2e-9, 2])
 
     found = figures(folder(tmp_path, change))
@@ -148,23 +149,23 @@ def test_a_pulse_just_inside_its_slot(tmp_path):
     assert figures(folder(tmp_path, shifted(130e-12)))["phase_errors"] == 2
 
 
-@pytest.mark.parametrize("worse", [1, 6])
+@pytest.mark.parametrize("worse", [1, 3])
 def test_worst_release_counts_in_either_order(tmp_path, worse):
     def change(index, pulses):
         if index == worse:
             del pulses[9:11]
-        elif index in (1, 6):
+        elif index in (1, 3):
             del pulses[9]
 
     assert figures(folder(tmp_path, change))["phase_errors"] == 2
 
 
-@pytest.mark.parametrize("wide", [0, 7])
+@pytest.mark.parametrize("wide", [0, 3])
 def test_least_and_greatest_duty_in_either_order(tmp_path, wide):
     def change(index, pulses):
         if index == wide:
             pulses[:] = train(release_time(index), widths=(240e-12, 240e-12, 245e-12, 240e-12))
-        elif index == 7 - wide:
+        elif index == 3 - wide:
             pulses[:] = train(release_time(index), widths=(240e-12, 235e-12, 240e-12, 240e-12))
 
     found = figures(folder(tmp_path, change))
@@ -174,14 +175,14 @@ def test_least_and_greatest_duty_in_either_order(tmp_path, wide):
 
 def test_no_release_fails(tmp_path):
     folder(tmp_path)
-    write(tmp_path / "divider_4.dat", None, [])
+    write(tmp_path / "divider_2.dat", None, [])
     with pytest.raises(MeasureError, match="never released"):
         divider.measure(tmp_path)
 
 
 def test_no_pulse_after_release_fails(tmp_path):
     folder(tmp_path)
-    write(tmp_path / "divider_4.dat", release_time(4), [])
+    write(tmp_path / "divider_2.dat", release_time(2), [])
     with pytest.raises(MeasureError, match="no pulse.*33 phase errors"):
         divider.measure(tmp_path)
 
@@ -195,9 +196,9 @@ def test_releases_at_one_phase_fail(tmp_path):
 
 def test_missing_file_fails(tmp_path, capsys):
     folder(tmp_path)
-    (tmp_path / "divider_7.dat").unlink()
+    (tmp_path / "divider_3.dat").unlink()
     assert divider.main([str(tmp_path)]) == 1
-    assert "divider_7.dat" in capsys.readouterr().err
+    assert "divider_3.dat" in capsys.readouterr().err
 
 
 def test_cut_short_file_fails(tmp_path):
@@ -217,3 +218,14 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="divider_1.dat line 101"):
         divider.measure(tmp_path)
+
+
+def test_the_testbench_loads_each_phase_with_bootsw_first_stage():
+    sized = record.read(ROOT / "sizing" / "sg13g2.json").cell("bootsw")
+    wanted = {kind: (device.w, device.ng) for kind, device in (("n", sized.device("MI1N")), ("p", sized.device("MI1P")))}
+    loads = [line.split() for line in (ROOT / "benches" / "sg13g2" / "divider.sp").read_text().splitlines()
+             if line.startswith("xl")]
+    assert len(loads) == 8
+    for words in loads:
+        values = dict(word.split("=") for word in words if "=" in word)
+        assert (float(values["w"].rstrip("u")), int(values["ng"])) == wanted[words[0][-1]], words[0]

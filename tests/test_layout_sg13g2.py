@@ -1,6 +1,7 @@
 """The SG13G2 bootsw generator labels every port and probed net in its top cell, and its LEF names every port."""
 
 import json
+import shutil
 import subprocess
 import tempfile
 import sys
@@ -180,3 +181,41 @@ def test_a_generator_without_its_arguments_fails(chip, tmp_path):
     assert result.returncode != 0
     assert "give -rd lef=PATH" in result.stderr
     assert not (tmp_path / "bootsw.gds").exists()
+
+
+@pytest.mark.parametrize("chip", ["sg13g2", "sky130"])
+def test_generators_are_found_by_kit(chip):
+    sized = record.read(ROOT / "sizing" / f"{chip}.json")
+    for cell in sized.cells:
+        assert run.generator(sized.kit, cell).parent.name == chip, cell
+
+
+def test_a_record_cell_without_a_generator_stops_the_build(tmp_path):
+    data = json.loads(RECORD.read_text())
+    data["cells"]["nocell"] = data["cells"]["bootsw"]
+    path = tmp_path / "sg13g2.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(run.LayoutError, match="ihp-sg13g2 has no generator of nocell") as caught:
+        run.build(record.read(path), path, lambda text: None)
+    assert "\n" not in str(caught.value)
+
+
+def test_a_kit_without_generators_stops_the_build():
+    with pytest.raises(run.LayoutError, match="the kit nokit has no layout generators"):
+        run.generator("nokit", "bootsw")
+
+
+@pytest.mark.parametrize("chip", ["sg13g2", "sky130"])
+def test_a_chip_of_another_name_draws_every_cell(chip, tmp_path):
+    # The reference record under another chip name, drawn into build/gds/NAME, its LEF views left in a scratch folder.
+    data = json.loads((ROOT / "sizing" / f"{chip}.json").read_text())
+    data["chip"] = f"renamed{chip}"
+    path = tmp_path / f"renamed{chip}.json"
+    path.write_text(json.dumps(data))
+    said = []
+    try:
+        written = run.build(record.read(path), path, said.append, views=("gds",))
+        assert sorted(item.name for item in written) == sorted(f"{cell}.gds" for cell in data["cells"])
+        assert all(item.parent == ROOT / "build" / "gds" / f"renamed{chip}" for item in written)
+    finally:
+        shutil.rmtree(ROOT / "build" / "gds" / f"renamed{chip}", ignore_errors=True)

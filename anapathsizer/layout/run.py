@@ -1,4 +1,4 @@
-"""Runs the layout generators in KLayout, one process per cell that has a generator."""
+"""Runs the layout generators in KLayout, one process per cell of the record, each from its kit's generators."""
 
 import os
 import shutil
@@ -6,6 +6,8 @@ import subprocess
 import tempfile
 import time
 from pathlib import Path
+
+from .. import kits
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -16,9 +18,16 @@ class LayoutError(RuntimeError):
     pass
 
 
-def generator(chip, cell):
-    path = HERE / chip / f"{cell}.py"
-    return path if path.is_file() else None
+def generator(kit, cell):
+    """The kit's generator of a cell; a cell that the kit has none of stops the build."""
+    known = kits.KITS.get(kit)
+    if known is None or not known.layout:
+        raise LayoutError(f"the kit {kit} has no layout generators")
+    path = HERE / known.layout / f"{cell}.py"
+    if not path.is_file():
+        raise LayoutError(f"{kit} has no generator of {cell} (anapathsizer/layout/{known.layout}/{cell}.py), "
+                          f"so the record's {cell} cannot be drawn")
+    return path
 
 
 def targets(chip, cell):
@@ -38,16 +47,14 @@ def environment(kit):
 
 
 def build(record, record_path, say, views=("gds", "lef")):
-    """Draw every cell of the record that has a generator and write the views asked for; returns the files written.
+    """Draw every cell of the record and write the views asked for; returns the files written.
 
     A generator always writes both GDS and LEF, so a view not asked for goes to the temporary folder.
     """
     klayout = shutil.which("klayout")
     written = []
-    for cell in record.cells:
-        script = generator(record.chip, cell)
-        if script is None:
-            continue
+    scripts = {cell: generator(record.kit, cell) for cell in record.cells}
+    for cell, script in scripts.items():
         if klayout is None:
             raise LayoutError(f"{record.chip}: klayout is not on PATH, so {cell} cannot be drawn")
         started = time.time()
@@ -65,8 +72,9 @@ def build(record, record_path, say, views=("gds", "lef")):
             except subprocess.TimeoutExpired:
                 raise LayoutError(f"{record.chip}: the {cell} generator ran over {TIMEOUT} s") from None
             if result.returncode != 0:
-                raise LayoutError(f"{record.chip}: the {cell} generator exited with {result.returncode}:\n"
-                                  f"{(result.stdout + result.stderr).strip()}")
+                output = (result.stdout + result.stderr).strip().splitlines()
+                reason = next((line.strip() for line in output if line.startswith("ERROR")), output[-1] if output else "")
+                raise LayoutError(f"{record.chip}: the {cell} generator exited with {result.returncode}: {reason}")
             for view, target in paths.items():
                 path = ROOT / target
                 if not path.is_file() or path.stat().st_mtime < started - 1:

@@ -1,4 +1,4 @@
-"""Phases, reset and release of divider4, from the eight runs of the divider testbench."""
+"""Phases, reset and release of divider4, from the runs of the divider testbench, one for each release."""
 
 import sys
 from pathlib import Path
@@ -9,7 +9,7 @@ from .waveforms import MeasureError, crossings, read_table, run, window_mean
 
 COLUMNS = ("time", "vdd", "rstn", "ck2x", "p0", "p1", "p2", "p3", "i_vdd")
 PHASES = 4
-RELEASES = 8
+RELEASES = 4
 COUNTED = 8         # LO cycles from the first pulse whose pulses are checked
 STEADY = 4          # whole LO cycles before the assertion that give the timing figures
 

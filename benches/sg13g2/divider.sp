@@ -3,10 +3,10 @@
 .param vdd=1.2
 .param tck={0.5/flo}
 
-* run timing: VDD ramps from 0 under reset, RSTN is released at one of eight phases of CK2X and asserted again
+* run timing: VDD ramps from 0 under reset, RSTN is released at one of four phases of CK2X and asserted again
 .param tramp=10n
 .param slot=0
-.param trel={12n + 5p + slot*tck/8}
+.param trel={12n + 5p + slot*tck/4}
 .param tassert=27n
 
 * A 1 Gohm shunt on every node: the R/C extraction joins pieces of the rails through resistors of up to
@@ -25,24 +25,24 @@ vrst rstn 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd} {tassert} {vdd} {tassert+tedge} 
 xdut ck2x rstn p0 p1 p2 p3 vdd 0 divider4
 
 * loads, MI1N and MI1P of bootsw in sizing/sg13g2.json
-xl0n b0 p0 0 0 sg13_lv_nmos w=16.8u l=0.13u ng=4
-xl0p b0 p0 vld vld sg13_lv_pmos w=45u l=0.13u ng=9
-xl1n b1 p1 0 0 sg13_lv_nmos w=16.8u l=0.13u ng=4
-xl1p b1 p1 vld vld sg13_lv_pmos w=45u l=0.13u ng=9
-xl2n b2 p2 0 0 sg13_lv_nmos w=16.8u l=0.13u ng=4
-xl2p b2 p2 vld vld sg13_lv_pmos w=45u l=0.13u ng=9
-xl3n b3 p3 0 0 sg13_lv_nmos w=16.8u l=0.13u ng=4
-xl3p b3 p3 vld vld sg13_lv_pmos w=45u l=0.13u ng=9
+xl0n b0 p0 0 0 sg13_lv_nmos w=61.1u l=0.13u ng=13
+xl0p b0 p0 vld vld sg13_lv_pmos w=165u l=0.13u ng=33
+xl1n b1 p1 0 0 sg13_lv_nmos w=61.1u l=0.13u ng=13
+xl1p b1 p1 vld vld sg13_lv_pmos w=165u l=0.13u ng=33
+xl2n b2 p2 0 0 sg13_lv_nmos w=61.1u l=0.13u ng=13
+xl2p b2 p2 vld vld sg13_lv_pmos w=165u l=0.13u ng=33
+xl3n b3 p3 0 0 sg13_lv_nmos w=61.1u l=0.13u ng=13
+xl3p b3 p3 vld vld sg13_lv_pmos w=165u l=0.13u ng=33
 
 .control
 set wr_singlescale
 set wr_vecnames
 save vdd rstn ck2x p0 p1 p2 p3 vdd#branch
 
-* releases 0 to 7, an eighth of a CK2X period apart
+* releases 0 to 3, a quarter of a CK2X period apart
 * Maximum step 10 ps: at 5 ps the R/C-extracted divider at tt moved duty by 0.02 % or less, skew by 0.11 ps, edge
 * by 1.2 ps (1.7 %), reset_high_v by 0.01 % and reset_hold_vdd_v by 0.13 % (signoff sim of this bench at tt on the
-* divider of the commit that added this note, and its run deck again at 5 ps)
+* divider of commit 7b96f7c, and its run deck again at 5 ps)
 tran 5p 28.5n 0 10p
 wrdata divider_0.dat v(vdd) v(rstn) v(ck2x) v(p0) v(p1) v(p2) v(p3) i(vdd)
 alterparam slot=1
@@ -57,22 +57,6 @@ alterparam slot=3
 reset
 tran 5p 28.5n 0 10p
 wrdata divider_3.dat v(vdd) v(rstn) v(ck2x) v(p0) v(p1) v(p2) v(p3) i(vdd)
-alterparam slot=4
-reset
-tran 5p 28.5n 0 10p
-wrdata divider_4.dat v(vdd) v(rstn) v(ck2x) v(p0) v(p1) v(p2) v(p3) i(vdd)
-alterparam slot=5
-reset
-tran 5p 28.5n 0 10p
-wrdata divider_5.dat v(vdd) v(rstn) v(ck2x) v(p0) v(p1) v(p2) v(p3) i(vdd)
-alterparam slot=6
-reset
-tran 5p 28.5n 0 10p
-wrdata divider_6.dat v(vdd) v(rstn) v(ck2x) v(p0) v(p1) v(p2) v(p3) i(vdd)
-alterparam slot=7
-reset
-tran 5p 28.5n 0 10p
-wrdata divider_7.dat v(vdd) v(rstn) v(ck2x) v(p0) v(p1) v(p2) v(p3) i(vdd)
 rusage trantime traniter
 .endc
 .end

@@ -32,8 +32,8 @@ On a fresh machine, from the project's root:
     make                                  # sizes specs/sg13g2.toml into sizing/sg13g2.json and builds every view
     make test                             # what CI runs: unit tests, the record sized again, the chip built, then `signoff run`
 
-The Makefile has one target per step, and `KIT=` selects the chip (sg13g2, the
-default, or sky130):
+The Makefile has one target per step. `KIT=` selects a reference chip (sg13g2, the
+default, or sky130), and `SPEC=` any chip's spec file:
 
 | target | what it does |
 |---|---|
@@ -44,6 +44,17 @@ default, or sky130):
 | `make check` | each equation on the committed record against a DC run of M0 and the vgs_on, edges and cbstep testbenches on the extracted cell; writes doc/check/CHIP.md and its misses to signoff/pending. It needs a clean working tree, because the table names its commit |
 | `make check-layout` | prints each path's centroid offset from its array's centre in the frontend, for its M0 halves and its C_BB units, and fails above one routing grid step; it will also check the POR's guard ring and interdigitation. Neither cell is drawn yet, so today it fails with a line for each |
 | `make signoff` | `signoff run signoff/CHIP.toml`, every check and testbench. It takes a few minutes |
+
+A chip of your own needs only its spec file, for example a copy of specs/sky130.toml
+with another chip.name, LO and bandwidth. `make SPEC=specs/mine.toml` sizes and draws
+it, and `make signoff SPEC=specs/mine.toml` signs it off. Its first sizing writes
+signoff/mine.limits.toml from the spec (the kit's corners at its supply, and the rows
+in its own terms: edges at 10 % of its LO period, bandwidth within +-15 % of its
+request, stress at the kit's rail plus 10 %, the POR window of its spec), and the file
+says that it is derived and not locked. After the record it writes signoff/mine.toml,
+the sign-off configuration of its cells. That configuration names no testbench yet,
+so drc, lvs, pex and lef judge the chip's layout and the rows that need a testbench
+fail for want of one (signoff/pending, sizing:derived:benches).
 
 Characterisation loads the models once per corner and runs every sweep in one
 ngspice process. `python3 -m anapathsizer.characterise specs/sg13g2.toml --compare`
