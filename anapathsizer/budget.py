@@ -247,7 +247,7 @@ def record_part(text, target):
     """The part of a unified diff that changes target, or None where it leaves it alone."""
     lines = text.splitlines(keepends=True)
     for index, line in enumerate(lines):
-        if line.startswith("+++ ") and line[4:].split()[0] in (f"b/{target}", target):
+        if line.startswith("+++ ") and (line[4:].split() or [""])[0] in (f"b/{target}", target):
             start = index - 1 if index and lines[index - 1].startswith("--- ") else index
             end = next((later for later in range(index + 1, len(lines)) if lines[later].startswith("--- ")
                         and later + 1 < len(lines) and lines[later + 1].startswith("+++ ")), len(lines))

@@ -112,36 +112,44 @@ what is missing and what to run, exit status 2, and nothing written.
 
 CI must end within 60 minutes on a machine that may have only 2 cores, and
 simulation is most of its cost. A device-point is one device of the extracted
-netlist over one transient time point, and costs about 22 to 27 us of CPU in
-ngspice on the SG13G2 cell and about 50 us on the SKY130 one. Every testbench runs
-with KLU and an explicit maximum step, chosen by halving it once at tt (on the
-extracted SG13G2 cell and on the SKY130 schematic), where the row figures moved by
-less than 1 % (SG13G2's cbstep at 10 ps moved 4 % of its 0.29 %, so it runs at 5 ps). Each chip
-has a budget of 125 M planned device-points in benches/budget.toml, and
-tests/test_budget.py fails when the plan passes it. `python3 -m anapathsizer.budget sg13g2`
-prints the plan: devices of the cell as the record fingers them plus the
-testbench's own devices, time points of 1.15 x span over maximum step, and runs over
-corners, samples and fault reruns.
+netlist over one transient time point. Every testbench runs with KLU and an explicit
+maximum step, chosen by halving it once at tt, where the row figures moved by less
+than 1 %. benches/budget.toml gives each chip a budget of 125 M planned
+device-points and 3250 CPU seconds, and the measured CPU per device-point of each
+cell with the run that measured it. tests/test_budget.py fails when a plan passes
+either. `python3 -m anapathsizer.budget sg13g2` prints the plan: devices of the cell
+as the record fingers them (the faulted cell's for a fault run) plus the testbench's
+own devices, time points of 1.15 x span over maximum step for every tran line of
+every deck, runs over corners, samples and fault reruns, and CPU seconds.
 
-| chip | testbench | devices | planned points a run | runs | planned device-points | points a run | CPU s, three runs |
+| chip | testbench | devices | planned points a run | runs | planned device-points | planned CPU s | CPU s in CI, side by side |
 |---|---|---|---|---|---|---|---|
-| SG13G2 | vgs_on | 221 | 6958 | 3 | 4.6 M | 6875 to 7010 | 126 |
-| SG13G2 | stress | 221 | 11730 | 3 | 7.8 M | 11594 to 11839 | 184 |
-| SG13G2 | edges | 221 | 1840 | 3 | 1.2 M | 1827 to 1877 | 37 |
-| SG13G2 | cbstep | 221 | 4830 | 3 | 3.2 M | 4466 | 58 |
-| SG13G2 | cbstep under m3_width_cut | 203 | 4830 | 3 | 3.2 M | 4466 | 42 |
-| SG13G2 | all | | | | 20.0 M of 125 M | | 447 |
-| SKY130 | vgs_on | 657 | 6958 | 3 | 13.7 M | 6827 to 6928 | 683 |
-| SKY130 | stress | 657 | 11730 | 3 | 23.1 M | 11427 to 11633 | 1007 |
-| SKY130 | edges | 657 | 3680 | 3 | 7.3 M | 3401 | 306 |
-| SKY130 | cbstep | 657 | 4830 | 3 | 9.5 M | 4467 | 284 |
-| SKY130 | cbstep under m3_width_cut | 657 | 4830 | 3 | 9.5 M | 4467 | 197 |
-| SKY130 | all | | | | 63.1 M of 125 M | | 2477 |
+| SG13G2 | vgs_on | 338 | 10437 | 3 | 10.6 M | 413 | 878 |
+| SG13G2 | stress (stress.sp and hold.sp) | 338 | 13340 | 3 | 13.5 M | 528 | 1061 |
+| SG13G2 | edges | 338 | 2760 | 3 | 2.8 M | 109 | 273 |
+| SG13G2 | cbstep, and its rerun under m3_width_cut (320 devices) | 338 | 4830 | 6 | 9.5 M | 372 | 317 and the rerun |
+| SG13G2 | divider | 252 | 13108 | 3 | 9.9 M | 466 | 848 |
+| SG13G2 | all | | | | 46.4 M of 125 M | 2106 of 3250 | |
+| SKY130 | vgs_on | 206 | 10437 | 3 | 6.5 M | 245 | 591 |
+| SKY130 | stress (stress.sp and hold.sp) | 206 | 13340 | 3 | 8.2 M | 313 | 911 |
+| SKY130 | edges | 206 | 5520 | 3 | 3.4 M | 130 | 270 |
+| SKY130 | cbstep, and its rerun under m3_width_cut (197 devices) | 206 | 4830 | 6 | 5.8 M | 222 | 268 and the rerun |
+| SKY130 | all | | | | 23.9 M of 125 M | 1030 of 3250 | |
 
-The devices are those that the budget plans for the records of commit 0377469 (217
-and 653 in the extracted cells), and the points and CPU seconds are those of .ci/run on
-a clean clone of that commit (ngspice's transient analysis time of each run, added over
-the corners), while other simulations shared the machine. That CI run took 828 s of
-wall time, 821 s of it in `make test` (2963 s of CPU). The SKY130 cell cost about 50 us
-a device-point in that run, twice SG13G2's.
+The planned CPU uses the costs measured in the CI run of commit ea4b635, where the
+two sign-offs ran one after the other (45 us a device-point on the SG13G2 bootsw, 43
+on the SKY130 one, 47 on the R/C-extracted divider4 of an earlier run). `make test`
+now runs the two sign-offs side by side, each printed whole once it ends, and the last
+column is the ngspice transient time of the CI run of commit e48b8a0 on this 8-core
+machine, added over the corners (vgs_on's, edges' and the divider's scaled to all of
+their analyses). There the same runs cost about twice as much a device-point, 80 and
+97 us, because the cores ran about twice as many simulations as they have.
 
+| CI run | chips | install wall s | make test wall s | make test CPU s |
+|---|---|---|---|---|
+| commit 32d045e, before these repairs | one after the other | not recorded | 1218 | 3942 |
+| commit ea4b635 | one after the other; the divider testbench ran out of its 10 minutes and gave no value | 14.6 | 1639 | 5536 |
+| commit e48b8a0 | side by side | 16.9 | 1304 | 4845 |
+
+On 2 cores the 4845 CPU seconds of the last run would take at least 40 minutes of
+wall time (an estimate; CI has not run on 2 cores).
