@@ -758,7 +758,7 @@ Review of the C_BB trim and the budgets
 ---------------------------------------
 
 The plan gained a C_BB trim, generators chosen by kit and a budget in CPU
-seconds, and one reviewer worked cases through the change by hand (Design review
+seconds, and one reviewer worked cases through the change (Design review
 of the plan, section "Review of the C_BB trim and the budgets"). The trim's
 findings (G2, G3, G4 and G6) wait for the front end that carries it. These two
 are covered now.
