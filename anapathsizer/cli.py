@@ -52,14 +52,10 @@ def sizing_record(chip, spec_path):
 def size(arguments):
     chip = spec.read(arguments.spec)
     kit = kits.KITS[chip.kit]
-    existed = (ROOT / "signoff" / f"{chip.name}.limits.toml").is_file()
-    path, derived = limits.ensure(chip, arguments.spec)
-    shown = path.relative_to(ROOT)
-    if not derived:
-        say(f"{chip.name}: sized against {shown}")
-    else:
-        say(f"{chip.name}: sized against {shown}, derived from {arguments.spec} and not locked"
-            + ("" if existed else " (written now)"))
+    path, how = limits.ensure(chip, arguments.spec)
+    notes = {"kept": "", "derived": ", derived from a spec and not locked",
+             "written": f", derived from {arguments.spec} now and not locked"}
+    say(f"{chip.name}: sized against {path.relative_to(ROOT)}{notes[how]}")
     paths = characterise.run(arguments.spec, jobs=arguments.jobs)
     tables = {path.stem: eq.Tables.read(path) for path in paths}
     missing = [name for name in sizing.CORNERS if name not in tables]
@@ -75,12 +71,10 @@ def size(arguments):
     target = Path(arguments.out or ROOT / "sizing") / f"{chip.name}.json"
     netlist.write_text(target, json.dumps(data, indent=2) + "\n")
     say(f"{chip.name}: wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
-    configuration = ROOT / "signoff" / f"{chip.name}.toml"
-    if not configuration.is_file():
-        cells = {name: cell["ports"] for name, cell in data["cells"].items()}
-        if limits.ensure_configuration(chip, cells):
-            say(f"{chip.name}: wrote {configuration.relative_to(ROOT)}, derived and not locked; it names no testbench, "
-                f"so the rows that need one stay unmeasured until benches/{chip.name}/ holds them")
+    configuration = limits.ensure_configuration(chip, {name: cell["ports"] for name, cell in data["cells"].items()})
+    if configuration:
+        say(f"{chip.name}: wrote {configuration.relative_to(ROOT)}, derived and not locked; it names no testbench, "
+            f"so the rows that need one stay unmeasured until benches/{chip.name}/ holds them")
     return 0
 
 

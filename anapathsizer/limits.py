@@ -124,25 +124,24 @@ def is_derived(path):
 
 
 def ensure(chip, spec_path, root=ROOT):
-    """The chip's limits file, written from its spec where there is none; returns (path, derived)."""
+    """The chip's limits file, written from its spec where there is none; returns (path, how), how being "kept" for
+    a file that is not derived, "derived" for a derived one found, or "written"."""
     path = Path(root) / "signoff" / f"{chip.name}.limits.toml"
     if path.is_file():
-        return path, is_derived(path)
+        return path, "derived" if is_derived(path) else "kept"
     text = derive(chip, spec_path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".tmp")
     temporary.write_text(text)
     temporary.replace(path)
-    return path, True
+    return path, "written"
 
 
 def ensure_configuration(chip, cells, root=ROOT):
-    """The chip's sign-off configuration, written for a derived chip where there is none; returns its path or None
-    where the chip's limits are not derived and it has none."""
+    """Writes the sign-off configuration of a derived chip that has none; returns its path, or None where nothing
+    was written."""
     path = Path(root) / "signoff" / f"{chip.name}.toml"
-    if path.is_file():
-        return path
-    if not is_derived(Path(root) / "signoff" / f"{chip.name}.limits.toml"):
+    if path.is_file() or not is_derived(Path(root) / "signoff" / f"{chip.name}.limits.toml"):
         return None
     temporary = path.with_name(path.name + ".tmp")
     temporary.write_text(configuration(chip, cells))

@@ -50,8 +50,8 @@ def test_a_reference_chips_limits_are_never_rewritten(tmp_path):
     locked = tmp_path / "signoff" / "sg13g2.limits.toml"
     shutil.copy(ROOT / "signoff" / "sg13g2.limits.toml", locked)
     before = locked.read_bytes()
-    path, derived_now = limits.ensure(spec.read(ROOT / "specs" / "sg13g2.toml"), "specs/sg13g2.toml", tmp_path)
-    assert (path, derived_now) == (locked, False)
+    path, how = limits.ensure(spec.read(ROOT / "specs" / "sg13g2.toml"), "specs/sg13g2.toml", tmp_path)
+    assert (path, how) == (locked, "kept")
     assert locked.read_bytes() == before
     assert limits.ensure_configuration(spec.read(ROOT / "specs" / "sg13g2.toml"), {"bootsw": ["RF"]}, tmp_path) is None
     assert not (tmp_path / "signoff" / "sg13g2.toml").exists()
@@ -59,15 +59,17 @@ def test_a_reference_chips_limits_are_never_rewritten(tmp_path):
 
 def test_a_new_chip_gets_limits_and_a_configuration(tmp_path):
     chip = spec.read(CASES / "newsky.toml")
-    path, derived_now = limits.ensure(chip, "tests/cases/derived/newsky.toml", tmp_path)
-    assert derived_now and path == tmp_path / "signoff" / "newsky.limits.toml"
+    path, how = limits.ensure(chip, "tests/cases/derived/newsky.toml", tmp_path)
+    assert (path, how) == (tmp_path / "signoff" / "newsky.limits.toml", "written")
     written = limits.ensure_configuration(chip, {"bootsw": ["RF", "BB", "VBBS", "CLK", "VDD", "VSS"]}, tmp_path)
     configuration = tomllib.loads(written.read_text())
     assert configuration["include"] == "signoff/newsky.limits.toml"
     assert configuration["library"]["cells"] == ["bootsw"]
     assert configuration["cell"] == [{"name": "bootsw", "ports": "RF BB VBBS CLK VDD VSS"}]
     # a second sizing finds both and keeps them
-    assert limits.ensure(chip, "elsewhere.toml", tmp_path) == (path, True)
+    assert limits.ensure(chip, "elsewhere.toml", tmp_path) == (path, "derived")
+    assert limits.ensure_configuration(chip, {"bootsw": ["RF"]}, tmp_path) is None
+    assert tomllib.loads(written.read_text())["cell"][0]["ports"] == "RF BB VBBS CLK VDD VSS"
     assert "tests/cases/derived/newsky.toml" in path.read_text()
 
 
