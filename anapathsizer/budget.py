@@ -25,6 +25,7 @@ POINTS_PER_STEP = 1.15
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?s?", re.IGNORECASE)
 TRAN_FIELDS = ("TSTEP", "TSTOP", "TSTART", "TMAX")
+SWEEPS = {"lin": None, "dec": 10.0, "oct": 2.0}
 KIT_MOS = re.compile(r"nmos|pmos|nfet|pfet", re.IGNORECASE)
 LAYOUT_FIGURES = {"area_um2", "width_um", "height_um"}
 LOOPS = {"repeat", "while", "dowhile", "foreach"}
@@ -44,18 +45,24 @@ class Bench:
     runs: int
     faulted: tuple = ()     # devices of each run on a faulted cell, among the runs
     cost_us: float = 0.0    # measured CPU per device-point of the bench's cell
+    ac_points: int = 0      # frequency points, and the operating point before each ac line
+    ac_cost_us: float = 0.0
 
     @property
     def deck(self):
         return self.decks[0]
 
     @property
+    def device_runs(self):
+        return self.devices * (self.runs - len(self.faulted)) + sum(self.faulted)
+
+    @property
     def device_points(self):
-        return self.devices * self.points * (self.runs - len(self.faulted)) + self.points * sum(self.faulted)
+        return self.device_runs * (self.points + self.ac_points)
 
     @property
     def cpu_s(self):
-        return self.device_points * self.cost_us * 1e-6
+        return self.device_runs * (self.points * self.cost_us + self.ac_points * self.ac_cost_us) * 1e-6
 
 
 @dataclasses.dataclass(frozen=True)
@@ -155,15 +162,36 @@ def tran_steps(tokens, deck):
     return round(values["TSTOP"] / values["TMAX"] * POINTS_PER_STEP)
 
 
-def time_points(deck, root=ROOT):
-    """Transient time points of one run of a deck, over all its tran lines."""
+def ac_steps(tokens, deck):
+    """Frequency points of an ac line, and one for the operating point that it solves first."""
+    fields = tokens[1:]
+    if len(fields) != 4 or fields[0].lower() not in SWEEPS:
+        raise BudgetError(f"{deck}: '{' '.join(tokens)}' is not ac lin, dec or oct with a count and two frequencies")
+    count = number(fields[1])
+    if count is None or count < 1 or count != int(count):
+        raise BudgetError(f"{deck}: cannot read the count '{fields[1]}' of '{' '.join(tokens)}'")
+    base = SWEEPS[fields[0].lower()]
+    if base is None:
+        return int(count) + 1
+
+    # ngspice takes a step that ends within about 0.005 of a step beyond the stop frequency (ngspice-45, ac dec 10
+    # from 1 kHz: 3 points for 2.993 steps, 4 for 2.995)
+    start, stop = number(fields[2]), number(fields[3])
+    if start is None or stop is None or not 0 < start <= stop:
+        raise BudgetError(f"{deck}: cannot read the frequencies of '{' '.join(tokens)}'")
+    return math.floor(math.log(stop / start, base) * count + 0.005) + 1 + 1
+
+
+def analyses(deck, root=ROOT):
+    """Transient time points and AC points of one run of a deck, over all its tran and ac lines."""
     name = shown(deck, root)
-    points = 0
-    found = 0
+    points = {"tran": 0, "ac": 0}
+    found = {"tran": 0, "ac": 0}
     control = False
     blocks = []
     for tokens in logical_lines(deck, root, title=True):
         keyword = tokens[0].lower()
+        analysis = keyword if control else keyword[1:] if keyword.startswith(".") else None
         if keyword == ".control":
             control = True
         elif keyword == ".endc":
@@ -172,14 +200,27 @@ def time_points(deck, root=ROOT):
             blocks.append(keyword)
         elif control and keyword == "end" and blocks:
             blocks.pop()
-        elif (control and keyword == "tran") or (not control and keyword == ".tran"):
+        elif analysis in points:
             if LOOPS.intersection(blocks):
                 raise BudgetError(f"{name}: '{' '.join(tokens)}' sits in a loop, whose runs cannot be counted")
-            points += tran_steps(tokens, name)
-            found += 1
-    if not found:
-        raise BudgetError(f"{name} has no tran line")
+            points[analysis] += tran_steps(tokens, name) if analysis == "tran" else ac_steps(tokens, name)
+            found[analysis] += 1
+    if not any(found.values()):
+        raise BudgetError(f"{name} has no tran or ac line")
+    return points["tran"], points["ac"]
+
+
+def time_points(deck, root=ROOT):
+    """Transient time points of one run of a deck, over all its tran lines."""
+    points, _ = analyses(deck, root)
+    if not points:
+        raise BudgetError(f"{shown(deck, root)} has no tran line")
     return points
+
+
+def ac_points(deck, root=ROOT):
+    """AC points of one run of a deck: each ac line's frequency points and the operating point before them."""
+    return analyses(deck, root)[1]
 
 
 def deck_devices(deck, root=ROOT):
@@ -219,6 +260,12 @@ def deck_devices(deck, root=ROOT):
 def cell_devices(cell):
     """Devices of the cell's extracted netlist, one for each MOS finger and each MIM."""
     return sum(device.count if device.type == "mim" else device.ng * device.count for device in cell.devices)
+
+
+def placed_devices(sized, name):
+    """Devices of a cell with those of every cell placed in it, as its flat extraction holds them."""
+    cell = sized.cell(name)
+    return cell_devices(cell) + sum(placed_devices(sized, instance.cell) for instance in cell.instances)
 
 
 def bench_decks(bench, root):
@@ -266,7 +313,7 @@ def faulted_devices(fault, chip, cell, root):
     target = f"sizing/{chip}.json"
     part = record_part(path.read_text(), target)
     if part is None:
-        return cell_devices(record.read(root / target).cell(cell))
+        return placed_devices(record.read(root / target), cell)
     tool = shutil.which("patch")
     if not tool:
         raise BudgetError(f"fault {fault['name']}: the patch command is not installed")
@@ -285,7 +332,7 @@ def faulted_devices(fault, chip, cell, root):
             raise BudgetError(f"fault {fault['name']}: {error}") from None
         if cell not in faulted.cells:
             raise BudgetError(f"fault {fault['name']}: the patched record has no cell {cell}")
-        return cell_devices(faulted.cell(cell))
+        return placed_devices(faulted, cell)
 
 
 def conditions(row):
@@ -349,7 +396,8 @@ def positive(value, name):
 
 
 def read_budget(chip, root):
-    """The chip's budgets of device-points and CPU seconds, and the measured CPU per device-point of each cell."""
+    """The chip's budgets of device-points and CPU seconds, and the measured CPU per device-point of each cell,
+    transient and AC."""
     data = load(root / BUDGETS, root)
     found = []
     for table in ("device_points", "cpu_seconds"):
@@ -362,7 +410,11 @@ def read_budget(chip, root):
     costs = data.get("cost_us", {}).get(chip)
     if not isinstance(costs, dict):
         raise BudgetError(f"{BUDGETS} has no [cost_us.{chip}] table of measured costs")
-    return found[0], found[1], {cell: positive(value, f"cost_us.{chip}.{cell}") for cell, value in costs.items()}
+    ac_costs = data.get("ac_cost_us", {}).get(chip, {})
+    if not isinstance(ac_costs, dict):
+        raise BudgetError(f"{BUDGETS}: ac_cost_us.{chip} is not a table")
+    return (found[0], found[1], {cell: positive(value, f"cost_us.{chip}.{cell}") for cell, value in costs.items()},
+            {cell: positive(value, f"ac_cost_us.{chip}.{cell}") for cell, value in ac_costs.items()})
 
 
 def plan(chip, root=ROOT):
@@ -371,7 +423,7 @@ def plan(chip, root=ROOT):
     if not configuration.is_file():
         raise BudgetError(f"signoff/{chip}.toml not found")
     found = entries(configuration, root, (configuration.resolve(),))
-    budget, cpu_budget, costs = read_budget(chip, root)
+    budget, cpu_budget, costs, ac_costs = read_budget(chip, root)
     try:
         sized = record.read(root / "sizing" / f"{chip}.json")
     except record.RecordError as error:
@@ -428,23 +480,29 @@ def plan(chip, root=ROOT):
         if cell not in sized.cells:
             raise BudgetError(f"bench {name}: sizing/{chip}.json has no cell {cell}")
 
-        if cell not in costs:
-            raise BudgetError(f"bench {name}: {BUDGETS} has no measured cost of {cell} (cost_us.{chip}.{cell})")
         decks = bench_decks(bench, root)
+        points, ac = (sum(column) for column in zip(*(analyses(deck, root) for deck in decks)))
+        if points and cell not in costs:
+            raise BudgetError(f"bench {name}: {BUDGETS} has no measured cost of {cell} (cost_us.{chip}.{cell})")
+        if ac and cell not in ac_costs:
+            raise BudgetError(f"bench {name}: {BUDGETS} has no measured AC cost of {cell} (ac_cost_us.{chip}.{cell})")
         own = max(deck_devices(deck, root) for deck in decks)
         faulted = tuple(faulted_devices(fault, chip, cell, root) + own
                         for fault, _ in fault_runs(bench, faults[name], corners))
-        planned.append(Bench(name=name, cell=cell, decks=decks, devices=cell_devices(sized.cell(cell)) + own,
-                             points=sum(time_points(deck, root) for deck in decks),
-                             runs=bench_runs(bench, rows[name], faults[name], corners, typical), faulted=faulted,
-                             cost_us=costs[cell]))
+        planned.append(Bench(name=name, cell=cell, decks=decks, devices=placed_devices(sized, cell) + own,
+                             points=points, runs=bench_runs(bench, rows[name], faults[name], corners, typical),
+                             faulted=faulted, cost_us=costs.get(cell, 0.0), ac_points=ac,
+                             ac_cost_us=ac_costs.get(cell, 0.0)))
     return Plan(chip=chip, budget=budget, benches=planned, unplanned=unplanned, cpu_budget=cpu_budget)
 
 
 def table(plan):
-    heading = ("bench", "cell", "devices", "points/run", "runs", "device-points", "us/point", "CPU s")
-    lines = [heading] + [(bench.name, bench.cell, f"{bench.devices:,}", f"{bench.points:,}", f"{bench.runs:,}",
-                          f"{bench.device_points:,}", f"{bench.cost_us:g}", f"{bench.cpu_s:,.0f}")
+    heading = ("bench", "cell", "devices", "points/run", "ac/run", "runs", "device-points", "us/point", "us/ac",
+               "CPU s")
+    lines = [heading] + [(bench.name, bench.cell, f"{bench.devices:,}", f"{bench.points:,}", f"{bench.ac_points:,}",
+                          f"{bench.runs:,}", f"{bench.device_points:,}", f"{bench.cost_us:g}" if bench.points else "-",
+                          f"{bench.ac_cost_us:g}" if bench.ac_points else "-",
+                          f"{bench.cpu_s:,.0f}")
                          for bench in plan.benches]
     widths = [max(len(line[column]) for line in lines) for column in range(len(heading))]
     text = []

@@ -231,7 +231,9 @@ def run(spec_path, root, jobs, say):
     say(f"{chip.name}: M0 alone in a DC run at each corner")
     comparisons = ron_checks(chip, kit, design, predictions, vbb, out)
     notes = []
-    waiting = {"c_bb": "the bw testbench and the frontend are not built yet",
+    drawn = "the frontend is drawn and the bw testbench that measures it is" if "frontend" in sized.cells else \
+        "the bw testbench and the frontend are"
+    waiting = {"c_bb": f"{drawn} not built yet",
                "por_divider": "the por cell and its testbench are not built yet"}
     if built:
         say(f"{chip.name}: {', '.join(BENCHES)} at {', '.join(CORNERS)} on the extracted cell (signoff sim)")

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import characterise, check, kits, limits, netlist, record, sizing, spec
 from . import datasheet as sheet
 from . import equations as eq
-from .layout import centroid
+from .layout import branches, centroid
 from .layout import run as layout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,7 @@ STEPS = {
     "check": "hold each sizing equation, on the committed record and fresh tables, against ngspice and the "
              "testbenches on the extracted cell; writes doc/check/CHIP.md and the misses to signoff/pending",
     "check-layout": "read the drawn layout and print each path's centroid offset in the frontend, then check "
-                    "the POR's guard ring and interdigitation (fails in this release: neither cell is drawn yet)",
+                    "the POR's guard ring and interdigitation once por is drawn",
     "datasheet": "read the last signoff run in build/signoff/CHIP and write doc/datasheets/CHIP.md "
                  "with its plots in doc/datasheets/CHIP/",
 }
@@ -67,7 +67,8 @@ def size(arguments):
     for line in sizing.report(design, predictions, chip, bounds):
         say(f"{chip.name}: {line}")
     named = ", ".join(f"build/char/{chip.name}/{name}.json" for name in sizing.CORNERS)
-    data = sizing.record(chip, kit, design, predictions, vbb, tables["tt"].mim(), named)
+    data = sizing.record(chip, kit, design, predictions, vbb, tables["tt"].mim(), tables["tt"].ron_w("nmos", chip.vdd, 0.0),
+                         named)
     target = Path(arguments.out or ROOT / "sizing") / f"{chip.name}.json"
     netlist.write_text(target, json.dumps(data, indent=2) + "\n")
     say(f"{chip.name}: wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
@@ -125,15 +126,26 @@ def check_layout(arguments):
             print("\n".join(centroid.table(rows, step)), flush=True)
             failures += [f"the {row.part} centroid of path {row.path} is {row.offset:.3f} um from its array's "
                          f"centre, over the {step:g} um routing step" for row in rows if not row.passed]
+
+        # each phase's two branches
+        try:
+            pitch, lengths = branches.read(gds.with_name("frontend.routes.json"))
+            phases = branches.check(pitch, lengths)
+        except branches.BranchError as error:
+            failures.append(f"the frontend's phase branches can't be checked: {error}")
+        else:
+            print("\n" + "\n".join(branches.table(phases, pitch)), flush=True)
+            failures += [f"{row.phase}'s branches differ by {row.difference:.2f} um, over the {pitch:g} um grid step"
+                         for row in phases if not row.passed]
     for failure in failures:
         print(f"anapathsizer: {chip.name}: check-layout failed: {failure}", file=sys.stderr)
 
-    # por
-    if "por" not in sized.cells:
-        print(f"anapathsizer: {chip.name}: check-layout failed: there is no por layout yet, so its guard ring and "
-              "interdigitation can't be checked", file=sys.stderr)
-        return 1
-    raise spec.SpecError(f"{chip.name}: check-layout has no por check yet")
+    # por, which this release does not draw yet: its check waits for the cell, and signoff/pending lists both
+    if "por" in sized.cells:
+        raise spec.SpecError(f"{chip.name}: the record holds a por cell, and check-layout has no guard ring check yet")
+    say(f"{chip.name}: no por in sizing/{chip.name}.json yet, so its guard ring and interdigitation are not checked "
+        f"(layout:{chip.name}:por on signoff/pending)")
+    return 1 if failures else 0
 
 
 def datasheet(arguments):

@@ -9,7 +9,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from .measure import divider
+from .layout import branches
+from .measure import divider, nets
 from .measure import edges as edge_bench
 from .measure.stress import spice_lines
 from .measure.waveforms import Clock, MeasureError, read_table
@@ -31,6 +32,12 @@ CHARACTERISED = (
     ("bootsw", "edges", "idd_ua", "supply current from VDD at f_LO", "uA"),
     ("bootsw", "cbstep", "err_settled_pct", "C_B error 12 cycles after a 100 mV VBB step", "%"),
     ("bootsw", "cbstep", "tau_ps", "charger time constant from the first two cycles after the step", "ps"),
+    ("frontend", "nodes", "c_rf_ff", "RF node capacitance with every M0 off: junctions, overlap and wiring", "fF"),
+    ("frontend", "nodes", "c_bbi_p_ff", "BBI_P node capacitance at trim code 0", "fF"),
+    ("frontend", "nodes", "c_bbq_p_ff", "BBQ_P node capacitance at trim code 0", "fF"),
+    ("frontend", "nodes", "c_bbi_n_ff", "BBI_N node capacitance at trim code 0", "fF"),
+    ("frontend", "nodes", "c_bbq_n_ff", "BBQ_N node capacitance at trim code 0", "fF"),
+    ("frontend", "nodes", "trim_range_ff", "C_BB trim range from code 0 to 15, mean over the baseband nodes", "fF"),
     ("divider4", "divider", "duty_min_pct", "narrowest phase, high time over the LO period", "%"),
     ("divider4", "divider", "duty_max_pct", "widest phase, high time over the LO period", "%"),
     ("divider4", "divider", "overlap_ps", "longest time two adjacent phases are both above VDD/2", "ps"),
@@ -433,6 +440,20 @@ def render(root, chip, cells, plots=None):
             notes += [f"The {parameter} is not printed at {corner} ({reason})." for corner, reason in reasons.items()]
         for figure, parameter, unit in LAYOUT:
             lines.append(f"| {parameter} of {cell} | layout | | {number(run.figure(f'{cell}.{figure}'))} | | {unit} | |")
+        if cell == "frontend":
+            offset, step = centring(root, chip)
+            lines.append(f"| largest centroid offset of a path's M0 halves or C_BB units from their array's centre | "
+                         f"layout | | {offset:.3f} | | um | {step:g} max (check-layout) |")
+            pitch, lengths = routed(root, chip)
+            wires = wired(run, ["RF"] + BASEBAND + list(branches.PHASES))
+            for net in ["RF"] + BASEBAND:
+                lines.append(f"| wiring capacitance of {net} in the extracted frontend | layout | | "
+                             f"{number(wires[net] * 1e15)} | | fF | |")
+            for phase in branches.PHASES:
+                lines.append(f"| length of {phase}'s branches to the upper and lower half, and the wiring "
+                             f"capacitance of {phase} | layout | {lengths[phase + 'a']:.1f} | "
+                             f"{number(wires[phase] * 1e15)} fF | {lengths[phase + 'b']:.1f} | um | "
+                             f"within {pitch:g} (check-layout) |")
         if notes:
             lines += [""] + notes
         cell_plots = {title: path for title, (owner, path) in (plots or {}).items() if owner == cell}
@@ -445,6 +466,45 @@ def render(root, chip, cells, plots=None):
     built = ", ".join(sorted({row.get("cell", "") for row in run.limits.get("spec", []) if row.get("cell") not in cells}))
     lines += ["", f"Rows of cells not built yet ({built}) and the stretch rows are left out; signoff/pending lists them.", ""]
     return "\n".join(lines)
+
+
+def centring(root, chip):
+    """The largest centroid offset of the frontend's GDS that the run judged, and the check's limit (um)."""
+    from . import kits
+    from .layout import centroid
+    configuration = tomllib.loads((root / "signoff" / f"{chip}.toml").read_text())
+    gds = root / configuration["library"]["layout"].format(cell="frontend")
+    sized = json.loads((root / "sizing" / f"{chip}.json").read_text())
+    kit = kits.KITS[sized["kit"]]
+    try:
+        step = centroid.routing_pitch(kit.layout)
+        rows = centroid.check(gds, "frontend", step)
+    except centroid.CentroidError as error:
+        raise DatasheetError(f"the frontend's centroids can't be read: {error}") from None
+    return centroid.worst(rows).offset, step
+
+
+BASEBAND = ["BBI_P", "BBQ_P", "BBI_N", "BBQ_N"]
+
+
+def wired(run, names):
+    """Each net's wiring capacitance (F) in the run's extracted frontend."""
+    try:
+        return nets.wiring(run.folder / "netlists" / "frontend.spice", names)
+    except MeasureError as error:
+        raise DatasheetError(f"the frontend's wiring can't be read: {error}") from None
+
+
+def routed(root, chip):
+    """The grid step and the phase branches' lengths that the frontend generator wrote beside the run's GDS."""
+    configuration = tomllib.loads((root / "signoff" / f"{chip}.toml").read_text())
+    gds = root / configuration["library"]["layout"].format(cell="frontend")
+    try:
+        pitch, lengths = branches.read(gds.with_name("frontend.routes.json"))
+        branches.check(pitch, lengths)
+    except branches.BranchError as error:
+        raise DatasheetError(f"the frontend's phase branches can't be read: {error}") from None
+    return pitch, lengths
 
 
 def cell_text(root, chip, run, texts, cell):

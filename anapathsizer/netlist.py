@@ -1,5 +1,6 @@
 """Cell netlists and bench parameters from the sizing record, through jinja2 templates."""
 
+import re
 from pathlib import Path
 
 import jinja2
@@ -16,7 +17,9 @@ def gates(*names):
 
 
 TITLES = {"bootsw": "one bootstrapped path of the four-path mixer",
-          "divider4": "four 25 % phases at f_LO from CK2X, held low while RSTN is low"}
+          "bootsw_half": "one half of a bootstrapped path, with half of every device",
+          "divider4": "four 25 % phases at f_LO from CK2X, held low while RSTN is low",
+          "frontend": "four bootstrapped paths on divider4's phases, each baseband node with its C_BB and trim bank"}
 
 GROUPS = {
     "bootsw": [
@@ -62,11 +65,33 @@ def device_lines(kit, record, device):
     return lines
 
 
+INSTANCE_GROUPS = {"frontend": "divider4, then the two halves of each path"}
+
+
+def frontend_groups(cell):
+    """C_BB of each half: the fixed part, then each trim unit with its switch."""
+    groups = []
+    for instance in cell.instances:
+        name = instance.name[1:]
+        if instance.cell == "bootsw_half":
+            members = [device.name for device in cell.devices
+                       if device.name == f"CBB{name}" or re.fullmatch(f"(CT|MT){name}[0-9]+", device.name)]
+            groups.append((f"C_BB of half {name}, fixed and trim", members))
+    return groups
+
+
+GROUPS["bootsw_half"] = GROUPS["bootsw"]
+
+
 def cell_text(record, name):
     kit = kits.KITS[record.kit]
     cell = record.cell(name)
     groups, placed = [], set()
-    for label, names in GROUPS.get(name, []):
+    if cell.instances:
+        lines = [f"{instance.name} {' '.join(instance.nets(record.cell(instance.cell).ports))} {instance.cell}"
+                 for instance in cell.instances]
+        groups.append({"label": INSTANCE_GROUPS.get(name, "cells"), "lines": lines})
+    for label, names in GROUPS.get(name, []) + (frontend_groups(cell) if name == "frontend" else []):
         lines = [line for device in cell.devices if device.name in names for line in device_lines(kit, record, device)]
         placed.update(names)
         groups.append({"label": label, "lines": lines})

@@ -31,10 +31,22 @@ class Device:
 
 
 @dataclasses.dataclass(frozen=True)
+class Instance:
+    """A cell placed in another, with its ports' nets in the outer cell."""
+    name: str
+    cell: str
+    pins: dict
+
+    def nets(self, ports):
+        return [self.pins[port] for port in ports]
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     ports: list
     devices: list
+    instances: list = dataclasses.field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -56,6 +68,15 @@ class Record:
 
     def cell(self, name):
         return self.cells[name]
+
+    def flat(self, name):
+        """Every device of a cell and of the cells placed in it, as (path of instance names, device)."""
+        found = []
+        for device in self.cells[name].devices:
+            found.append(((), device))
+        for instance in self.cells[name].instances:
+            found += [((instance.name,) + path, device) for path, device in self.flat(instance.cell)]
+        return found
 
 
 class RecordError(ValueError):
@@ -79,7 +100,20 @@ def read(path):
                 if missing or device.count < 1 or device.ng < 1 or device.w <= 0 or device.l <= 0:
                     raise RecordError(f"{path}: device {device.name} of {name} is incomplete or not positive")
                 devices.append(device)
-            cells[name] = Cell(name=name, ports=list(entry["ports"]), devices=devices)
+            instances = [Instance(name=item["name"], cell=item["cell"], pins=dict(item["pins"]))
+                         for item in entry.get("instances", [])]
+            cells[name] = Cell(name=name, ports=list(entry["ports"]), devices=devices, instances=instances)
+
+        # instances name a cell given before them and a net on each of its ports
+        for cell in cells.values():
+            for instance in cell.instances:
+                inner = cells.get(instance.cell)
+                if inner is None or list(cells).index(instance.cell) > list(cells).index(cell.name):
+                    raise RecordError(f"{path}: instance {instance.name} of {cell.name} places {instance.cell}, "
+                                      "which the record does not give before it")
+                if sorted(instance.pins) != sorted(inner.ports):
+                    raise RecordError(f"{path}: instance {instance.name} of {cell.name} does not connect exactly "
+                                      f"the ports of {instance.cell}")
         return Record(chip=data["chip"], kit=data["kit"], nmos=data["nmos"], pmos=data["pmos"], vdd=float(data["vdd"]),
                       f_lo=float(data["f_lo"]), bias=dict(data["bias"]), cells=cells)
     except KeyError as error:

@@ -116,9 +116,10 @@ class Design:
     @classmethod
     def of(cls, record, mim):
         """The design that a sizing record holds; mim is the MIM capacitance per area at tt (fF/um2)."""
-        cell = record.cell("bootsw")
-        width = {device.name: device.w * device.count for device in cell.devices}
-        area = {device.name: device.w * device.l * device.count for device in cell.devices}
+        width, area = {}, {}
+        for _, device in record.flat("bootsw"):
+            width[device.name] = width.get(device.name, 0.0) + device.w * device.count
+            area[device.name] = area.get(device.name, 0.0) + device.w * device.l * device.count
         return cls(m0=width["M0"], c_b=area["CB"] * mim * FEMTO, m1=width["M1"], m2=width["M2"], mi2n=width["MI2N"],
                    mi2p=width["MI2P"], m3=width["M3"], m4=width["M4"], c_a=area["CA"] * mim * FEMTO,
                    nor_p=width["MA1P"], nor_n=width["MA1N"], mi1n=width["MI1N"], mi1p=width["MI1P"],
@@ -353,11 +354,14 @@ def transistor(name, kind, pins, width, kit, count=1):
     return entry
 
 
-def devices(design, kit, mim):
-    """bootsw's devices with their nets; mim is the MIM capacitance per area at tt (fF/um2)."""
+def devices(design, kit, mim, exact=False):
+    """bootsw's devices with their nets; mim is the MIM capacitance per area at tt (fF/um2). C_B is drawn in units of
+    the kit's side, or with exact, in as many units of a smaller side as give C_B itself."""
     n, p = "nmos", "pmos"
     unit = kit.mim_unit_um
     units = max(1, math.ceil(design.c_b / (unit * unit * mim * FEMTO) - 1e-9))
+    if exact:
+        unit = snapped(math.sqrt(design.c_b / (units * mim * FEMTO)))
     side = max(snapped(math.sqrt(design.c_a / (mim * FEMTO))), kit.mim_min_side_um or STEP)
     return [
         transistor("M0", n, {"d": "RF", "g": "G", "s": "BB", "b": "VSS"}, design.m0, kit),
@@ -559,6 +563,70 @@ def divider_devices(kit):
     return devices
 
 
+# frontend
+
+# The front end places each path as two halves, point-symmetric about its centre. A half is bootsw with half of
+# every device, drawn by bootsw's generator, and each half has a gate, bootstrap capacitor and charger of its own.
+FRONTEND_KITS = DIVIDER_KITS
+BOOTSW_PORTS = ["RF", "BB", "VBBS", "CLK", "VDD", "VSS"]
+HALVES = "AB"
+BASEBAND = ["BBI_P", "BBQ_P", "BBI_N", "BBQ_N"]         # path 0 to 3, on phases P0 to P3
+
+# C_BB is a fixed part and a binary-weighted trim bank, set once per die at test. The step is 2 % of C_BB, half the
+# 4 % of the bandwidth that a step may move, and 15 steps give 30 % against the MIM's corner spread (20.1 % of its
+# area on SG13G2) with a step to spare at each end. Each bit's unit is switched to VSS by an nmos whose on-resistance
+# is a twentieth of the unit's reactance at the bandwidth.
+TRIM_BITS = 4
+TRIM_STEP = 0.02
+SWITCH_SHARE = 1 / 20
+SWITCH_LEAST = 0.5          # um, so that the Metal1 over each strip meets the kit's least area
+
+
+def halved(design, kit, mim):
+    """The design of one half: every width and C_A halved, and half of the C_B that the whole cell draws in units."""
+    half = dataclasses.replace(design)
+    for name in ("m0", "m1", "m2", "mi2n", "mi2p", "m3", "m4", "nor_p", "nor_n", "mi1n", "mi1p", "c_a"):
+        setattr(half, name, getattr(design, name) / 2)
+    unit = kit.mim_unit_um ** 2 * mim * FEMTO
+    half.c_b = max(1, math.ceil(design.c_b / unit - 1e-9)) * unit / 2
+    return half
+
+
+def mim_units(name, pins, capacitance, kit, mim):
+    """A MIM capacitor in the fewest equal square units of at most the kit's unit side."""
+    area = capacitance / (mim * FEMTO)
+    units = max(1, math.ceil(area / kit.mim_unit_um ** 2 - 1e-9))
+    side = max(snapped(math.sqrt(area / units)), kit.mim_min_side_um or STEP)
+    entry = {"name": name, "type": "mim", "pins": pins, "w": side, "l": side}
+    if units > 1:
+        entry["count"] = units
+    return entry
+
+
+def frontend(c_bb, chip, kit, mim, ron_w):
+    """divider4, the eight halves and each half's share of its baseband node's C_BB: the fixed part and the trim
+    bank with its switches, TRIM0 the least bit."""
+    trim = [f"TRIM{bit}" for bit in range(TRIM_BITS)]
+    cell = {"ports": ["RF"] + BASEBAND + ["CK2X", "RSTN"] + trim + ["VDD", "VSS"], "devices": [], "instances": []}
+    cell["instances"].append({"name": "XDIV", "cell": "divider4", "pins": {port: port for port in DIVIDER_PORTS}})
+    step = TRIM_STEP * c_bb / 2
+    fixed = c_bb / 2 - 2 ** (TRIM_BITS - 1) * step
+    for path, node in enumerate(BASEBAND):
+        for half in HALVES:
+            name = f"{path}{half}"
+            pins = {"RF": "RF", "BB": node, "VBBS": node, "CLK": f"P{path}", "VDD": "VDD", "VSS": "VSS"}
+            cell["instances"].append({"name": f"X{name}", "cell": "bootsw_half", "pins": pins})
+            cell["devices"].append(mim_units(f"CBB{name}", {"plus": node, "minus": "VSS"}, fixed, kit, mim))
+            for bit in range(TRIM_BITS):
+                capacitance = 2 ** bit * step
+                tap = f"T{name}{bit}"
+                cell["devices"].append(mim_units(f"CT{name}{bit}", {"plus": node, "minus": tap}, capacitance, kit, mim))
+                reactance = 1 / (2 * math.pi * chip.bb_bandwidth * capacitance)
+                cell["devices"].append(transistor(f"MT{name}{bit}", "nmos", {"d": tap, "g": trim[bit], "s": "VSS", "b": "VSS"},
+                                                  max(ron_w / (SWITCH_SHARE * reactance), SWITCH_LEAST), kit))
+    return cell
+
+
 def lift(prediction, chip, kit, vbb):
     """Volts by which the single-path benches lift the RF source's DC level above VBB so that BB sits at VBB: every
     cycle C_B refills from BB the charge k C_G (VBB + VDD) that it gave to the gate node, through R_S + Ron in the
@@ -567,12 +635,17 @@ def lift(prediction, chip, kit, vbb):
     return LIFT_FACTOR[kit.name] * current * (chip.source_impedance + prediction.ron) / chip.duty
 
 
-def record(chip, kit, design, predictions, vbb, mim, tables_named):
-    """The sizing record; mim is the MIM capacitance per area at tt (fF/um2)."""
+def record(chip, kit, design, predictions, vbb, mim, ron_w, tables_named):
+    """The sizing record; mim is the MIM capacitance per area at tt (fF/um2) and ron_w the nmos's Ron x W at tt with
+    its gate at VDD (ohm um)."""
     tone = 10 * math.log10(TONE_PEAK ** 2 / (8 * chip.source_impedance) / 1e-3)
-    cells = {"bootsw": {"ports": ["RF", "BB", "VBBS", "CLK", "VDD", "VSS"], "devices": devices(design, kit, mim)}}
+    cells = {"bootsw": {"ports": BOOTSW_PORTS, "devices": devices(design, kit, mim)}}
+    if chip.kit in FRONTEND_KITS:
+        cells["bootsw_half"] = {"ports": BOOTSW_PORTS, "devices": devices(halved(design, kit, mim), kit, mim, exact=True)}
     if chip.kit in DIVIDER_KITS:
         cells["divider4"] = {"ports": DIVIDER_PORTS, "devices": divider_devices(kit)}
+    if chip.kit in FRONTEND_KITS:
+        cells["frontend"] = frontend(design.c_bb, chip, kit, mim, ron_w)
     return {
         "comment": f"Generated by `anapathsizer size specs/{chip.name}.toml` from the spec and the characterisation "
                    f"tables ({tables_named}) with anapathsizer/sizing.py and anapathsizer/equations.py. Do not edit.",
@@ -589,6 +662,8 @@ def record(chip, kit, design, predictions, vbb, mim, tables_named):
             "c_bb": float(f"{design.c_bb:.3g}"),
             "tone_dbm": round(tone, 1),
             "clock_edge": CLOCK_EDGE[chip.kit],
+            **({"trim_bits": TRIM_BITS, "trim_step": float(f"{TRIM_STEP * design.c_bb:.3g}")}
+               if chip.kit in FRONTEND_KITS else {}),
         },
         "cells": cells,
     }

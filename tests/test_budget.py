@@ -114,7 +114,7 @@ def test_exit_status(case, capsys):
 @pytest.mark.parametrize("deck, reason", [
     ("no_tmax.sp", "no maximum step (TMAX)"),
     ("braces.sp", "cannot read TSTOP '{tstop}'"),
-    ("no_tran.sp", "has no tran line"),
+    ("no_tran.sp", "has no tran or ac line"),
     ("looped.sp", "sits in a loop"),
 ])
 def test_deck_refused(deck, reason):
@@ -205,7 +205,7 @@ def test_lo_driver_counts_on_top_of_the_cell(chip):
     planned = budget.plan(chip)
     sized = budget.record.read(ROOT / "sizing" / f"{chip}.json")
     for bench in planned.benches:
-        if bench.cell == "divider4":
+        if bench.cell != "bootsw":
             continue
         assert bench.devices == budget.cell_devices(sized.cell(bench.cell)) + 4, bench.name
 
@@ -219,3 +219,131 @@ def test_divider_counts_its_loads_and_four_releases():
     assert divider.devices == budget.cell_devices(sized.cell("divider4")) + 8
     assert divider.points == 4 * round(28.5e-9 / 10e-12 * budget.POINTS_PER_STEP)
     assert divider.runs == 3
+
+
+def write_deck(folder, name, analyses):
+    deck = folder / name
+    deck.write_text(f"* {name[:-3]}: made-up analyses of sw\nxdut a b g 0 sw\n.control\n{analyses}\n.endc\n.end\n")
+    return deck
+
+
+def test_ac_points_hand_count(tmp_path):
+    # two single points with their operating points, 31 points of 10 a decade over three decades with theirs
+    deck = write_deck(tmp_path, "nodes.sp", "ac lin 1 $&f $&f\nalter va acmag = 1\nac lin 1 $&f $&f\nac dec 10 1k 1meg")
+    assert budget.analyses(deck) == (0, 2 + 2 + 32)
+    assert budget.ac_points(deck) == 36
+
+
+def test_ac_line_outside_the_control_block(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* plain: ac in the netlist\nxdut a b g 0 sw\n.ac oct 3 1k 10k\n.end\n")
+    # log2(10) x 3 = 9.97 steps: 10 points and the operating point
+    assert budget.ac_points(deck) == 11
+
+
+@pytest.mark.parametrize("stop, points", [("1.9926k", 3), ("1.9940k", 4)])
+def test_log_sweep_count_just_short_of_a_step_and_past_it(tmp_path, stop, points):
+    # 2.9942 and 2.9973 steps of 10 a decade from 1 kHz, whose ngspice-45 sweeps have 3 and 4 points
+    deck = write_deck(tmp_path, "edge.sp", f"ac dec 10 1k {stop}")
+    assert budget.ac_points(deck) == points + 1
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("ac lin 0 1k 1k", "cannot read the count '0'"),
+    ("ac lin {n} 1k 1k", "cannot read the count '{n}'"),
+    ("ac lin 2.5 1k 2k", "cannot read the count '2.5'"),
+    ("ac dec 10 1meg 1k", "cannot read the frequencies"),
+    ("ac dec 10 $&f 1meg", "cannot read the frequencies"),
+    ("ac log 10 1k 1meg", "is not ac lin, dec or oct"),
+    ("ac lin 1 1k", "is not ac lin, dec or oct"),
+])
+def test_ac_line_refused(tmp_path, line, reason):
+    deck = write_deck(tmp_path, "bad.sp", line)
+    with pytest.raises(budget.BudgetError, match=f"bad.sp: .*{re.escape(reason)}"):
+        budget.ac_points(deck)
+
+
+def test_ac_line_in_a_loop_is_refused(tmp_path):
+    deck = write_deck(tmp_path, "looped_ac.sp", "foreach node 1 2 3\nac lin 1 1meg 1meg\nend")
+    with pytest.raises(budget.BudgetError, match="sits in a loop"):
+        budget.ac_points(deck)
+
+
+def test_a_tran_count_of_an_ac_only_deck_fails(tmp_path):
+    deck = write_deck(tmp_path, "ac_only.sp", "ac lin 1 1meg 1meg")
+    with pytest.raises(budget.BudgetError, match="ac_only.sp has no tran line"):
+        budget.time_points(deck)
+
+
+def add_ac_bench(case, analyses, ac_cost="sw = 500"):
+    write_deck(case / "benches" / "tiny", "sweep.sp", analyses)
+    with (case / "signoff" / "tiny.toml").open("a") as configuration:
+        configuration.write('\n[[bench]]\nname = "sweep"\ndeck = "benches/tiny/sweep.sp"\ncell = "sw"\n')
+    if ac_cost:
+        with (case / "benches" / "budget.toml").open("a") as budgets:
+            budgets.write(f"\n[ac_cost_us.tiny]\n{ac_cost}\n")
+
+
+def test_ac_bench_hand_calculation(case):
+    add_ac_bench(case, "ac lin 1 1meg 1meg\nac dec 10 1k 1meg")
+    sweep = {bench.name: bench for bench in budget.plan("tiny", case).benches}["sweep"]
+
+    # sw's 12 devices, 2 + 32 AC points, a run at each of three corners, 500 us an AC point
+    assert (sweep.devices, sweep.points, sweep.ac_points, sweep.runs) == (12, 0, 34, 3)
+    assert sweep.device_points == 12 * 34 * 3
+    assert sweep.cpu_s == pytest.approx(12 * 34 * 3 * 500e-6)
+
+
+def test_deck_with_tran_and_ac_costs_each_at_its_own_rate(case):
+    add_ac_bench(case, "tran 5p 16n 0 10p\nac lin 2 1meg 2meg")
+    sweep = {bench.name: bench for bench in budget.plan("tiny", case).benches}["sweep"]
+
+    # 1840 time points at 25 us, 3 AC points at 500 us
+    assert (sweep.points, sweep.ac_points) == (1840, 3)
+    assert sweep.device_points == 12 * (1840 + 3) * 3
+    assert sweep.cpu_s == pytest.approx(12 * 3 * (1840 * 25 + 3 * 500) * 1e-6)
+
+
+def test_ac_bench_without_a_measured_ac_cost_fails(case):
+    add_ac_bench(case, "ac lin 1 1meg 1meg", ac_cost=None)
+    with pytest.raises(budget.BudgetError, match=re.escape("bench sweep: benches/budget.toml has no measured AC cost "
+                                                           "of sw (ac_cost_us.tiny.sw)")):
+        budget.plan("tiny", case)
+
+
+@pytest.mark.parametrize("value", ["0", "-500", '"slow"'])
+def test_an_ac_cost_that_is_no_positive_number_fails(case, value):
+    add_ac_bench(case, "ac lin 1 1meg 1meg", ac_cost=f"sw = {value}")
+    with pytest.raises(budget.BudgetError, match="ac_cost_us.tiny.sw"):
+        budget.plan("tiny", case)
+
+
+def test_ac_bench_just_past_the_cpu_budget_fails(case):
+    add_ac_bench(case, "ac lin 1 1meg 1meg")
+    planned = budget.plan("tiny", case)
+    assert dataclasses.replace(planned, cpu_budget=planned.cpu_s - 0.01).over
+    assert not dataclasses.replace(planned, cpu_budget=planned.cpu_s + 0.01).over
+
+
+def test_frontend_counts_the_cells_placed_in_it():
+    sized = budget.record.read(ROOT / "sizing" / "sg13g2.json")
+    frontend = sized.cell("frontend")
+    placed = {instance.cell: 0 for instance in frontend.instances}
+    for instance in frontend.instances:
+        placed[instance.cell] += 1
+    assert placed == {"divider4": 1, "bootsw_half": 8}
+
+    # its own C_BB and trim devices, eight halves and the divider
+    expected = (budget.cell_devices(frontend) + 8 * budget.cell_devices(sized.cell("bootsw_half"))
+                + budget.cell_devices(sized.cell("divider4")))
+    assert budget.placed_devices(sized, "frontend") == expected
+
+
+def test_nodes_plans_its_operating_points_and_frequency_points():
+    nodes = {bench.name: bench for bench in budget.plan("sg13g2").benches}["nodes"]
+    sized = budget.record.read(ROOT / "sizing" / "sg13g2.json")
+
+    # nine ac lines of one point, each after its operating point, at each of three corners
+    assert (nodes.cell, nodes.points, nodes.ac_points, nodes.runs) == ("frontend", 0, 18, 3)
+    assert nodes.devices == budget.placed_devices(sized, "frontend")
+    assert nodes.cpu_s == pytest.approx(nodes.devices * 18 * 3 * nodes.ac_cost_us * 1e-6)

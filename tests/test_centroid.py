@@ -201,31 +201,64 @@ def test_the_table():
 
 
 def test_check_layout_without_a_frontend(capsys):
-    assert cli.main(["check-layout", str(ROOT / "specs" / "sg13g2.toml")]) == 1
+    assert cli.main(["check-layout", str(ROOT / "specs" / "sky130.toml")]) == 1
     output = capsys.readouterr()
-    assert output.out == ""
     lines = output.err.splitlines()
-    assert len(lines) == 2, output.err
-    assert "sg13g2: check-layout failed: there is no frontend layout yet" in lines[0]
-    assert "no por layout yet" in lines[1]
+    assert len(lines) == 1, output.err
+    assert "sky130: check-layout failed: there is no frontend layout yet" in lines[0]
+    assert "no por in sizing/sky130.json yet" in output.out
 
 
-def test_check_layout_prints_the_offsets(tmp_path, monkeypatch, capsys):
+def checked(tmp_path, monkeypatch, capsys, half_places, routed=True):
+    """check-layout on a record of the repository's with a small frontend GDS of our own."""
     data = json.loads((ROOT / "sizing" / "sg13g2.json").read_text())
-    data["cells"]["frontend"] = data["cells"]["bootsw"]
     (tmp_path / "sizing").mkdir()
     (tmp_path / "sizing" / "sg13g2.json").write_text(json.dumps(data))
     (tmp_path / "build" / "gds" / "sg13g2").mkdir(parents=True)
-    write(tmp_path / "build" / "gds" / "sg13g2" / "frontend.gds", shifted(halves(), 2, 2 * 0.6), units())
+    write(tmp_path / "build" / "gds" / "sg13g2" / "frontend.gds", half_places, units())
+    routes = {"pitch_um": 2.24, "branches_um": {f"P{phase}{half}": 100.0 for phase in range(4) for half in "ab"}}
+    if routed:
+        (tmp_path / "build" / "gds" / "sg13g2" / "frontend.routes.json").write_text(json.dumps(routes))
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     monkeypatch.setattr(centroid, "routing_pitch", lambda chip: STEP)
+    status = cli.main(["check-layout", str(ROOT / "specs" / "sg13g2.toml")])
+    return status, capsys.readouterr()
 
-    assert cli.main(["check-layout", str(ROOT / "specs" / "sg13g2.toml")]) == 1
-    output = capsys.readouterr()
+
+def test_check_layout_prints_the_offsets(tmp_path, monkeypatch, capsys):
+    status, output = checked(tmp_path, monkeypatch, capsys, shifted(halves(), 2, 2 * 0.6))
+    assert status == 1
     table = output.out.splitlines()
     assert table[0] == "| part | path | x um | y um | offset um | limit um |"
-    assert "| M0 | 2 | 0.600 | 0.000 | 0.600 | 0.550 |" in table and len(table) == 10
+    assert "| M0 | 2 | 0.600 | 0.000 | 0.600 | 0.550 |" in table
     lines = output.err.splitlines()
-    assert len(lines) == 2, output.err
+    assert len(lines) == 1, output.err
     assert "the M0 centroid of path 2 is 0.600 um" in lines[0]
-    assert "no por layout yet" in lines[1]
+    assert "no por in sizing/sg13g2.json yet" in table[-1]
+
+
+def test_check_layout_passes_a_centred_frontend(tmp_path, monkeypatch, capsys):
+    status, output = checked(tmp_path, monkeypatch, capsys, shifted(halves(), 2, 2 * 0.5))
+    assert status == 0, output.err
+    assert "| M0 | 2 | 0.500 | 0.000 | 0.500 | 0.550 |" in output.out.splitlines()
+    assert "| P3 | 100.00 | 100.00 | 0.00 | 2.24 |" in output.out.splitlines()
+    assert output.err == ""
+
+
+def test_check_layout_without_the_branch_lengths(tmp_path, monkeypatch, capsys):
+    status, output = checked(tmp_path, monkeypatch, capsys, halves(), routed=False)
+    assert status == 1
+    assert "phase branches can't be checked: no branch lengths at" in output.err
+
+
+def test_check_layout_refuses_a_record_with_por(tmp_path, monkeypatch, capsys):
+    data = json.loads((ROOT / "sizing" / "sg13g2.json").read_text())
+    data["cells"]["por"] = {"ports": ["VDD", "VSS", "PORN"], "devices": []}
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "sg13g2.json").write_text(json.dumps(data))
+    (tmp_path / "build" / "gds" / "sg13g2").mkdir(parents=True)
+    write(tmp_path / "build" / "gds" / "sg13g2" / "frontend.gds", halves(), units())
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(centroid, "routing_pitch", lambda chip: STEP)
+    assert cli.main(["check-layout", str(ROOT / "specs" / "sg13g2.toml")]) == 2
+    assert "no guard ring check yet" in capsys.readouterr().err

@@ -359,3 +359,37 @@ def test_each_cell_has_its_own_section(tmp_path):
     assert "| narrowest phase, high time over the LO period | divider |" in divider
     assert row(text, "| cell area of divider4")[3] == "3980"
     assert "| narrowest phase" not in text[:text.index("## divider4")]
+
+
+def centring_root(tmp_path, placed=None):
+    import test_centroid
+    for name in ("signoff/sg13g2.toml", "sizing/sg13g2.json"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    gds = tmp_path / "build" / "gds" / "sg13g2" / "frontend.gds"
+    gds.parent.mkdir(parents=True)
+    if placed is not None:
+        test_centroid.write(gds, placed, test_centroid.units())
+    return tmp_path
+
+
+@pytest.mark.parametrize("path, dx", [(1, 0.4), (2, 0.2)])
+def test_the_frontend_row_gives_the_largest_offset(tmp_path, path, dx):
+    import test_centroid
+    placed = test_centroid.shifted(test_centroid.shifted(test_centroid.halves(), path, 2 * dx), 3 - path, 2 * 0.1)
+    offset, step = datasheet.centring(centring_root(tmp_path, placed), "sg13g2")
+    assert (offset, step) == (pytest.approx(dx), 0.5)
+
+
+def test_the_frontend_row_needs_its_layout(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no layout at"):
+        datasheet.centring(centring_root(tmp_path), "sg13g2")
+
+
+def test_the_frontend_rows_need_the_branch_lengths(tmp_path):
+    root = centring_root(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="phase branches can't be read: no branch lengths"):
+        datasheet.routed(root, "sg13g2")
+    routes = {"pitch_um": 2.24, "branches_um": {f"P{phase}{half}": 100.0 + phase for phase in range(4) for half in "ab"}}
+    (root / "build" / "gds" / "sg13g2" / "frontend.routes.json").write_text(json.dumps(routes))
+    assert datasheet.routed(root, "sg13g2") == (2.24, routes["branches_um"])

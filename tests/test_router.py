@@ -278,3 +278,55 @@ LIMITS = ["width", "width and space", "pad and space", "enclosure", "cuts on nei
 def test_rule_check_catches_each_limit(kit, limit):
     broken = check(*past(*KITS[kit], limit))
     assert broken and all(limit in line for line in broken), broken
+
+
+# the front end's wide tracks
+
+WIDE = sg13g2_routing.WIDE
+
+
+def test_wide_tracks_are_clean_and_carry_cut_arrays():
+    assert check(WIDE, sg13g2_tech) == []
+    size, array_space, enclosure = sg13g2_tech.CUTS[WIDE.cut][2], sg13g2_tech.CUTS[WIDE.cut][4], sg13g2_tech.CUTS[WIDE.cut][5]
+    assert (WIDE.wire, WIDE.cuts, WIDE.cut_space) == (2.0, 4, array_space)
+    assert WIDE.pitch >= WIDE.wire + sg13g2_tech.WIDE_SPACE["Metal3"]
+    assert WIDE.enclosure >= enclosure
+
+    router = Router(WIDE, (0.0, 0.0), 6, 6)
+    router.route("A", [("Metal3", 0, 0), ("Metal4", 5, 5)])
+    shapes = router.shapes("A")
+    cuts = shapes[WIDE.cut]
+    assert len(cuts) == 16 and len(router.vias["A"]) == 1
+    pad = next(box for box in shapes["Metal4"] if round(box.width(), 4) == round(box.height(), 4) == WIDE.pad)
+    region = db.Region([cut.to_itype(DBU) for cut in cuts])
+    assert all(round(cut.width(), 4) == size for cut in cuts)
+    assert region.space_check(round(array_space / DBU)).count() == 0
+    assert region.not_inside(db.Region(pad.enlarged(-enclosure, -enclosure).to_itype(DBU))).count() == 0
+
+
+def test_wide_scene_keeps_clear_and_repeats():
+    router, nets = scene(WIDE)
+    wide = types.SimpleNamespace(METAL_RULES={metal: (sg13g2_tech.METAL_RULES[metal][0], WIDE.space)
+                                              for metal in ("Metal3", "Metal4")},
+                                 CUTS=sg13g2_tech.CUTS)
+    assert_clear(router, nets, wide)
+    again, _ = scene(WIDE)
+    assert {net: router.shapes(net) for net in nets} == {net: again.shapes(net) for net in nets}
+
+
+def test_wide_matched_pair_within_one_pitch():
+    router = Router(WIDE, (0.0, 0.0), 30, 12)
+    lengths = router.route_matched({"P0a": [("Metal3", 10, 5), ("Metal3", 2, 11)],
+                                    "P0b": [("Metal3", 11, 5), ("Metal3", 28, 0)]})
+    assert abs(lengths["P0a"] - lengths["P0b"]) <= WIDE.pitch + 1e-9, lengths
+
+
+def test_a_cut_array_that_does_not_fit_is_refused():
+    crowded = dataclasses.replace(WIDE, pad=round(WIDE.pad - 2 * WIDE.grid, 4))
+    broken = check(crowded, sg13g2_tech)
+    assert broken and any("array" in line for line in broken), broken
+
+
+def test_a_track_under_the_metal_width_is_refused():
+    with pytest.raises(RouteError, match="under the 0.2 um"):
+        Rules.derive(sg13g2_tech, "Metal3", "Metal4", sg13g2_tech.GRID, wire=0.1)

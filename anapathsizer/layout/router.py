@@ -42,18 +42,24 @@ class Rules:
     pitch: float
     grid: float
     layers: dict
+    cuts: int = 1           # a side of each via's square array of cuts
+    cut_space: float = 0.0  # between the cuts of an array
 
     @property
     def enclosure(self):
-        return um((nm(self.pad) - nm(self.via)) // 2)
+        return um((nm(self.pad) - self.cuts * nm(self.via) - (self.cuts - 1) * nm(self.cut_space)) // 2)
 
     def snap(self, value):
         step = nm(self.grid)
         return um(round(nm(value) / step) * step)
 
     @classmethod
-    def derive(cls, tech, vertical, horizontal, grid):
-        """The grid that the tech module's METAL_RULES and CUTS allow, with wire, pad and cut centred on points."""
+    def derive(cls, tech, vertical, horizontal, grid, wire=None):
+        """The grid that the tech module's METAL_RULES and CUTS allow, with wire, pad and cut centred on points.
+
+        With wire (um) the tracks are that wide, each via is the square array of cuts that fits under it, and the
+        metals keep their wide-metal space where the tech module gives one.
+        """
         for metal in (vertical, horizontal):
             if metal not in tech.METAL_RULES:
                 raise RouteError(f"{metal} is not a metal of {tech.TECHNOLOGY}")
@@ -67,16 +73,27 @@ class Rules:
         step = nm(grid)
         if nm(size) % (2 * step):
             raise RouteError(f"a {size} um {cut} cannot be centred on the {grid} um grid")
-        wire = up(max(nm(tech.METAL_RULES[metal][0]) for metal in (vertical, horizontal)), 2 * step)
-        pad = up(nm(size) + 2 * nm(enclosure), 2 * step)
+        least = up(max(nm(tech.METAL_RULES[metal][0]) for metal in (vertical, horizontal)), 2 * step)
         space = max(nm(tech.METAL_RULES[metal][1]) for metal in (vertical, horizontal))
+        cuts = 1
+        if wire is None:
+            wire = least
+        else:
+            if not isinstance(wire, (int, float)) or nm(wire) < least:
+                raise RouteError(f"a {wire!r} um track is under the {um(least)} um that {vertical} and {horizontal} need")
+            wire = up(nm(wire), 2 * step)
+            wide = getattr(tech, "WIDE_SPACE", {})
+            space = max([space] + [nm(wide[metal]) for metal in (vertical, horizontal) if metal in wide])
+            cuts = max(1, (wire - 2 * nm(enclosure) + nm(array_space)) // (nm(size) + nm(array_space)))
+        pad = up(cuts * nm(size) + (cuts - 1) * nm(array_space) + 2 * nm(enclosure), 2 * step)
 
         # Both metals share one pitch, because a pad of either metal can land on any point and the points next
         # to it may belong to other nets. So the pitch is the wider of pad and wire plus the metal space, unless
         # two single cuts on neighbouring points would need more.
         pitch = up(max(max(wire, pad) + space, nm(size) + max(nm(cut_space), nm(array_space))), step)
         layers = {name: tuple(tech.LAYERS[name]) for name in (vertical, cut, horizontal)}
-        return cls(vertical, horizontal, cut, um(wire), size, um(pad), um(space), um(pitch), grid, layers)
+        return cls(vertical, horizontal, cut, um(wire), size, um(pad), um(space), um(pitch), grid, layers, int(cuts),
+                   array_space if cuts > 1 else 0.0)
 
 
 def check(rules, tech):
@@ -115,6 +132,11 @@ def check(rules, tech):
     if nm(rules.pad) < nm(rules.via) + 2 * nm(enclosure):
         broken.append(f"the {rules.pad} um pad encloses the {rules.cut} by {rules.enclosure} um, "
                       f"under the {enclosure} um enclosure")
+    if rules.cuts > 1:
+        need = rules.cuts * nm(size) + (rules.cuts - 1) * nm(array_space) + 2 * nm(enclosure)
+        if nm(rules.pad) < need or nm(rules.cut_space) < nm(array_space):
+            broken.append(f"the {rules.pad} um pad holds no {rules.cuts} by {rules.cuts} array of {rules.cut} with its "
+                          f"{array_space} um space and {enclosure} um enclosure")
     apart = nm(rules.pitch) - nm(rules.via)
     if apart < max(nm(cut_space), nm(array_space)):
         broken.append(f"cuts on neighbouring points are {um(apart)} um apart, under the {rules.cut} space of "
@@ -453,8 +475,18 @@ class Router:
                     low, high = ((track, start), (track, stop)) if layer == 0 else ((start, track), (stop, track))
                     drawn[name].append(self.box(*low, half_wire, half_wire) + self.box(*high, half_wire, half_wire))
             drawn[name] += [self.box(column, row, half_pad, half_pad) for column, row in vias]
-        drawn[self.rules.cut] = [self.box(column, row, half_via, half_via) for column, row in vias]
+        drawn[self.rules.cut] = [self.cut(column, row, index, other) for column, row in vias
+                                 for index in range(self.rules.cuts) for other in range(self.rules.cuts)]
         return drawn
+
+    def cut(self, column, row, index, other):
+        """One cut of a via's array, counted from its lower left."""
+        step = nm(self.rules.via) + nm(self.rules.cut_space)
+        start = -((self.rules.cuts - 1) * step) // 2
+        x = self.x0 + column * self.pitch + start + index * step
+        y = self.y0 + row * self.pitch + start + other * step
+        half = nm(self.rules.via) // 2
+        return db.DBox(um(x - half), um(y - half), um(x + half), um(y + half))
 
     def draw(self, cell, layout, nets=None):
         """Insert the shapes of the nets (by default every routed net) into cell on the kit's layers."""

@@ -1,4 +1,5 @@
-"""Layout and LEF view of bootsw on SG13G2, drawn from the sizing record by `klayout -zz -r`."""
+"""Layout and LEF view of bootsw on SG13G2, drawn from the sizing record by `klayout -zz -r`; bootsw_half.py draws
+the front end's half path with it."""
 
 import dataclasses
 import sys
@@ -65,7 +66,7 @@ class Floorplan:
         self.devices = {device.name: device for device in cell.devices}
         missing = [name for name in DEVICES if name not in self.devices]
         if missing:
-            raise DrawError(f"the record's {CELL} lacks {', '.join(missing)}")
+            raise DrawError(f"the record's {cell.name} lacks {', '.join(missing)}")
 
     def block(self, name, **options):
         return Transistor(self.canvas, self.devices[name], **options)
@@ -440,19 +441,19 @@ def draw(canvas, cell):
     return pins, [plan.inner[net] for net in BOOTSTRAPPED]
 
 
-def main(options):
+def main(options, name=CELL):
     for key, value in options.items():
         if not value:
             # KLayout drops the text of a SystemExit and exits 0, so the message goes to stderr with a code
-            print(f"bootsw.py: give -rd {key}=PATH", file=sys.stderr)
+            print(f"{name}.py: give -rd {key}=PATH", file=sys.stderr)
             raise SystemExit(1)
     record = sizing.read(ROOT / options["record"])
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = tech.TECHNOLOGY
-    top = layout.create_cell(CELL)
+    top = layout.create_cell(name)
     canvas = Canvas(layout, top)
-    pins, bootstrapped = draw(canvas, record.cell(CELL))
+    pins, bootstrapped = draw(canvas, record.cell(name))
 
     # origin at the lower left, with the outline on prBoundary
     extent = top.dbbox()
@@ -476,4 +477,5 @@ def main(options):
         temporary.unlink(missing_ok=True)
 
 
-main(ARGUMENTS)
+if __name__ == "__main__":
+    main(ARGUMENTS)

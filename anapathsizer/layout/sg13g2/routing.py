@@ -7,3 +7,7 @@ from . import tech
 # space. Cuts on neighbouring points are then 0.31 um apart, clear of even the 0.29 um array space.
 RULES = Rules.derive(tech, vertical="Metal3", horizontal="Metal4", grid=tech.GRID)
 PITCH = RULES.pitch
+
+# The front end's channel is routed on tracks 2 um wide, so that a phase branch of 250 um stays near 20 ohm, with
+# 4 x 4 Via3 cuts at each turn.
+WIDE = Rules.derive(tech, vertical="Metal3", horizontal="Metal4", grid=tech.GRID, wire=2.0)

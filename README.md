@@ -21,8 +21,12 @@ the specification. `make check` holds each equation against ngspice and the
 testbenches and writes doc/check/CHIP.md. On both chips bootsw is sized, drawn from
 our own primitives and signed off (`make test` runs both). On SG13G2 the four-phase
 divider divider4 is drawn and extracted too, and its testbench runs in `signoff run`
-through a stretch row. The front end, the SKY130 divider and the POR are listed in
-signoff/pending.
+through a stretch row. The SG13G2 front end (frontend) is drawn and passes drc, lvs,
+pex and lef: divider4, each path as two halves (bootsw_half, bootsw with half of every
+device) placed point-symmetric about the array's centre, and beside each half its share
+of C_BB with a 4-bit trim bank. Its phases, trim bits and baseband links are drawn by
+our own grid router (anapathsizer/layout/router.py). The front end's testbenches, the
+SKY130 divider and front end, and the POR are listed in signoff/pending.
 
 ## Use
 
@@ -42,7 +46,7 @@ default, or sky130), and `SPEC=` any chip's spec file:
 | `make netlist` | the netlists alone |
 | `make lef` | the LEF views alone (the layout is drawn again, and its GDS is not kept) |
 | `make check` | each equation on the committed record against a DC run of M0 and the vgs_on, edges and cbstep testbenches on the extracted cell; writes doc/check/CHIP.md and its misses to signoff/pending. It needs a clean working tree, because the table names its commit |
-| `make check-layout` | prints each path's centroid offset from its array's centre in the frontend, for its M0 halves and its C_BB units, and fails above one routing grid step; it will also check the POR's guard ring and interdigitation. Neither cell is drawn yet, so today it fails with a line for each |
+| `make check-layout` | prints each path's centroid offset from its array's centre in the frontend, for its M0 halves and its C_BB units, and fails above one routing grid step (0.5 um on SG13G2). It will also check the POR's guard ring and interdigitation once por is drawn; until then it says so. On SKY130, whose frontend is not drawn yet, it fails with that line |
 | `make signoff` | `signoff run signoff/CHIP.toml`, every check and testbench. It takes a few minutes |
 
 A chip of your own needs only its spec file, for example a copy of specs/sky130.toml
