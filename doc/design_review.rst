@@ -1181,3 +1181,228 @@ the synthetic staircase and the ngspice stress case of the unit tests.
      - the project's testbenches on the schematic
      - S2, B1, B8, B11
      - as named
+
+Review of the frontend layout
+-----------------------------
+
+The frontend of commit c82a118 places eight bootsw_half cells in two rows, A B C
+D over D C B A, each with its own C_BB block and trim bank, divider4 in the
+channel between the rows, and the phases, trim bits and baseband links on
+router tracks. We reviewed that layout by working each case at its worst corner
+on the R/C-extracted cells. The decks are in tests/cases/review/frontend, and
+every run named below is ``signoff sim signoff/review-sg13g2.toml BENCH
+--corner C --out build/review/NAME`` at commit c82a118, with the decks and
+review configuration that the commit after it adds.
+
+fe_phases runs the whole extracted frontend: CK2X from an ideal 2 GHz source,
+RSTN released at 1 ns, trim code 8, and RF behind 50 ohm at a level that a first
+pass sets so that the baseband nodes sit at VBB. Its script finds each half's
+CLK, CK, G, BB and the rails of its LO buffer by their connections in the
+netlist, and reads the last 8 LO periods. fe_resistance.py solves the DC
+resistances and sums the wiring capacitances of the netlist that a fe_phases
+run keeps. Signoff extracts the wiring once, with the typical sheet resistance,
+for every corner, so at ss_hot the wiring is about 15 % better than Magic's
+worst style (88 against 103 mohm a square on Metal2 to Metal5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - At ss_hot the front end does not switch. divider4's output stage, the
+       bootsw testbenches' LO driver (24/60 um), drives two halves' first
+       inverter and NOR, 322 um of gate, through 142 to 240 fF of branch
+       wiring. In the extracted frontend its phases swing 0.78 to 0.91 V at
+       its pins, and their levels at the halves' CLK are only 0.61 to 0.72 V
+       apart. M0's gate reaches 0.07 to 0.55 V in paths 0, 1 and 3, and
+       1.27 V in path 2, which rises in 106.6 ps (fe_phases at ss_hot). On
+       ideal supplies the same divider and halves reach 0.80 to 0.87 V at the
+       branch ends and 0.33 to 0.50 V on the gates of paths 0, 1 and 3; with
+       the branch wiring taken away, 0.91 to 0.97 V and 1.42 to 1.50 V
+       (fe_phase_load at ss_hot, ``--at wiring=1,0``). Neither the bandwidth
+       nor the IIP3 row can hold at ss_hot.
+     - high
+     - Not fixed. Each half needs its phase buffered again at its CLK, so
+       that a branch carries one small gate, or divider4 needs an output
+       stage sized for the extracted load. The divider testbench must load
+       each phase with two halves behind the extracted branch (E3).
+     - fe_phases and fe_phase_load at ss_hot; pending rows
+       layout:sg13g2:divider4_duty and layout:sg13g2:frontend_phases.
+   * - L2
+     - VDD and VSS reach the array from its left edge only. The LEF has one
+       VDD and one VSS rectangle there, and the bars at the right end join
+       the two rows but are no pins. From the ports to the sources of each
+       half's output inverter the network has 9.3 to 10.2 ohm on VDD and 5.2
+       to 7.7 ohm on VSS, against 4.0 to 4.4 and 5.2 to 5.4 ohm inside a half
+       from its own ports; divider4's VSS is 15.7 ohm from its port
+       (fe_resistance.py). At tt the rail across each half's output inverter
+       averages 1.125 to 1.156 V and falls to 1.029 to 1.073 V while the
+       buffers switch, with VSS up to 104 mV. The right-hand halves are the
+       worst and the middle slots nearly as bad. divider4 sits on 1.094 V,
+       its VSS 89 mV up. M0's gate rises in 81.5 to 88.6 ps and reaches 1.532
+       to 1.558 V, against 69.9 ps and 1.587 V for bootsw and 65.5 ps for a
+       half beside its twin on ideal supplies (fe_phases, edges and
+       half_edges at tt). At ff_cold the rails fall to 1.042 V of 1.26 V. At
+       ss_hot the resistance that the frontend adds, lumped into each half of
+       a path, alone slows the gate's rise from 88.4 to 98.0 ps
+       (half_edges and half_supply_edges). Scaled by the tt ratio, the whole
+       array would take 110 to 120 ps there once L1 is fixed (estimate),
+       over the 100 ps limit.
+     - high
+     - Not fixed. Pins on both end bars, VSS on a wide upper metal over each
+       row in place of the 1.8 um Metal1 strap, divider4's VSS tied to the
+       bands beside it, and decoupling beside each half's LO buffer. The
+       gate_rise row must be read on the extracted frontend.
+     - fe_phases at ss_hot, tt and ff_cold; half_supply_edges at ss_hot;
+       ``python3 tests/cases/review/frontend/fe_resistance.py`` on the
+       netlist of the tt run, with ``--half`` on that of half_edges; pending
+       row layout:sg13g2:frontend_supply.
+   * - L3
+     - The phases reach the halves' CLK spread over 26.2 ps at tt (10.5 % of
+       the 250 ps phase) and 13.0 ps at ff_cold (5.2 %). Most of it is
+       divider4's own: under the array's load its outputs lie 27.6 and 14.4 ps
+       apart, and each branch adds 15 to 22 ps (fe_phases). From ideal
+       pulses through four LO drivers the branches alone spread the rising
+       edges by 8.2 ps and the falling ones by 18.9 ps at ss_hot (3.3 and
+       7.6 %). P1 rises last although its branch is shorter than P0's and
+       P3's, because P0 falls at the same moment 72 fF away, and path 1
+       conducts for 197 ps against 212 to 218 ps (fe_branch_skew at ss_hot).
+       The windows, taken where G - BB passes 0.45 V (our estimate of M0's
+       threshold), never overlap: the gaps are 31 to 57 ps at tt, 27 to 51 ps
+       at ff_cold and 32 to 48 ps at ss_hot on the ideal drivers. The LO's
+       fundamental differs between I and Q by 4.1 and 3.3 degrees and by 5.8
+       and -1.3 % at tt and ff_cold (image rejection 26.8 and 30.7 dB), and
+       the differential baseband levels by up to 13 mV. The bw testbench
+       reads each tone of I + jQ on its own bin, so an I/Q error lowers its
+       tones alike. The unequal windows, however, put the Q bandwidth about
+       7 % above I's at tt and 6 % below at ss_hot (estimate, from the
+       conduction share), which the common trim cannot take up. IIP3 is not
+       changed to first order (estimate).
+     - medium
+     - Not fixed. The four phases' delays must be matched with divider4's
+       skew under its real load taken in, not only each phase's two
+       branches, and adjacent phase tracks kept apart or shielded by a VSS
+       track.
+     - fe_phases at tt and ff_cold; fe_branch_skew at ss_hot
+       (``--at wiring=1,0``); pending row layout:sg13g2:frontend_phases.
+   * - L4
+     - bootsw_half fails the stress row at ff_cold. Beside its twin, the two
+       as one path, the hold bench puts 1.326 V on the VDS of MA2P, the NOR's
+       CK-gated pmos, in the first clocked fall, against 1.314 V on the same
+       device of bootsw in the same run. A half alone with half of C_BB gives
+       1.326 V too. The half's other rows hold at their worst corner: gate
+       rise and fall of 88.4 and 82.7 ps at ss_hot (bootsw 92.6 and 88.9 ps),
+       vgs_on 2.4 % and cb_settle 0.70 %.
+     - high
+     - Not fixed. The NOR and its CKA wiring do not halve with the rest;
+       keeping MA2N at bootsw's 23 um in each half (B6) is the first thing
+       to try. The stress row must be judged on the half, and in the
+       frontend, whose rails move by up to 0.22 V (L2).
+     - half_stress and half_lone_stress, with stress on bootsw, at ff_cold;
+       half_edges, half_vgs_on and half_cbstep at ss_hot; pending row
+       layout:sg13g2:frontend_halves.
+   * - L5
+     - The baseband nodes carry 449 to 544 fF of wiring (BBI_P 519, BBQ_P
+       449, BBI_N 470, BBQ_N 544 fF) and hold 10.06 to 10.16 pF at trim code
+       0. I and Q each pair a heavy node with a light one, so their means
+       differ by 2 fF and the wiring leaves the I/Q bandwidth match alone
+       (estimate). Q's P and N nodes differ by 95 fF (0.9 %), and neighbouring
+       nodes couple by 40 to 43 fF on three sides of the ring and 3 fF on the
+       fourth. The mean, 496 fF, is 4.6 % of C_BB and is not in the sizing,
+       so the trim spends 2.3 of its 8 codes below mid-scale on it. RF holds
+       1251.6 fF at tt, 641 fF of it wiring (223 fF to VSS and 85 to 88 fF to
+       each baseband node). By E4's 1.5 to 4.5 MHz a pF the wiring alone
+       moves the passband centre by 1.0 to 2.9 MHz (estimate).
+     - medium
+     - Not fixed. C_BB's fixed part and the trim's mid-scale must come from
+       the extracted node, and C_RF must enter the sizing (E4).
+     - nodes at tt; fe_resistance.py; pending rows sizing:sg13g2:c_bb and
+       sizing:sg13g2:bw_below_lo.
+   * - L6
+     - From the RF port at the centre to M0's drains the outer halves (paths
+       0 and 3) see 8.1 ohm and the inner ones 7.6 ohm. BB reaches each
+       half's own C_BB units through 5.7 to 5.8 ohm, and a path's two halves
+       are 26 to 42 ohm apart on their router track.
+     - low
+     - None needed. I and Q each have one outer and one inner path, so the
+       0.27 ohm a path moves only their P-N balance (0.5 % of R_S + Ron). The
+       BB straps are equal for all eight halves, and the track between a
+       path's halves carries only their difference.
+     - fe_resistance.py on the netlist of the tt run.
+   * - L7
+     - The trim lines run beside the baseband and phase tracks. TRIM0 has
+       56 fF to BBQ_N, 24 fF to BBI_P and 34 fF to P1; TRIM3 has 18 to 44 fF
+       to three baseband nodes and 4 fF to BBQ_P. Noise on a trim line, or
+       P1's swing carried over on TRIM0, reaches the four nodes unequally.
+     - low
+     - Not fixed. The trim bits should be filtered or latched at the front
+       end and kept off the phase tracks.
+     - fe_resistance.py; pending row layout:sg13g2:frontend_trim_lines.
+   * - L8
+     - The RF pin is a TopMetal1 square at the array's centre, between the
+       rows, so the chip's RF feed must come in over a row or along the
+       channel. The LEF leaves TopMetal2 open over the halves' G and BOOST.
+     - low
+     - Not fixed. RF should leave along the channel to an edge on TopMetal1,
+       or the LEF keep TopMetal2 out over the halves.
+     - Pending row view:sg13g2:lef.
+
+Three cases showed nothing to fix. The RF bar over divider4 couples 7.4 fF to
+its inner nets, CK2X and RSTN, and 2.8 to 5.8 fF to each phase
+(fe_resistance.py). The trim switches sit on their block's ptap row, and LU.a
+and LU.b pass on the frontend in the drc of ``signoff run
+signoff/sg13g2.toml`` on commit c82a118 (its reports of 15:20 on 2026-12-21 in
+build/signoff/sg13g2/drc). The trim switches have 1950 and 239 ohm at ss_hot
+with units of 121 and 954 fF, a time constant of 0.23 ns (0.12 ns at
+ff_cold), so at 50 MHz a unit keeps 99.5 % of its capacitance
+(``signoff sim signoff/review-sg13g2.toml trim_ron --schematic --corner
+ss_hot,ff_cold --out build/review/trim_ron_sim``).
+
+We did not run the bandwidth or IIP3 rows on the extracted frontend, because
+their testbenches are not built and L1 already fails them at ss_hot, nor the
+stress bench inside the frontend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 15 25
+
+   * - bench
+     - what it runs
+     - findings
+     - corners named
+   * - fe_phases
+     - the extracted frontend, with each half's inner nets found in its
+       netlist (about 10 minutes a corner)
+     - L1 to L3
+     - ss_hot, tt, ff_cold
+   * - fe_phase_load
+     - divider4 on ideal supplies, each phase into its two halves through a
+       lumped copy of its branch wiring (``--at wiring=0`` takes it away)
+     - L1
+     - ss_hot
+   * - fe_branch_skew
+     - the same loads on four LO drivers fed by ideal quarter-period pulses
+     - L3
+     - ss_hot
+   * - half_edges, half_vgs_on, half_cbstep, half_stress
+     - bootsw's testbenches on one half beside its twin, the two as one path
+     - L2, L4
+     - ss_hot, tt, ff_cold
+   * - half_lone_edges, half_lone_stress
+     - the same on one half alone with half of C_BB
+     - L4
+     - ss_hot, ff_cold
+   * - half_supply_edges
+     - half_edges with each half's rails through the resistance that the
+       frontend adds (``--at rdd, rss``)
+     - L2
+     - ss_hot
+   * - trim_ron
+     - the trim bank's smallest and largest switch and unit
+     - none
+     - ss_hot, ff_cold

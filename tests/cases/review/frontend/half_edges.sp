@@ -1,0 +1,46 @@
+* half_edges: the edges testbench on one bootsw_half beside its twin, the two as one path of the frontend (bootsw_half, sg13g2)
+.include ../../../../benches/sg13g2/sizing.spice
+.include ../../../../benches/sg13g2/clock.spice
+.param vdd=1.2
+.param tper={1/flo}
+
+* supplies of the cell and of the LO driver apart, so that i(vdd) is the cell's own
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vclk clki 0 pulse(0 {vdd} {0.5*tper} {tedge} {tedge} {0.25*tper-tedge} {tper})
+xclk clki clk vdrv 0 lodrive
+
+* RF source behind 50 ohm, lifted so that BB sits at VBB. A first pass measures how far BB ends from VBB, and the
+* second, which the post script reads, trims the lift by that much.
+.param trim=0
+.csparam tper={tper}
+.csparam vbb={vbb}
+vrf src 0 {lifted(vbb)+trim}
+rsrc src rf 50
+
+* one path, BB loaded with C_BB and feeding VBBS
+* two halves on one CLK and one BB, so that the LO driver and C_BB see a whole path; the figures are xdut's
+xdut rf bb bb clk vdd 0 bootsw_half
+xtwin rf bb bb clk vdd 0 bootsw_half
+cbb bb 0 {cbb}
+.ic v(bb)={vbb} v(xdut.a)={vbb} v(xdut.boost)={vbb} v(xtwin.a)={vbb} v(xtwin.boost)={vbb}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk xdut.ck xdut.g vdd#branch bb
+
+* first pass, at twice the maximum step: BB's error over the last 8 cycles
+tran 5p 16n 0 20p
+let late = 16n - 8*tper
+meas tran bb_first_v avg v(bb) from=$&late to=16n
+let error = vbb - bb_first_v
+alterparam trim = $&error
+reset
+
+* second pass
+tran 5p 16n 0 10p
+wrdata edges.dat v(clk) v(xdut.ck) v(xdut.g) i(vdd) v(bb)
+rusage trantime traniter
+.endc
+.end
