@@ -5,14 +5,15 @@
 .csparam fprobe={fprobe}
 .csparam supply={vdd}
 
-* A 1 Gohm shunt on every node, and source stepping in place of gmin stepping for each operating point: with
-* RSTN low and CK2X stopped, divider4's divide-by-2 has no reset and its latch nodes sit still, and on the
+* A 10 Mohm shunt on every node, and source stepping in place of gmin stepping for each operating point: with
+* RSTN low and CK2X stopped, divider4's divide-by-2 has no reset and its latch nodes sit still. On the
 * R/C-extracted frontend at ff_cold gmin stepping failed at each of the nine analyses and the run passed 10
-* minutes; with source stepping alone it took 146 s (41 s at ss_hot, 46 s at tt, each corner's run deck of the
-* signoff run of commit c82a118 rerun alone with ngspice). The shunt pulls each half's BOOST and A, which nothing
-* holds while the LO stands, from about 0.55 V to under 0.1 V; that moved the baseband figures by 2.5 fF on the
-* schematic and 0.4 fF on the extraction, and c_rf_ff by nothing at the printed digits.
-.option rshunt=1e9 noopiter gminsteps=0
+* minutes, and with a 1 Gohm shunt source stepping failed too and each analysis fell back to a transient
+* operating point (15 minutes passed). With 10 Mohm and source stepping the corners took 53 s at tt, 86 s at
+* ss_hot and 84 s at ff_cold, and c_rf_ff and trim_range_ff stayed as with 1 Gohm at the printed digits (each
+* corner's run deck of the signoff run of commit d2653d5 rerun with ngspice). The shunt pulls each half's BOOST
+* and A, which nothing holds while the LO stands, towards 0 V; at 10 MHz it lies far above every node's reactance.
+.option rshunt=1e7 noopiter gminsteps=0
 
 * RSTN and CK2X low hold every phase low, so every M0 is off
 vdd vdd 0 {vdd}
