@@ -393,3 +393,26 @@ def test_the_frontend_rows_need_the_branch_lengths(tmp_path):
     routes = {"pitch_um": 2.24, "branches_um": {f"P{phase}{half}": 100.0 + phase for phase in range(4) for half in "ab"}}
     (root / "build" / "gds" / "sg13g2" / "frontend.routes.json").write_text(json.dumps(routes))
     assert datasheet.routed(root, "sg13g2") == (2.24, routes["branches_um"])
+
+
+def test_a_deck_log_gives_only_its_lone_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nc_rf_ff = 1251.6\n"
+                   " Reference value :  1.00000e+07\ntrim_range_ff = 3214.05\n")
+    assert datasheet.read_log(log, deck=True) == ({"c_rf_ff": 1251.6, "trim_range_ff": 3214.05}, {})
+    with pytest.raises(datasheet.DatasheetError, match="can't be read"):
+        datasheet.read_log(log)
+
+
+def test_a_deck_log_with_a_garbled_figure_is_refused(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("c_rf_ff = lots\n")
+    with pytest.raises(datasheet.DatasheetError, match="c_rf_ff = lots"):
+        datasheet.read_log(log, deck=True)
+
+
+def test_rows_whose_testbench_is_not_built_are_left_out(tmp_path):
+    run = datasheet.Run(project(tmp_path), "sg13g2")
+    names = [row["name"] for row, _, _ in datasheet.spec_rows(run, ["bootsw", "frontend"])]
+    assert names == [row["name"] for row, _, _ in datasheet.spec_rows(run, ["bootsw"])]
+    assert "bb_bandwidth" not in names and "iip3_gain" not in names and "vgs_on" in names

@@ -124,16 +124,19 @@ cell with the run that measured it. tests/test_budget.py fails when a plan passe
 either. `python3 -m anapathsizer.budget sg13g2` prints the plan: devices of the cell
 as the record fingers them (the faulted cell's for a fault run) plus the testbench's
 own devices, time points of 1.15 x span over maximum step for every tran line of
-every deck, runs over corners, samples and fault reruns, and CPU seconds.
+every deck, runs over corners, samples and fault reruns, and CPU seconds. An ac line
+counts its frequency points and one more for the operating point that it solves
+first, at a cost of its own (ac_cost_us in benches/budget.toml).
 
 | chip | testbench | devices | planned points a run | runs | planned device-points | planned CPU s | CPU s in CI, side by side |
 |---|---|---|---|---|---|---|---|
-| SG13G2 | vgs_on | 338 | 10437 | 3 | 10.6 M | 413 | 878 |
-| SG13G2 | stress (stress.sp and hold.sp) | 338 | 13340 | 3 | 13.5 M | 528 | 1061 |
-| SG13G2 | edges | 338 | 2760 | 3 | 2.8 M | 109 | 273 |
-| SG13G2 | cbstep, and its rerun under m3_width_cut (320 devices) | 338 | 4830 | 6 | 9.5 M | 372 | 317 and the rerun |
+| SG13G2 | vgs_on | 338 | 10437 | 3 | 10.6 M | 476 | 878 |
+| SG13G2 | stress (stress.sp and hold.sp) | 338 | 13340 | 3 | 13.5 M | 609 | 1061 |
+| SG13G2 | edges | 338 | 2760 | 3 | 2.8 M | 126 | 273 |
+| SG13G2 | cbstep, and its rerun under m3_width_cut (320 devices) | 338 | 4830 | 6 | 9.5 M | 429 | 317 and the rerun |
 | SG13G2 | divider | 252 | 13108 | 3 | 9.9 M | 466 | 848 |
-| SG13G2 | all | | | | 46.4 M of 125 M | 2106 of 3250 | |
+| SG13G2 | nodes (AC, 9 analyses a run: 18 operating and frequency points) | 1716 | 18 | 3 | 0.09 M | 223 | not yet run in CI |
+| SG13G2 | all | | | | 46.4 M of 125 M | 2329 of 3250 | |
 | SKY130 | vgs_on | 206 | 10437 | 3 | 6.5 M | 245 | 591 |
 | SKY130 | stress (stress.sp and hold.sp) | 206 | 13340 | 3 | 8.2 M | 313 | 911 |
 | SKY130 | edges | 206 | 5520 | 3 | 3.4 M | 130 | 270 |
@@ -142,7 +145,9 @@ every deck, runs over corners, samples and fault reruns, and CPU seconds.
 
 The planned CPU uses the costs measured in the CI run of commit ea4b635, where the
 two sign-offs ran one after the other (45 us a device-point on the SG13G2 bootsw, 43
-on the SKY130 one, 47 on the R/C-extracted divider4 of an earlier run). `make test`
+on the SKY130 one, 47 on the R/C-extracted divider4 of an earlier run), and 2410 us an
+AC point of the R/C-extracted frontend, from the nodes testbench's run decks of the
+signoff run of commit d2653d5 rerun at the three corners. `make test`
 now runs the two sign-offs side by side, each printed whole once it ends, and the last
 column is the ngspice transient time of the CI run of commit e48b8a0 on this 8-core
 machine, added over the corners (vgs_on's, edges' and the divider's scaled to all of
