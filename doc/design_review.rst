@@ -1188,7 +1188,7 @@ Review of the frontend layout
 The frontend of commit c82a118 places eight bootsw_half cells in two rows, A B C
 D over D C B A, each with its own C_BB block and trim bank, divider4 in the
 channel between the rows, and the phases, trim bits and baseband links on
-router tracks. We reviewed that layout by working each case at its worst corner
+router tracks. We worked each case of that layout at its worst corner
 on the R/C-extracted cells. The decks are in tests/cases/review/frontend, and
 every run named below is ``signoff sim signoff/review-sg13g2.toml BENCH
 --corner C --out build/review/NAME`` at commit c82a118, with the decks and

@@ -1,4 +1,4 @@
-"""Wiring capacitance of named nets, on small extracted netlists whose sums are worked out by hand."""
+"""Wiring capacitance of named nets, on small extracted netlists whose sums the tests spell out."""
 
 import sys
 from pathlib import Path
