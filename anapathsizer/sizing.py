@@ -582,10 +582,14 @@ SWITCH_SHARE = 1 / 20
 SWITCH_LEAST = 0.5          # um, so that the Metal1 over each strip meets the kit's least area
 
 
+# The NOR's pull-downs keep bootsw's width in each half. Halved, they let CKA dip further when CK falls, and a half
+# beside its twin put 1.326 V on MA2P's VDS at ff_cold in the hold bench, over the 1.32 V stress limit; at bootsw's
+# width 1.309 V (design review L4, half_stress at ff_cold).
 def halved(design, kit, mim):
-    """The design of one half: every width and C_A halved, and half of the C_B that the whole cell draws in units."""
+    """The design of one half: every width but the NOR's pull-downs and C_A halved, and half of the C_B that the whole
+    cell draws in units."""
     half = dataclasses.replace(design)
-    for name in ("m0", "m1", "m2", "mi2n", "mi2p", "m3", "m4", "nor_p", "nor_n", "mi1n", "mi1p", "c_a"):
+    for name in ("m0", "m1", "m2", "mi2n", "mi2p", "m3", "m4", "nor_p", "mi1n", "mi1p", "c_a"):
         setattr(half, name, getattr(design, name) / 2)
     unit = kit.mim_unit_um ** 2 * mim * FEMTO
     half.c_b = max(1, math.ceil(design.c_b / unit - 1e-9)) * unit / 2

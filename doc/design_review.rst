@@ -1299,10 +1299,14 @@ worst style (88 against 103 mohm a square on Metal2 to Metal5).
        rise and fall of 88.4 and 82.7 ps at ss_hot (bootsw 92.6 and 88.9 ps),
        vgs_on 2.4 % and cb_settle 0.70 %.
      - high
-     - Not fixed. The NOR and its CKA wiring do not halve with the rest;
-       keeping MA2N at bootsw's 23 um in each half (B6) is the first thing
-       to try. The stress row must be judged on the half, and in the
-       frontend, whose rails move by up to 0.22 V (L2).
+     - Fixed in the half: the NOR's pull-downs MA1N and MA2N keep
+       bootsw's 23 um in each half, where they were halved to 11.7 um. The
+       half beside its twin then puts 1.309 V on MA2P at ff_cold
+       (half_stress), its gate rises and falls in 88.1 and 83.5 ps at
+       ss_hot (half_edges) and vgs_on is 2.6 % at ff_cold (half_vgs_on),
+       each run on the sizing of the commit that lands the fix. The stress
+       row is still not judged in the frontend, whose rails move by up to
+       0.22 V (L2).
      - half_stress and half_lone_stress, with stress on bootsw, at ff_cold;
        half_edges, half_vgs_on and half_cbstep at ss_hot; pending row
        layout:sg13g2:frontend_halves.

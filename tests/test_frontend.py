@@ -80,6 +80,8 @@ def test_each_half_holds_half_of_bootsw():
             ratio = (twin.w * twin.l * twin.count) / (device.w * device.l * device.count)
             assert ratio == pytest.approx(0.5, abs=0.01), device.name
             assert max(twin.w, twin.l) <= KIT.mim_unit_um
+        elif device.name in ("MA1N", "MA2N"):
+            assert (twin.w, twin.count) == (device.w, device.count), device.name
         else:
             assert twin.w * twin.count / (device.w * device.count) == pytest.approx(0.5, abs=0.04), device.name
     assert half.device("M3").count == sizing.M3_COUNT

@@ -23,7 +23,7 @@ our own primitives and signed off (`make test` runs both). On SG13G2 the four-ph
 divider divider4 is drawn and extracted too, and its testbench runs in `signoff run`
 through a stretch row. The SG13G2 front end (frontend) is drawn and passes drc, lvs,
 pex and lef: divider4, each path as two halves (bootsw_half, bootsw with half of every
-device) placed point-symmetric about the array's centre, and beside each half its share
+device but the NOR's pull-downs) placed point-symmetric about the array's centre, and beside each half its share
 of C_BB with a 4-bit trim bank. Its phases, trim bits and baseband links are drawn by
 our own grid router (anapathsizer/layout/router.py). The front end's testbenches, the
 SKY130 divider and front end, and the POR are listed in signoff/pending.
