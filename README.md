@@ -159,6 +159,9 @@ their analyses). There the same runs cost about twice as much a device-point, 80
 | commit 32d045e, before these repairs | one after the other | not recorded | 1218 | 3942 |
 | commit ea4b635 | one after the other; the divider testbench ran out of its 10 minutes and gave no value | 14.6 | 1639 | 5536 |
 | commit e48b8a0 | side by side | 16.9 | 1304 | 4845 |
+| commit 19797da, with the frontend's layout, extraction and nodes testbench | side by side | 14.9 | 1991 | 5738 |
 
-On 2 cores the 4845 CPU seconds of the last run would take at least 40 minutes of
-wall time (an estimate; CI has not run on 2 cores).
+On 2 cores the 5738 CPU seconds of the last run would take at least 48 minutes of
+wall time (an estimate; CI has not run on 2 cores). On this 8-core machine its
+sg13g2 sign-off spent 856 s of wall time in pex and 1303 s in the testbenches, with
+the SKY130 sign-off beside it.
