@@ -135,7 +135,7 @@ first, at a cost of its own (ac_cost_us in benches/budget.toml).
 | SG13G2 | edges | 338 | 2760 | 3 | 2.8 M | 126 | 273 |
 | SG13G2 | cbstep, and its rerun under m3_width_cut (320 devices) | 338 | 4830 | 6 | 9.5 M | 429 | 317 and the rerun |
 | SG13G2 | divider | 252 | 13108 | 3 | 9.9 M | 466 | 848 |
-| SG13G2 | nodes (AC, 9 analyses a run: 18 operating and frequency points) | 1716 | 18 | 3 | 0.09 M | 223 | not yet run in CI |
+| SG13G2 | nodes (AC, 9 analyses a run: 18 operating and frequency points) | 1716 | 18 | 3 | 0.09 M | 223 | not measured |
 | SG13G2 | all | | | | 46.4 M of 125 M | 2329 of 3250 | |
 | SKY130 | vgs_on | 206 | 10437 | 3 | 6.5 M | 245 | 591 |
 | SKY130 | stress (stress.sp and hold.sp) | 206 | 13340 | 3 | 8.2 M | 313 | 911 |
