@@ -566,7 +566,8 @@ def divider_devices(kit):
 # frontend
 
 # The front end places each path as two halves, point-symmetric about its centre. A half is bootsw with half of
-# every device, drawn by bootsw's generator, and each half has a gate, bootstrap capacitor and charger of its own.
+# every device but the NOR's pull-downs, drawn by bootsw's generator, and each half has a gate, bootstrap capacitor
+# and charger of its own.
 FRONTEND_KITS = DIVIDER_KITS
 BOOTSW_PORTS = ["RF", "BB", "VBBS", "CLK", "VDD", "VSS"]
 HALVES = "AB"
