@@ -461,7 +461,6 @@ class Router:
         edges = self.routed(net)
         half_wire = nm(self.rules.wire) // 2
         half_pad = nm(self.rules.pad) // 2
-        half_via = nm(self.rules.via) // 2
         vias = sorted(self.vias[net])
         drawn = {self.rules.vertical: [], self.rules.cut: [], self.rules.horizontal: []}
         for layer, name in enumerate(self.names):
