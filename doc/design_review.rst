@@ -1304,7 +1304,7 @@ worst style (88 against 103 mohm a square on Metal2 to Metal5).
        half beside its twin then puts 1.309 V on MA2P at ff_cold
        (half_stress), its gate rises and falls in 88.1 and 83.5 ps at
        ss_hot (half_edges) and vgs_on is 2.6 % at ff_cold (half_vgs_on),
-       each run on the sizing of the commit that lands the fix. The stress
+       each run on the sizing of commit 5e38da0. The stress
        row is still not judged in the frontend, whose rails move by up to
        0.22 V (L2).
      - half_stress and half_lone_stress, with stress on bootsw, at ff_cold;
