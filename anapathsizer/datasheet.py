@@ -220,9 +220,10 @@ class Run:
 
 
 def spec_rows(run, cells):
-    """Rows of the specification that judge the built cells: (row, [worst value per corner], unit)."""
+    """Rows of the specification, and of the sign-off configuration, that judge the built cells: (row, [worst value
+    per corner], unit)."""
     rows = []
-    for row in run.limits.get("spec", []):
+    for row in run.limits.get("spec", []) + run.configuration.get("spec", []):
         if row.get("cell") not in cells or row.get("stretch"):
             continue
         if row["figure"].split(".")[0] not in run.benches:
@@ -427,6 +428,12 @@ def render(root, chip, cells, plots=None):
                   f"{parameters['tedge'] * 1e12:g} ps ideal edges and loads each phase with bootsw's first LO-buffer "
                   f"stage. VDD ramps from 0 in 10 ns with RSTN low, and RSTN is released at {divider.RELEASES} points "
                   "spread over one CK2X period, one run each."]
+    if "frontend" in cells:
+        lines += ["", "The fe_stress testbench drives the extracted frontend's CK2X from a kit sg13g2_buf_16, fed by a "
+                  f"{2 * parameters['flo'] / 1e9:g} GHz square wave with 30 ps edges, and RSTN from a kit "
+                  "sg13g2_buf_4. VDD ramps from 0 in 10 ns with RSTN low, RSTN rises 1 ns after the ramp, and the front "
+                  "end then runs for 4 LO cycles at trim code 8, RF behind 50 ohm at the level that puts the baseband "
+                  "nodes at VBB, where they start."]
     lines += ["", "In each cell's characteristics min and max are over the three corners, and typ is the tt corner. A "
               "limit is the specification's; the other figures are printed by the testbenches and judged by no row."]
 

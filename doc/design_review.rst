@@ -1304,9 +1304,8 @@ worst style (88 against 103 mohm a square on Metal2 to Metal5).
        half beside its twin then puts 1.309 V on MA2P at ff_cold
        (half_stress), its gate rises and falls in 88.1 and 83.5 ps at
        ss_hot (half_edges) and vgs_on is 2.6 % at ff_cold (half_vgs_on),
-       each run on the sizing of commit 5e38da0. The stress
-       row is still not judged in the frontend, whose rails move by up to
-       0.22 V (L2).
+       each run on the sizing of commit 5e38da0. Inside the frontend the
+       row frontend_stress judges every device (L9).
      - half_stress and half_lone_stress, with stress on bootsw, at ff_cold;
        half_edges, half_vgs_on and half_cbstep at ss_hot; pending row
        layout:sg13g2:frontend_halves.
@@ -1355,6 +1354,13 @@ worst style (88 against 103 mohm a square on Metal2 to Metal5).
      - Not fixed. RF should leave along the channel to an edge on TopMetal1,
        or the LEF keep TopMetal2 out over the halves.
      - Pending row view:sg13g2:lef.
+   * - L9
+     - CK2X ran beside RSTN (88 fF). From a kit buf_4, RSTN overshot:
+       1.52 V at tt, 1.60 V at ff_cold on divider4's input pair (fe_stress,
+       aa13732).
+     - high
+     - Fixed: RSTN's neighbouring tracks kept free (4.6 fF).
+     - fe_stress; row frontend_stress.
 
 Three cases showed nothing to fix. The RF bar over divider4 couples 7.4 fF to
 its inner nets, CK2X and RSTN, and 2.8 to 5.8 fF to each phase

@@ -412,7 +412,26 @@ def test_a_deck_log_with_a_garbled_figure_is_refused(tmp_path):
 
 
 def test_rows_whose_testbench_is_not_built_are_left_out(tmp_path):
-    run = datasheet.Run(project(tmp_path), "sg13g2")
+    run = datasheet.Run(project(tmp_path, values=values_csv(VALUES | FRONTEND_STRESS)), "sg13g2")
     names = [row["name"] for row, _, _ in datasheet.spec_rows(run, ["bootsw", "frontend"])]
-    assert names == [row["name"] for row, _, _ in datasheet.spec_rows(run, ["bootsw"])]
+    assert names == [row["name"] for row, _, _ in datasheet.spec_rows(run, ["bootsw"])] + ["frontend_stress"]
     assert "bb_bandwidth" not in names and "iip3_gain" not in names and "vgs_on" in names
+
+
+FRONTEND_STRESS = {"frontend_stress": ("V", (1.274, 1.218, 1.348))}
+
+
+def test_a_row_of_the_configuration_gives_its_worst_corner(tmp_path):
+    run = datasheet.Run(project(tmp_path, values=values_csv(VALUES | FRONTEND_STRESS)), "sg13g2")
+    rows = datasheet.spec_rows(run, ["frontend"])
+    assert [(row["name"], values, unit) for row, values, unit in rows] == [
+        ("frontend_stress", [1.274, 1.218, 1.348], "V")]
+    assert datasheet.spread(rows[0][1]) == ("1.218", "1.274", "1.348")
+    assert datasheet.limit_text(rows[0][0]) == "at most 1.32"
+
+
+def test_a_configuration_row_missing_at_a_corner_is_refused(tmp_path):
+    values = values_csv(VALUES | FRONTEND_STRESS).replace("frontend_stress,ss_hot,1.218,V,layout\n", "")
+    run = datasheet.Run(project(tmp_path, values=values), "sg13g2")
+    with pytest.raises(datasheet.DatasheetError, match="row frontend_stress has no value at ss_hot"):
+        datasheet.spec_rows(run, ["frontend"])

@@ -330,3 +330,49 @@ def test_a_cut_array_that_does_not_fit_is_refused():
 def test_a_track_under_the_metal_width_is_refused():
     with pytest.raises(RouteError, match="under the 0.2 um"):
         Rules.derive(sg13g2_tech, "Metal3", "Metal4", sg13g2_tech.GRID, wire=0.1)
+
+
+def test_a_guarded_net_keeps_other_wires_a_track_away():
+    rules = sg13g2_routing.RULES
+    vertical, horizontal = rules.vertical, rules.horizontal
+
+    def parallel(guarded):
+        # two nets from the same side to the same side: unguarded, B runs on the track next to A
+        router = Router(rules, (0, 0), 20, 9)
+        router.route("A", [(horizontal, 0, 4), (horizontal, 19, 4)])
+        if guarded:
+            assert router.guard("A") > 0
+        router.route("B", [(horizontal, 0, 6), (horizontal, 19, 6)] if guarded else [(horizontal, 0, 5), (horizontal, 19, 5)])
+        return router
+
+    router = parallel(True)
+    rows = {point[2] for edge in router.routed("B") for point in edge}
+    assert rows == {6}
+    with pytest.raises(RouteError, match=r"^C: terminal Metal4 \(0, 3\) belongs to A"):
+        router.route("C", [(horizontal, 0, 3), (horizontal, 19, 3)])
+    assert parallel(False).length("B") == 19 * rules.pitch
+
+
+def test_a_guard_keeps_a_terminal_that_another_net_holds():
+    rules = sg13g2_routing.RULES
+    horizontal = rules.horizontal
+    router = Router(rules, (0, 0), 12, 6)
+    router.reserve("B", [(horizontal, 0, 3), (horizontal, 11, 3)])
+    router.route("A", [(horizontal, 0, 2), (horizontal, 11, 2)])
+    router.guard("A")
+    assert router.owner[(1, 0, 3)] == "B"
+
+
+@pytest.mark.parametrize("steps", [0, -1, 1.5, True])
+def test_a_guard_that_is_not_a_whole_step_fails(steps):
+    rules = sg13g2_routing.RULES
+    router = Router(rules, (0, 0), 12, 6)
+    router.route("A", [(rules.horizontal, 0, 2), (rules.horizontal, 11, 2)])
+    with pytest.raises(RouteError, match=r"^A: a guard of"):
+        router.guard("A", steps)
+
+
+def test_a_guard_of_an_unrouted_net_fails():
+    router = Router(sg13g2_routing.RULES, (0, 0), 12, 6)
+    with pytest.raises(RouteError, match=r"^A: not routed"):
+        router.guard("A")

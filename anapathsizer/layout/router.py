@@ -360,6 +360,25 @@ class Router:
         self.vias[net] = vias
         return self.length(net)
 
+    def guard(self, net, steps=1):
+        """Close every free point within steps grid steps of a routed net (diagonals too) on the same metal as the
+        net's own point, to every other net, so that no other wire runs beside it on that metal. A wire of the
+        other metal may still cross it. Points that other nets hold already stay theirs. Returns how many points
+        were closed."""
+        if not isinstance(steps, int) or isinstance(steps, bool) or steps < 1:
+            raise RouteError(f"{net}: a guard of {steps!r} grid steps is not a whole number above 0")
+        points = {point for edge in self.routed(net) for point in edge} | set(self.terminals[net])
+        points |= {(layer,) + via for via in self.vias[net] for layer in (0, 1)}
+        closed = 0
+        for layer, column, row in sorted(points):
+            for near_column in range(column - steps, column + steps + 1):
+                for near_row in range(row - steps, row + steps + 1):
+                    point = (layer, near_column, near_row)
+                    if self.inside(point) and point not in self.owner:
+                        self.owner[point] = net
+                        closed += 1
+        return closed
+
     # matched lengths
     def route_matched(self, group):
         """Route a group of nets ({net: terminals}, in order) to equal lengths within one pitch.

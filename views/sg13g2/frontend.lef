@@ -21,7 +21,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 177.820 1.000 179.820 ;
+        RECT 0.000 182.300 1.000 184.300 ;
     END
   END BBI_P
   PIN BBQ_P
@@ -29,7 +29,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 173.340 1.000 175.340 ;
+        RECT 0.000 177.820 1.000 179.820 ;
     END
   END BBQ_P
   PIN BBI_N
@@ -37,7 +37,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 168.860 1.000 170.860 ;
+        RECT 0.000 173.340 1.000 175.340 ;
     END
   END BBI_N
   PIN BBQ_N
@@ -45,7 +45,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 164.380 1.000 166.380 ;
+        RECT 0.000 168.860 1.000 170.860 ;
     END
   END BBQ_N
   PIN CK2X
@@ -61,7 +61,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 182.300 1.000 184.300 ;
+        RECT 0.000 141.980 1.000 143.980 ;
     END
   END RSTN
   PIN TRIM0
@@ -69,7 +69,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 159.900 1.000 161.900 ;
+        RECT 0.000 164.380 1.000 166.380 ;
     END
   END TRIM0
   PIN TRIM1
@@ -77,7 +77,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 155.420 1.000 157.420 ;
+        RECT 0.000 159.900 1.000 161.900 ;
     END
   END TRIM1
   PIN TRIM2
@@ -85,7 +85,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 150.940 1.000 152.940 ;
+        RECT 0.000 155.420 1.000 157.420 ;
     END
   END TRIM2
   PIN TRIM3
@@ -93,7 +93,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 146.460 1.000 148.460 ;
+        RECT 0.000 150.940 1.000 152.940 ;
     END
   END TRIM3
   PIN VDD
@@ -123,9 +123,9 @@ MACRO frontend
     LAYER Metal3 ;
       RECT 0.000 0.000 749.000 330.760 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 749.000 146.460 ;
-      RECT 1.000 146.460 749.000 188.780 ;
-      RECT 0.000 148.460 1.000 150.940 ;
+      RECT 0.000 0.000 749.000 141.980 ;
+      RECT 1.000 141.980 749.000 188.780 ;
+      RECT 0.000 143.980 1.000 150.940 ;
       RECT 0.000 152.940 1.000 155.420 ;
       RECT 0.000 157.420 1.000 159.900 ;
       RECT 0.000 161.900 1.000 164.380 ;

@@ -33,6 +33,8 @@ BASEBAND = ["BBI_P", "BBQ_P", "BBI_N", "BBQ_N"]
 PHASES = ["P0", "P1", "P2", "P3"]
 USES = {"RF": "ANALOG", "CK2X": "CLOCK", "VDD": "POWER", "VSS": "GROUND", **{net: "ANALOG" for net in BASEBAND}}
 DIRECTIONS = {"CK2X": "INPUT", "RSTN": "INPUT"}
+GUARDED = ("RSTN",)       # no other wire on the same metal within GUARD grid steps of these
+GUARD = 2
 
 # row cell, from the halves' bottom edge at y = 0 down into the channel (um)
 LEFT_GAP = 6.0            # left of each half: its CLK lead and VDD drop
@@ -399,14 +401,16 @@ class Floorplan:
             branches[f"{phase}a"] = [upper, ("Metal3", self.leads["CLK"][path], top_row)]
             branches[f"{phase}b"] = [lower, ("Metal3", mirrored["CLK"][path], bottom_row)]
 
-        # everything else that meets the grid, reserved before the first route
+        # everything else that meets the grid, reserved before the first route; CK2X's and RSTN's ports at the two
+        # ends of the column, the quiet trim bits beside RSTN
         nets = {}
-        ports = ["CK2X", "RSTN"] + BASEBAND + [f"TRIM{bit}" for bit in sorted(self.plan.gates)]
+        ports = ["CK2X"] + BASEBAND + [f"TRIM{bit}" for bit in sorted(self.plan.gates)] + ["RSTN"]
         rows = [top_row - 12 - 2 * index for index in range(len(ports))]
+        rows[-1] -= 2 * (GUARD - 1)     # RSTN's guard clear of the last trim port
         if rows[-1] < 1:
             raise DrawError(f"the channel's {router.rows} grid rows hold no {len(ports)} ports")
         port_of = {net: self.port(net, row, edge) for net, row in zip(ports, rows)}
-        for net in ("CK2X", "RSTN"):
+        for net in ("RSTN", "CK2X"):
             nets[net] = [self.landing(net, False, 1)[0], port_of[net]]
         for path, net in enumerate(BASEBAND):
             nets[net] = [("Metal3", self.leads["BB"][path], top_row), ("Metal3", mirrored["BB"][path], bottom_row),
@@ -423,8 +427,12 @@ class Floorplan:
         self.lengths = {}
         for phase in PHASES:
             self.lengths |= router.route_matched({net: branches[net] for net in (f"{phase}a", f"{phase}b")})
+        # RSTN first, its neighbouring points kept free: a clock edge coupled onto RSTN from a wire beside it lifts
+        # RSTN past the rails while a small gate drives it
         for net in nets:
             router.route(net)
+            if net in GUARDED:
+                router.guard(net, GUARD)
         router.draw(self.top, self.layout)
 
     def supplies(self, edge):

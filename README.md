@@ -135,8 +135,9 @@ first, at a cost of its own (ac_cost_us in benches/budget.toml).
 | SG13G2 | edges | 338 | 2760 | 3 | 2.8 M | 126 | 273 |
 | SG13G2 | cbstep, and its rerun under m3_width_cut (320 devices) | 338 | 4830 | 6 | 9.5 M | 429 | 317 and the rerun |
 | SG13G2 | divider | 252 | 13108 | 3 | 9.9 M | 466 | 848 |
-| SG13G2 | nodes (AC, 9 analyses a run: 18 operating and frequency points) | 1716 | 18 | 3 | 0.09 M | 223 | not measured |
-| SG13G2 | all | | | | 46.4 M of 125 M | 2329 of 3250 | |
+| SG13G2 | nodes (AC, 9 analyses a run: 18 operating and frequency points) | 1748 | 18 | 3 | 0.09 M | 227 | not measured |
+| SG13G2 | fe_stress | 1748 | 863 | 3 | 4.5 M | 208 | not measured |
+| SG13G2 | all | | | | 51.0 M of 125 M | 2541 of 3250 | |
 | SKY130 | vgs_on | 206 | 10437 | 3 | 6.5 M | 245 | 591 |
 | SKY130 | stress (stress.sp and hold.sp) | 206 | 13340 | 3 | 8.2 M | 313 | 911 |
 | SKY130 | edges | 206 | 5520 | 3 | 3.4 M | 130 | 270 |
@@ -145,9 +146,10 @@ first, at a cost of its own (ac_cost_us in benches/budget.toml).
 
 The planned CPU uses the costs measured in the CI run of commit ea4b635, where the
 two sign-offs ran one after the other (45 us a device-point on the SG13G2 bootsw, 43
-on the SKY130 one, 47 on the R/C-extracted divider4 of an earlier run), and 2410 us an
-AC point of the R/C-extracted frontend, from the nodes testbench's run decks of the
-signoff run of commit d2653d5 rerun at the three corners. `make test`
+on the SKY130 one, 47 on the R/C-extracted divider4 of an earlier run, 46 on the
+R/C-extracted frontend from fe_stress's three corners run side by side with `signoff sim`),
+and 2410 us an AC point of the R/C-extracted frontend, from the nodes testbench's run
+decks of the signoff run of commit d2653d5 rerun at the three corners. `make test`
 now runs the two sign-offs side by side, each printed whole once it ends, and the last
 column is the ngspice transient time of the CI run of commit e48b8a0 on this 8-core
 machine, added over the corners (vgs_on's, edges' and the divider's scaled to all of
