@@ -160,7 +160,7 @@ frontend is the four-path filter. divider4 makes the phases P0 to P3 from CK2X, 
 | BBQ_P | inout | baseband output of path 1 (phase P1) |
 | BBI_N | inout | baseband output of path 2 (phase P2) |
 | BBQ_N | inout | baseband output of path 3 (phase P3) |
-| CK2X | input | clock at twice the LO frequency, to divider4 |
+| CK2X | input | clock at twice the LO frequency, to divider4; drive from a kit sg13g2_buf_16 or stronger; a sg13g2_buf_4 does not run the front end |
 | RSTN | input | reset of divider4, low holds every phase low |
 | TRIM0 | inout | least bit of the C_BB trim code, high adds the smallest unit on every baseband node |
 | TRIM1 | inout | trim code bit 1 |
