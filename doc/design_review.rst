@@ -1359,7 +1359,7 @@ worst style (88 against 103 mohm a square on Metal2 to Metal5).
        1.52 V at tt, 1.60 V at ff_cold on divider4's input pair (fe_stress,
        aa13732).
      - high
-     - Fixed: RSTN's neighbouring tracks kept free (4.6 fF).
+     - Fixed: RSTN's and CK2X's neighbouring tracks kept free (4.6 fF).
      - fe_stress; row frontend_stress.
 
 Three cases showed nothing to fix. The RF bar over divider4 couples 7.4 fF to

@@ -6,14 +6,14 @@ MACRO frontend
   CLASS BLOCK ;
   FOREIGN frontend 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 749.000 BY 330.760 ;
+  SIZE 749.000 BY 339.720 ;
   SYMMETRY X Y ;
   PIN RF
     DIRECTION INOUT ;
     USE ANALOG ;
     PORT
       LAYER TopMetal1 ;
-        RECT 374.380 161.380 382.380 169.380 ;
+        RECT 374.380 165.860 382.380 173.860 ;
     END
   END RF
   PIN BBI_P
@@ -21,7 +21,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 182.300 1.000 184.300 ;
+        RECT 0.000 191.260 1.000 193.260 ;
     END
   END BBI_P
   PIN BBQ_P
@@ -29,7 +29,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 177.820 1.000 179.820 ;
+        RECT 0.000 186.780 1.000 188.780 ;
     END
   END BBQ_P
   PIN BBI_N
@@ -37,7 +37,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 173.340 1.000 175.340 ;
+        RECT 0.000 182.300 1.000 184.300 ;
     END
   END BBI_N
   PIN BBQ_N
@@ -45,7 +45,7 @@ MACRO frontend
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 168.860 1.000 170.860 ;
+        RECT 0.000 177.820 1.000 179.820 ;
     END
   END BBQ_N
   PIN CK2X
@@ -53,7 +53,7 @@ MACRO frontend
     USE CLOCK ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 186.780 1.000 188.780 ;
+        RECT 0.000 195.740 1.000 197.740 ;
     END
   END CK2X
   PIN RSTN
@@ -61,7 +61,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 141.980 1.000 143.980 ;
+        RECT 0.000 150.940 1.000 152.940 ;
     END
   END RSTN
   PIN TRIM0
@@ -69,7 +69,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 164.380 1.000 166.380 ;
+        RECT 0.000 173.340 1.000 175.340 ;
     END
   END TRIM0
   PIN TRIM1
@@ -77,7 +77,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 159.900 1.000 161.900 ;
+        RECT 0.000 168.860 1.000 170.860 ;
     END
   END TRIM1
   PIN TRIM2
@@ -85,7 +85,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 155.420 1.000 157.420 ;
+        RECT 0.000 164.380 1.000 166.380 ;
     END
   END TRIM2
   PIN TRIM3
@@ -93,7 +93,7 @@ MACRO frontend
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 0.000 150.940 1.000 152.940 ;
+        RECT 0.000 159.900 1.000 161.900 ;
     END
   END TRIM3
   PIN VDD
@@ -101,7 +101,7 @@ MACRO frontend
     USE POWER ;
     PORT
       LAYER TopMetal1 ;
-        RECT 1.000 0.000 9.000 330.760 ;
+        RECT 1.000 0.000 9.000 339.720 ;
     END
   END VDD
   PIN VSS
@@ -109,40 +109,40 @@ MACRO frontend
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 11.000 101.500 15.000 229.260 ;
+        RECT 11.000 101.500 15.000 238.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.000 0.000 749.000 101.500 ;
-      RECT 0.000 101.500 11.000 229.260 ;
-      RECT 15.000 101.500 749.000 229.260 ;
-      RECT 0.000 229.260 749.000 330.760 ;
+      RECT 0.000 101.500 11.000 238.220 ;
+      RECT 15.000 101.500 749.000 238.220 ;
+      RECT 0.000 238.220 749.000 339.720 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 749.000 330.760 ;
+      RECT 0.000 0.000 749.000 339.720 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 749.000 330.760 ;
+      RECT 0.000 0.000 749.000 339.720 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 749.000 141.980 ;
-      RECT 1.000 141.980 749.000 188.780 ;
-      RECT 0.000 143.980 1.000 150.940 ;
-      RECT 0.000 152.940 1.000 155.420 ;
-      RECT 0.000 157.420 1.000 159.900 ;
+      RECT 0.000 0.000 749.000 150.940 ;
+      RECT 1.000 150.940 749.000 197.740 ;
+      RECT 0.000 152.940 1.000 159.900 ;
       RECT 0.000 161.900 1.000 164.380 ;
       RECT 0.000 166.380 1.000 168.860 ;
       RECT 0.000 170.860 1.000 173.340 ;
       RECT 0.000 175.340 1.000 177.820 ;
       RECT 0.000 179.820 1.000 182.300 ;
       RECT 0.000 184.300 1.000 186.780 ;
-      RECT 0.000 188.780 749.000 330.760 ;
+      RECT 0.000 188.780 1.000 191.260 ;
+      RECT 0.000 193.260 1.000 195.740 ;
+      RECT 0.000 197.740 749.000 339.720 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 749.000 330.760 ;
+      RECT 0.000 0.000 749.000 339.720 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 1.000 330.760 ;
-      RECT 9.000 0.000 749.000 161.380 ;
-      RECT 9.000 161.380 374.380 169.380 ;
-      RECT 382.380 161.380 749.000 330.760 ;
-      RECT 9.000 169.380 382.380 330.760 ;
+      RECT 0.000 0.000 1.000 339.720 ;
+      RECT 9.000 0.000 749.000 165.860 ;
+      RECT 9.000 165.860 374.380 173.860 ;
+      RECT 382.380 165.860 749.000 339.720 ;
+      RECT 9.000 173.860 382.380 339.720 ;
   END
 END frontend
 

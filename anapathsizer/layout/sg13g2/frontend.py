@@ -33,8 +33,7 @@ BASEBAND = ["BBI_P", "BBQ_P", "BBI_N", "BBQ_N"]
 PHASES = ["P0", "P1", "P2", "P3"]
 USES = {"RF": "ANALOG", "CK2X": "CLOCK", "VDD": "POWER", "VSS": "GROUND", **{net: "ANALOG" for net in BASEBAND}}
 DIRECTIONS = {"CK2X": "INPUT", "RSTN": "INPUT"}
-GUARDED = ("RSTN",)       # no other wire on the same metal within GUARD grid steps of these
-GUARD = 2
+GUARDED = {"RSTN": 2, "CK2X": 1}   # no other wire on the same metal within so many grid steps of these
 
 # row cell, from the halves' bottom edge at y = 0 down into the channel (um)
 LEFT_GAP = 6.0            # left of each half: its CLK lead and VDD drop
@@ -44,7 +43,8 @@ BB_STRAP = (-4.4, -2.8)   # Metal2 from each half's BB pin to its C_BB block
 RF_STRIP = (-12.0, -6.0)  # TopMetal1 under the whole row
 TERMINAL = -15.0          # the leads' ends on the channel's outer grid row
 JOG = (-6.4, -5.8)        # Metal2 jogs from a lead onto its grid column
-ROUTING = 22              # grid rows from each outer row to the channel's centre
+ROUTING = 24              # grid rows from each outer row to the channel's centre; with 22 the guards of CK2X and
+                          # RSTN pushed the trim bits up beside the phase branches
 VDD_STRAP = 8.0           # TopMetal1 over the row's top edge
 VSS_BAND = (-5.2, -0.8)   # Metal4 and Metal5 under the whole row, tied down to the VSS strap under each half
 DROP = 2.0                # each half's VDD drop, Metal2 and Metal3
@@ -406,7 +406,7 @@ class Floorplan:
         nets = {}
         ports = ["CK2X"] + BASEBAND + [f"TRIM{bit}" for bit in sorted(self.plan.gates)] + ["RSTN"]
         rows = [top_row - 12 - 2 * index for index in range(len(ports))]
-        rows[-1] -= 2 * (GUARD - 1)     # RSTN's guard clear of the last trim port
+        rows[-1] -= 2 * (GUARDED["RSTN"] - 1)     # RSTN's guard clear of the last trim port
         if rows[-1] < 1:
             raise DrawError(f"the channel's {router.rows} grid rows hold no {len(ports)} ports")
         port_of = {net: self.port(net, row, edge) for net, row in zip(ports, rows)}
@@ -427,12 +427,12 @@ class Floorplan:
         self.lengths = {}
         for phase in PHASES:
             self.lengths |= router.route_matched({net: branches[net] for net in (f"{phase}a", f"{phase}b")})
-        # RSTN first, its neighbouring points kept free: a clock edge coupled onto RSTN from a wire beside it lifts
-        # RSTN past the rails while a small gate drives it
+        # RSTN first and then CK2X, each with its neighbouring points kept free: a CK2X edge coupled onto RSTN or a
+        # trim bit from a wire beside it lifts that pin past the rails while a small gate drives it
         for net in nets:
             router.route(net)
             if net in GUARDED:
-                router.guard(net, GUARD)
+                router.guard(net, GUARDED[net])
         router.draw(self.top, self.layout)
 
     def supplies(self, edge):
