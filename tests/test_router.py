@@ -376,3 +376,15 @@ def test_a_guard_of_an_unrouted_net_fails():
     router = Router(sg13g2_routing.RULES, (0, 0), 12, 6)
     with pytest.raises(RouteError, match=r"^A: not routed"):
         router.guard("A")
+
+
+def test_a_guard_of_two_steps_closes_the_second_track_too():
+    rules = sg13g2_routing.RULES
+    horizontal = rules.horizontal
+    router = Router(rules, (0, 0), 20, 11)
+    router.route("A", [(horizontal, 0, 5), (horizontal, 19, 5)])
+    router.guard("A", 2)
+    for row in (3, 4, 6, 7):
+        assert (1, 10, row) in router.owner and router.owner[(1, 10, row)] == "A"
+        assert (0, 10, row) not in router.owner
+    assert router.route("B", [(horizontal, 0, 8), (horizontal, 19, 8)]) == 19 * rules.pitch
