@@ -1355,11 +1355,12 @@ worst style (88 against 103 mohm a square on Metal2 to Metal5).
        or the LEF keep TopMetal2 out over the halves.
      - Pending row view:sg13g2:lef.
    * - L9
-     - CK2X ran beside RSTN (88 fF). From a kit buf_4, RSTN overshot:
+     - CK2X ran beside RSTN (88 fF). From a buf_4, RSTN overshot:
        1.52 V at tt, 1.60 V at ff_cold on divider4's input pair (fe_stress,
        aa13732).
      - high
-     - Fixed: RSTN's and CK2X's neighbouring tracks kept free (4.6 fF).
+     - Fixed: RSTN's and CK2X's neighbouring tracks kept free (4.6 fF,
+       2a6d063).
      - fe_stress; row frontend_stress.
 
 Three cases showed nothing to fix. The RF bar over divider4 couples 7.4 fF to

@@ -27,7 +27,7 @@ xdut rf bbi_p bbq_p bbi_n bbq_n ck2x rstn 0 0 0 vdd vdd 0 frontend
 
 * the ramp, 1 ns of reset and 4 LO cycles of running. Halving the maximum step to 10 ps moved max_v from 1.2743 to
 * 1.2763 V at tt and from 1.3478 to 1.3551 V at ff_cold, the same device each time (signoff sim of this deck on the
-* frontend as the commit that adds this deck draws it, with each step)
+* frontend of commit 196a0fb, with each step)
 .control
 set filetype=binary
 tran 5p 15n 0 20p

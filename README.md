@@ -147,7 +147,8 @@ first, at a cost of its own (ac_cost_us in benches/budget.toml).
 The planned CPU uses the costs measured in the CI run of commit ea4b635, where the
 two sign-offs ran one after the other (45 us a device-point on the SG13G2 bootsw, 43
 on the SKY130 one, 47 on the R/C-extracted divider4 of an earlier run, 46 on the
-R/C-extracted frontend from fe_stress's three corners run side by side with `signoff sim`),
+R/C-extracted frontend of commit 196a0fb from fe_stress's three corners run side by side
+with `signoff sim`),
 and 2410 us an AC point of the R/C-extracted frontend, from the nodes testbench's run
 decks of the signoff run of commit d2653d5 rerun at the three corners. `make test`
 now runs the two sign-offs side by side, each printed whole once it ends, and the last
