@@ -393,7 +393,7 @@ UNIT = 2.0              # the synchroniser's latches
 CLOCK_IN = 2.0          # the clock splitter's first stages, on CK2X
 P_RATIO = 2.5           # pmos over nmos, the LO driver's own ratio
 PASS = 1.0              # the synchroniser's transmission gates
-KEEP = 0.5              # every latch's clocked keeper, small because it loads CK, CKB and X
+KEEP = 0.5              # every latch's keeper, small because it loads CK, CKB and X
 GATE = 2.0              # the phase NORs and the clock NANDs that feed them
 DIVIDE = 3.0            # the divide-by-2's latches, whose outputs each drive a phase NOR
 SPLIT = 6.0             # CK, CKB, RST and RSB, which carry eight latches each
@@ -410,7 +410,9 @@ NOR_STACK = 1.5
 LO_DRIVER = {"N1": (4.0, 1), "P1": (10.0, 2), "N2": (24.0, 6), "P2": (60.0, 12)}
 
 # Each latch passes D to the next through two gates, its pass gate and the inverter, NOR or NAND that makes
-# Y = not X, and its keeper is a clocked inverter from Y, so that Y alone has to settle before the latch closes.
+# Y = not X. Its keeper is a small inverter from Y, K = not Y, and a pass gate from K to X on the other clock.
+# Both ends of that pass gate are always driven, K by its inverter and X by one of the two pass gates, so no node
+# of the keeper floats where a CK or CKB edge could lift it past a rail.
 # The synchroniser alternates latches reset to Y low (NOR with RST) and to Y high (NAND with RSB), so that the
 # release passes down it as a change at every stage.
 # latches in the synchroniser's order: name, D, transparent while CK is high, reset kind, sizes
@@ -448,16 +450,16 @@ RESETS = {"nor": "RST", "nand": "RSB", None: None}
 
 
 def latch(name, data, high, kit, kind="nor", passes=PASS, forward=UNIT, out=None, again=None):
-    """A latch whose node X follows D while open, with Y = not X and a clocked inverter from Y holding X while
-    closed. Y is NOR(X, RST) or NAND(X, RSB): the reset forces Y low (kind "nor") or high (kind "nand") whatever
-    X is, and never fights the pass gate or the keeper. With no kind, Y is an inverter and the latch has no
+    """A latch whose node X follows D while open, with Y = not X, and K = not Y passed back to X while closed.
+    Y is NOR(X, RST) or NAND(X, RSB): the reset forces Y low (kind "nor") or high (kind "nand") whatever X is,
+    and never fights the pass gate or the keeper. With no kind, Y is an inverter and the latch has no
     reset. With out, an inverter gives W = not Y for outside loads, and with again, a second
     one V = not W, so that far loads of either sense leave Y and the keeper's loop alone."""
     if kind not in RESETS:
         raise ValueError(f"latch {name}: no latch of kind {kind!r}")
     reset = RESETS[kind]
     on, off = ("CK", "CKB") if high else ("CKB", "CK")
-    x, y, w, v, mid, keep_n, keep_p = (f"{name}{suffix}" for suffix in ("X", "Y", "W", "V", "M", "KN", "KP"))
+    x, y, w, v, mid, keep = (f"{name}{suffix}" for suffix in ("X", "Y", "W", "V", "M", "K"))
     name = f"M{name}"
     devices = [
         transistor(f"{name}TN", "nmos", {"d": x, "g": on, "s": data, "b": "VSS"}, passes, kit),
@@ -482,12 +484,12 @@ def latch(name, data, high, kit, kind="nor", passes=PASS, forward=UNIT, out=None
             transistor(f"{name}PR", "pmos", {"d": y, "g": reset, "s": "VDD", "b": "VDD"}, forward * P_RATIO, kit),
             transistor(f"{name}PX", "pmos", {"d": y, "g": x, "s": "VDD", "b": "VDD"}, forward * P_RATIO, kit),
         ]
-    # keeper: on while the latch is closed
+    # keeper: the inverter K = not Y, and its pass gate, on while the latch is closed
     devices += [
-        transistor(f"{name}KN", "nmos", {"d": keep_n, "g": y, "s": "VSS", "b": "VSS"}, KEEP, kit),
-        transistor(f"{name}FN", "nmos", {"d": x, "g": off, "s": keep_n, "b": "VSS"}, KEEP, kit),
-        transistor(f"{name}KP", "pmos", {"d": keep_p, "g": y, "s": "VDD", "b": "VDD"}, KEEP * P_RATIO, kit),
-        transistor(f"{name}FP", "pmos", {"d": x, "g": on, "s": keep_p, "b": "VDD"}, KEEP * P_RATIO, kit),
+        transistor(f"{name}KN", "nmos", {"d": keep, "g": y, "s": "VSS", "b": "VSS"}, KEEP, kit),
+        transistor(f"{name}FN", "nmos", {"d": x, "g": off, "s": keep, "b": "VSS"}, KEEP, kit),
+        transistor(f"{name}KP", "pmos", {"d": keep, "g": y, "s": "VDD", "b": "VDD"}, KEEP * P_RATIO, kit),
+        transistor(f"{name}FP", "pmos", {"d": x, "g": on, "s": keep, "b": "VDD"}, KEEP * P_RATIO, kit),
     ]
     if out:
         devices += inverter(f"{name}I", y, w, out, kit)

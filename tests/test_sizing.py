@@ -174,6 +174,21 @@ def test_the_release_changes_every_synchroniser_stage():
     assert final["REY"] == final["ROY"] == 1
 
 
+@pytest.mark.parametrize("latch", [entry[0] for entry in sizing.SYNC_LATCHES + sizing.DIVIDER_LATCHES])
+def test_every_keeper_passes_an_inverters_output(latch):
+    # K = not Y from an inverter between the rails, and a pass gate of both kinds from K to X: no keeper node is
+    # left to float while a clocked device's gate swings
+    devices = {device["name"]: device["pins"] for device in sizing.divider_devices(kits.KITS["ihp-sg13g2"])}
+    kn, kp, fn, fp = (devices[f"M{latch}{part}"] for part in ("KN", "KP", "FN", "FP"))
+    keep = f"{latch}K"
+    assert (kn["d"], kn["g"], kn["s"]) == (keep, f"{latch}Y", "VSS")
+    assert (kp["d"], kp["g"], kp["s"]) == (keep, f"{latch}Y", "VDD")
+    assert (fn["s"], fn["d"], fp["s"], fp["d"]) == (keep, f"{latch}X", keep, f"{latch}X")
+    assert {fn["g"], fp["g"]} == {"CK", "CKB"}
+    on_keep = [name for name, pins in devices.items() if keep in (pins["d"], pins["s"], pins["g"])]
+    assert sorted(on_keep) == sorted(f"M{latch}{part}" for part in ("KN", "KP", "FN", "FP"))
+
+
 def test_synchroniser_latches_alternate_their_clock():
     opens = [high for _, _, high, _, _ in sizing.SYNC_LATCHES]
     assert all(first != second for first, second in zip(opens, opens[1:]))
