@@ -688,9 +688,9 @@ eight releases at tt, ss_hot and ff_cold.
        gates, X to Y to W, and W had not yet changed when the latch closed,
        so the feedback gate pulled X back.
      - high
-     - Every latch now holds X with a clocked inverter from Y, so only the
-       pass gate and one NOR, NAND or inverter lie between D and the loop's
-       settled state. The synchroniser passes Y to the next latch and
+     - Every latch now holds X from Y through a keeper of its own, which
+       no far load slows (L10), so only the pass gate and one NOR, NAND or
+       inverter lie between D and Y. The synchroniser passes Y to the next latch and
        alternates latches reset to Y low (NOR with RST) and to Y high (NAND
        with RSB), so that the release changes every stage.
      - The divider testbench at three corners (phase_errors and first_phase,
@@ -1362,6 +1362,13 @@ worst style (88 against 103 mohm a square on Metal2 to Metal5).
      - Fixed: RSTN's and CK2X's neighbouring tracks kept free (4.6 fF,
        2a6d063).
      - fe_stress; row frontend_stress.
+   * - L10
+     - Floating keeper nodes: 1.355 V on XMS1FP's VDS after release,
+       ff_cold (fe_stress, 2a6d063).
+     - medium
+     - Fixed: each keeper is an inverter and a pass gate (98b2651).
+     - fe_stress; row frontend_stress;
+       test_every_keeper_passes_an_inverters_output.
 
 Three cases showed nothing to fix. The RF bar over divider4 couples 7.4 fF to
 its inner nets, CK2X and RSTN, and 2.8 to 5.8 fF to each phase
