@@ -690,9 +690,9 @@ eight releases at tt, ss_hot and ff_cold.
      - high
      - Every latch now holds X from Y through a keeper of its own, which
        no far load slows (L10), so only the pass gate and one NOR, NAND or
-       inverter lie between D and Y. The synchroniser passes Y to the next latch and
-       alternates latches reset to Y low (NOR with RST) and to Y high (NAND
-       with RSB), so that the release changes every stage.
+       inverter lie between D and Y. The synchroniser passes Y to the next
+       latch and alternates latches reset to Y low (NOR with RST) and to Y
+       high (NAND with RSB), so that the release changes every stage.
      - The divider testbench at three corners (phase_errors and first_phase,
        printed by the stretch row divider_errors in every ``signoff run``);
        test_the_release_changes_every_synchroniser_stage and
